@@ -1,0 +1,68 @@
+# drape-cells build
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+PYTHON ?= python3.11
+VENV := .venv
+LAYGO_VENV := .venv-laygo2
+CELLS := pair_abba
+
+CATALOGUE := build/catalogue/.done
+LAYOUTS := $(CELLS:%=build/layout/%.json)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=cells/%.spice)
+SOURCES := $(wildcard drape/*.py)
+
+.PHONY: all venvs build catalogue layouts gds netlists signoff test clean
+
+all: build signoff
+
+build: gds netlists
+
+venvs: $(VENV)/.done $(LAYGO_VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(LAYGO_VENV)/.done: requirements-laygo2.txt
+	rm -rf $(LAYGO_VENV)
+	$(PYTHON) -m venv $(LAYGO_VENV)
+	$(LAYGO_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements-laygo2.txt
+	touch $@
+
+catalogue: $(CATALOGUE)
+
+$(CATALOGUE): layout/catalogue.py drape/cells.py
+	mkdir -p build/catalogue
+	klayout -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue
+	touch $@
+
+layouts: $(LAYOUTS)
+
+build/layout/%.json: $(CATALOGUE) $(SOURCES) $(LAYGO_VENV)/.done
+	$(LAYGO_VENV)/bin/python -m drape.build --catalogue build/catalogue --out build/layout $*
+
+gds: $(GDS)
+
+build/gds/%.gds: build/layout/%.json layout/realize.py
+	klayout -zz -r layout/realize.py -rd layout_json=$< -rd gds=$@
+
+netlists: $(NETLISTS)
+
+cells/%.spice: $(SOURCES) $(VENV)/.done
+	$(VENV)/bin/python -m drape.netlist --out cells $*
+
+signoff: build
+	signoff run signoff/primitives.toml
+
+test: build
+	$(VENV)/bin/python -m pytest -v tests
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

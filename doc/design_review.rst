@@ -1,0 +1,122 @@
+Design review
+=============
+
+The project's own record of the findings of *Design review of the plan*
+(rows 1 to 10, one per section) and the cases of the second review, issue 8
+(rows R2.1 and R2.2), each with the test or run that covers it. Where the
+cover is not built yet, the row names the key of the pending row holding it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1 Dummies tied to the substrate (*Design review of the plan*, section 1)
+     - End dummies share the source diffusion of the outer units, so putting
+       their source and drain on B joins the tail S to the substrate; at a high
+       common mode the NMOS pair then stops working, and the mirrors fail alike.
+     - high
+     - Dummy source and drain go to the net of the shared diffusion, the gate
+       to the ring's net; the shorted dummy is left out of the schematic.
+     - The lvs item of pair_abba in ``signoff/primitives.toml``, with S and B
+       on separate ports, and ``tests/test_netlist.py``. Mirrors:
+       ``release1:cell:mirror_n1to4``, ``release1:cell:mirror_p1to4``;
+       vos_high_v: ``opamp:spec:*``.
+   * - 2 X-lines and the kit's KLayout LVS reader (section 2)
+     - Claimed: the kit's reader takes a device's X-line as a black box, so
+       sizes go unchecked.
+     - rejected
+     - Sign-off's LVS uses Magic and Netgen, not that reader; the review's
+       one-line probe matched 1 device and 4 ports.
+     - The lvs items of ``signoff/primitives.toml``, which report matched
+       device counts.
+   * - 3 Centroid check cannot fail (section 3)
+     - Grouping by gate net merges a mirror's reference with its outputs, so a
+       misplaced reference passes; capacitor and resistor arrays have no gates
+       and pass with nothing checked.
+     - medium
+     - Devices are told apart by gate, drain and source nets, capacitors by
+       PLUS net, resistors by terminal nets; fewer than two devices in a
+       declared group fails.
+     - ``release1:check:centroid``; the arrays: ``release2:cell:cap_cmim_array``,
+       ``release2:cell:rppd_array``.
+   * - 4 HD3 from the hand-over under mismatch (section 4)
+     - The hd3 swing always crosses the hand-over, where the offset difference
+       of the two pairs appears as a step at the output; a nominal bench sees
+       no step, yet a sizeable share of real parts would miss -66 dBc.
+     - medium
+     - Pairs sized for a sigma of VosN - VosP of at most 0.8 mV; stretch row
+       hd3_mismatch holds all 30 samples to the limit.
+     - ``opamp:spec:*`` (hd3, hd3_mismatch), ``release2:sizing:gm_id``,
+       ``release2:cell:opamp_r2r``.
+   * - 5 Phase margin at ff_cold in the hand-over (section 5)
+     - With both pairs on at ff_cold and low Cc, the crossover nears the
+       second pole and the margin falls to about 52 degrees, unmeasured.
+     - high
+     - Budget set there with C1; a nulling resistor per Miller capacitor;
+       loopgain reports the least of three common modes.
+     - ``opamp:spec:*`` (ugbw, phase_margin), ``release2:cell:opamp_r2r``.
+   * - 6 Supply current hot with low-sheet rppd (section 6)
+     - Hot with low-sheet rppd, the bias draws up to 1.66 times its tt
+       current, past 400 uA, and no corner combined the two.
+     - high
+     - Corner ff_hot added, tt budget cut to 240 uA, bias spread reported.
+     - ``opamp:spec:*`` (iq at ff_hot), ``release2:sizing:gm_id``.
+   * - 7 Dead start-up hidden from operating points (section 7)
+     - A bias core with no working start-up looks fine at ``.op`` but stays
+       off after a supply ramp; every bench began at an operating point.
+     - medium
+     - powerup ramps the supplies from 0 V with ``uic``; row startup; fault
+       startup_removed must fail it.
+     - ``opamp:spec:*`` (startup), ``opamp:faults:*`` (startup_removed).
+   * - 8 Mismatch coefficient about 20% low (section 8)
+     - The offset budget used a small-sample reading below the kit's cards,
+       and a 30-sample sigma reads low often enough to pass a bad design.
+     - medium
+     - AVT from the cards; sigma rows sized for a true 1.59 mV at most.
+     - ``primitives:spec:*`` and ``opamp:spec:*`` (offset rows).
+   * - 9 Current budget miscounted (section 9)
+     - The steered tail was counted twice and bias branches left out; the
+       fault named no device and could only lower the current.
+     - low
+     - Stage table sums to 240 uA with every branch; the fault shrinks the
+       translinear reference so the output current rises.
+     - ``opamp:spec:*`` (iq), ``release2:fault:class_ab_bias_shrunk``.
+   * - 10 Op-amp faults caught by LVS (section 10)
+     - Faults drawn only in the layout make LVS fail first, so a fault counts
+       as caught whether or not its own row would see it.
+     - medium
+     - Faults edit the sizing file both generators read; each names its row.
+     - ``release2:fault:class_ab_bias_shrunk``,
+       ``release2:fault:miller_cap_halved``, ``opamp:faults:*``
+       (startup_removed).
+   * - R2.1 Start-up never tested slow, cold, low supply (issue 8, case 1)
+     - No sign-off corner is slow and cold at 3.0 V, and the crossing run
+       uses only iq, an operating point, so a start-up that fails there (or a
+       common-mode dead zone) would go unseen.
+     - high (judged)
+     - The op-amp's crossing run includes powerup, gm_cm and loopgain at the
+       crossing corners, ss at 3.0 V and -40 C among them, against their
+       existing limits, repeated before each op-amp release.
+     - Not built yet: ``release2:crossings:opamp``.
+   * - R2.2 Loopgain can miss the hand-over (issue 8, case 2)
+     - The hand-over voltage is not tied to the three loopgain points, so at a
+       fast corner all three can see one pair while the gm peak between them
+       takes the margin below the limit.
+     - high (judged)
+     - At each corner the gm_cm sweep finds the common mode of greatest gm,
+       which loopgain adds as a fourth point; the least margin and unity-gain
+       frequency of all four are reported.
+     - Not built yet: ``opamp:spec:*``, ``release2:cell:opamp_r2r``.
+
+Status of the covers
+--------------------
+
+The op-amp, its benches, the layout checks and the faults are not built yet,
+so those rows are covered only by their pending rows, and none of those covers
+has run. Nothing was simulated for R2.1 and R2.2, because the parts they
+concern are not built.

@@ -1,0 +1,1 @@
+"""drape-cells: layout primitives on IHP SG13G2 thick-oxide devices."""

@@ -1,0 +1,90 @@
+# PCell catalogue
+#
+# Run as: klayout -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue
+# with KLAYOUT_PATH set to the kit's klayout folder.
+
+import json
+import os
+import sys
+
+import pya
+
+root = os.path.abspath(globals().get("root", "."))
+out = os.path.abspath(globals().get("out", os.path.join(root, "build", "catalogue")))
+sys.path.insert(0, root)
+
+from drape.cells import GENERATORS, default_cell  # noqa: E402
+
+LIBRARY = "SG13_dev"
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "ThickGateOx": (44, 0)}
+
+
+def boxes(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return []
+    found = []
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        box = shapes.shape().bbox().transformed(shapes.trans())
+        found.append([box.left, box.bottom, box.right, box.top])
+        shapes.next()
+    return sorted(found)
+
+
+def describe(unit):
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    if pya.Library.library_by_name(LIBRARY) is None:
+        raise SystemExit(f"catalogue: library {LIBRARY} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+    cell = layout.create_cell(unit.kind.pcell, LIBRARY, unit.pcell_params())
+    if cell is None:
+        raise SystemExit(f"catalogue: PCell {unit.kind.pcell} was not created")
+
+    activ = [b for b in boxes(layout, cell, "Activ")]
+    body = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    gates = [b for b in boxes(layout, cell, "GatPoly") if b[1] < body[1] and b[3] > body[3]]
+    strips = [b for b in boxes(layout, cell, "Metal1") if body[1] <= b[1] and b[3] <= body[3]]
+    # Metal1 drawing and pin shapes coincide; keep one of each place
+    strips = [list(b) for b in sorted({tuple(b) for b in strips})]
+    if len(gates) != unit.ng or len(strips) != unit.ng + 1:
+        raise SystemExit(
+            f"catalogue: {unit.variant} drew {len(gates)} gates and {len(strips)} diffusion strips, "
+            f"expected {unit.ng} and {unit.ng + 1}"
+        )
+    pitch = gates[1][0] - gates[0][0]
+    if any(b[0] - a[0] != pitch for a, b in zip(gates, gates[1:])):
+        raise SystemExit(f"catalogue: {unit.variant} has gates on an uneven pitch")
+    bbox = cell.bbox()
+    return {
+        "variant": unit.variant,
+        "library": LIBRARY,
+        "pcell": unit.kind.pcell,
+        "model": unit.device,
+        "params": unit.pcell_params(),
+        "dbu_um": layout.dbu,
+        "bbox": [bbox.left, bbox.bottom, bbox.right, bbox.top],
+        "activ": body,
+        "gates": gates,
+        "strips": strips,
+        "finger_pitch": pitch,
+        "thick_oxide": boxes(layout, cell, "ThickGateOx"),
+        "contacts": len(boxes(layout, cell, "Cont")),
+    }
+
+
+def main():
+    os.makedirs(out, exist_ok=True)
+    units = {}
+    for name in sorted(GENERATORS):
+        cell = default_cell(name)
+        units[cell.unit.variant] = cell.unit
+    for variant, unit in sorted(units.items()):
+        entry = describe(unit)
+        path = os.path.join(out, f"{variant}.json")
+        with open(path, "w") as handle:
+            json.dump(entry, handle, indent=1)
+        print(f"catalogue: {variant} pitch {entry['finger_pitch']} nm, {len(entry['gates'])} gates -> {path}")
+
+
+main()
