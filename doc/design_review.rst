@@ -1,10 +1,11 @@
 Design review
 =============
 
-The project's own record of the findings of *Design review of the plan*
-(rows 1 to 10, one per section) and the cases of the second review, issue 8
-(rows R2.1 and R2.2), each with the test or run that covers it. Where the
-cover is not built yet, the row names the key of the pending row holding it.
+This table keeps the findings of *Design review of the plan* (rows 1 to 10,
+one for each of its sections) and the cases of *Cases from a second review of
+the plan* (rows R2.1 and R2.2), each with the test or run that covers it.
+Where the cover is not built yet, the row names the key of the pending row
+that holds it, and the row stays open until that key leaves the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -20,20 +21,24 @@ cover is not built yet, the row names the key of the pending row holding it.
        their source and drain on B joins the tail S to the substrate; at a high
        common mode the NMOS pair then stops working, and the mirrors fail alike.
      - high
-     - Dummy source and drain go to the net of the shared diffusion, the gate
-       to the ring's net; the shorted dummy is left out of the schematic.
-     - The lvs item of pair_abba in ``signoff/primitives.toml``, with S and B
-       on separate ports, and ``tests/test_netlist.py``. Mirrors:
-       ``release1:cell:mirror_n1to4``, ``release1:cell:mirror_p1to4``;
-       vos_high_v: ``opamp:spec:*``.
+     - A dummy's source and drain go to the net of the shared diffusion and
+       its gate to the ring's net. The plan left such a dummy out of the
+       schematic, but signoff's LVS kept it as a device (3 device groups in
+       the layout against 2), because it drops a dummy only when drain, gate
+       and source share one net. The schematic therefore lists every dummy
+       (drain and source on S, gate on B).
+     - The lvs item of pair_abba in signoff/primitives.toml, with S and B on
+       separate ports, and tests/test_netlist.py. The mirrors are open under
+       ``release1:cell:mirror_n1to4`` and ``release1:cell:mirror_p1to4``, and
+       vos_high_v under ``opamp:spec:*``.
    * - 2 X-lines and the kit's KLayout LVS reader (section 2)
      - Claimed: the kit's reader takes a device's X-line as a black box, so
        sizes go unchecked.
      - rejected
-     - Sign-off's LVS uses Magic and Netgen, not that reader; the review's
-       one-line probe matched 1 device and 4 ports.
-     - The lvs items of ``signoff/primitives.toml``, which report matched
-       device counts.
+     - Sign-off's LVS extracts with Magic and compares with Netgen, not with
+       that reader. The review's one-line probe matched 1 device and 4 ports.
+     - The lvs items of signoff/primitives.toml, which report matched device
+       counts (6 devices and 6 ports for pair_abba).
    * - 3 Centroid check cannot fail (section 3)
      - Grouping by gate net merges a mirror's reference with its outputs, so a
        misplaced reference passes; capacitor and resistor arrays have no gates
@@ -78,7 +83,9 @@ cover is not built yet, the row names the key of the pending row holding it.
        and a 30-sample sigma reads low often enough to pass a bad design.
      - medium
      - AVT from the cards; sigma rows sized for a true 1.59 mV at most.
-     - ``primitives:spec:*`` and ``opamp:spec:*`` (offset rows).
+     - ``primitives:spec:pair_abba_offset_sigma``,
+       ``primitives:spec:pair_cc2d_offset_sigma`` and ``opamp:spec:*`` (the
+       offset rows).
    * - 9 Current budget miscounted (section 9)
      - The steered tail was counted twice and bias branches left out; the
        fault named no device and could only lower the current.
@@ -94,20 +101,20 @@ cover is not built yet, the row names the key of the pending row holding it.
      - ``release2:fault:class_ab_bias_shrunk``,
        ``release2:fault:miller_cap_halved``, ``opamp:faults:*``
        (startup_removed).
-   * - R2.1 Start-up never tested slow, cold, low supply (issue 8, case 1)
+   * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
        common-mode dead zone) would go unseen.
-     - high (judged)
+     - high
      - The op-amp's crossing run includes powerup, gm_cm and loopgain at the
        crossing corners, ss at 3.0 V and -40 C among them, against their
        existing limits, repeated before each op-amp release.
      - Not built yet: ``release2:crossings:opamp``.
-   * - R2.2 Loopgain can miss the hand-over (issue 8, case 2)
+   * - R2.2 The loop-gain bench can miss the hand-over (second review, case 2)
      - The hand-over voltage is not tied to the three loopgain points, so at a
        fast corner all three can see one pair while the gm peak between them
        takes the margin below the limit.
-     - high (judged)
+     - high
      - At each corner the gm_cm sweep finds the common mode of greatest gm,
        which loopgain adds as a fourth point; the least margin and unity-gain
        frequency of all four are reported.
@@ -116,7 +123,10 @@ cover is not built yet, the row names the key of the pending row holding it.
 Status of the covers
 --------------------
 
-The op-amp, its benches, the layout checks and the faults are not built yet,
-so those rows are covered only by their pending rows, and none of those covers
-has run. Nothing was simulated for R2.1 and R2.2, because the parts they
-concern are not built.
+The covers that run today are signoff's drc, lvs and pex items of pair_abba
+and the tests in tests/, all run by ``make test``. The op-amp, its benches,
+the other primitives, the layout checks and the faults are not built yet, so
+their rows are covered only by their pending rows, and none of those covers
+has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they
+concern is not built. The severities of R2.1 and R2.2 are the project's own
+rating, since the second review gave none.

@@ -1,0 +1,66 @@
+# drape-cells
+
+drape-cells is a library of analog layout primitives on the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Each cell is described once by its parameters, and its layout and its schematic netlist are generated from that description, so LVS compares two views that were made apart. A 3.3 V rail-to-rail op-amp (opamp_r2r) will be assembled from the same cells.
+
+## Cells
+
+| cell | devices | pattern | ports |
+| --- | --- | --- | --- |
+| pair_abba | sg13_hv_nmos, 2 units per side, w = 60 um, l = 1.8 um, 8 fingers a unit | `D A B B A D` | G1 G2 D1 D2 S B |
+
+The default size is the op-amp's NMOS input pair, 216 um2 of gate area per side. Units abut, so neighbouring units share a source diffusion. A dummy (D) has its drain and source on S and its gate on B, which holds it off without shorting the tail S to the substrate. The cell sits in a closed ptap ring, which is port B. The ports are labelled on Metal2 (G1, G2, D1, D2, S) and on the ring's Metal1 (B).
+
+The other cells of the plan (pair_cc2d, the 1:4 mirrors, device_array, the rings as cells of their own, cap_cmim_array, rppd_array) are not built yet. Each of them is a row of signoff/pending.
+
+## Set-up
+
+You need the tools of the machine image on PATH: KLayout with the SG13_dev PCells, Magic, Netgen, ngspice 45, `python3.11`, the kit at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk), and `signoff`, the sign-off command that judges the built cells. Two commands do the rest:
+
+```
+make        # builds every layout and netlist, then runs signoff on them
+make test   # builds, runs the tests, then runs signoff/primitives.toml whole
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
+
+Every make target sets PDK=ihp-sg13g2, because the machine's default PDK is another kit. CI runs `.ci/run`, which installs the two virtual environments, builds everything from source, runs `make test`, and prints signoff/pending and the time of each stage.
+
+## Environments
+
+| environment | holds | used for |
+| --- | --- | --- |
+| .venv (Python 3.11) | klayout, numpy, pytest (requirements.txt) | netlists and tests |
+| .venv-laygo2 (Python 3.11) | laygo2 0.6.9, numpy, matplotlib, pyyaml (requirements-laygo2.txt) | placement and routing |
+| `klayout -zz -r` | KLayout's own Python with the kit's PCell library | catalogue and realise steps |
+
+laygo2 imports numpy and matplotlib without declaring them, so its environment installs both beside it. Every package that the plan names (numpy, scipy, sympy, spicelib, matplotlib, klayout, pytest, laygo2) is served by PyPI. scipy, sympy and spicelib are not installed yet, because no code uses them so far.
+
+## Flow
+
+| step | command | writes |
+| --- | --- | --- |
+| catalogue | `klayout -zz -r layout/catalogue.py` | build/catalogue/VARIANT.json: outline, diffusion strips and gates of each PCell variant |
+| place and route | `.venv-laygo2/bin/python -m drape.build CELL` | build/layout/CELL.json: devices with PCell parameters and transforms, wires, vias, labels |
+| realise | `klayout -zz -r layout/realize.py` | build/gds/CELL.gds |
+| netlist | `.venv/bin/python -m drape.netlist CELL` | cells/CELL.spice (committed, marked as generated) |
+| sign-off | `signoff run signoff/primitives.toml` | build/signoff/primitives/report.json |
+
+`--set NAME=VALUE` changes a parameter of drape.build and drape.netlist from its default (for example `--set units_per_side=4`). A parameter that the kit cannot draw (an odd unit count, a finger below 0.30 um, a length below the device's minimum, an unknown device or kit) stops the step with an error, and nothing is written.
+
+The JSON bridge exists because laygo2 0.6.9 cannot evaluate KLayout PCells. laygo2 owns the placement grid (at the finger pitch of the unit, 2.18 um for l = 1.8 um) and the Metal1 and Metal2 routing grid, with its wires and via positions. It is not used for three points, where klayout.db or plain rectangles serve instead:
+
+| point | drawn by | reason |
+| --- | --- | --- |
+| via and contact cuts | realise step (klayout.db) | laygo2's via templates carry no geometry, so the bridge passes each via as a box and realise fills it with cuts at the kit's size and space |
+| gate straps, tap ring, ThickGateOx | plain laygo2 rectangles in drape.build | they lie off the routing grid, at distances set by the kit's rules |
+| GDS | realise step (klayout.db) | laygo2's GDS writer depends on gdspy and ignores instance transforms |
+
+Note that laygo2 stores a routed wire as its centre line with extensions on both axes, and drape.build turns it into a box before writing the JSON.
+
+## Sign-off and open items
+
+signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells and asks for RC extraction. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
+
+The plan expected signoff's LVS to drop a shorted dummy. It drops a device only when its drain, gate and source share one net, and a dummy whose gate is on B is kept, so the schematic lists the dummies as devices.
+
+The project's review table is doc/design_review.rst.
