@@ -1,0 +1,46 @@
+"""Shared test fixtures"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture(scope="session")
+def kit_library():
+    """Register the kit's SG13_dev library, so a GDS read restores its PCells."""
+    import klayout.db as db
+
+    # load the library as the kit's autorun macro does
+    sys.path.append(str(KLAYOUT_PATH / "python"))
+    sys.path.append(str(KLAYOUT_PATH / "python" / "pycell4klayout-api" / "source" / "python"))
+    import sg13g2_pycell_lib  # noqa: F401
+
+    if "SG13_dev" not in db.Library.library_names():
+        pytest.fail(f"library SG13_dev did not load from {KLAYOUT_PATH}")
+    return "SG13_dev"
+
+
+@pytest.fixture(scope="session")
+def realise():
+    """Run the realise step on a layout JSON and return the finished process."""
+
+    def run(layout_json, gds):
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        command = [
+            "klayout", "-zz", "-r", str(ROOT / "layout" / "realize.py"),
+            "-rd", f"layout_json={layout_json}", "-rd", f"gds={gds}",
+        ]
+        print(f"realise: {Path(layout_json).name} -> {gds}")
+        return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+    return run
