@@ -23,9 +23,11 @@ that holds it, and the row stays open until that key leaves the pending list.
      - high
      - A dummy's source and drain go to the net of the shared diffusion and
        its gate to the ring's net. The plan left such a dummy out of the
-       schematic, but signoff's LVS kept it as a device (3 device groups in
-       the layout against 2), because it drops a dummy only when drain, gate
-       and source share one net. The schematic therefore lists every dummy
+       schematic, but signoff's LVS kept it as a device, because it drops a
+       dummy only when drain, gate and source share one net. The first
+       ``signoff run signoff/primitives.toml --only lvs`` of pair_abba, with
+       the dummies left out, reported 3 groups of parallel devices in the
+       layout against 2 in the schematic. The schematic therefore lists every dummy
        (drain and source on S, gate on B).
      - The lvs item of pair_abba in signoff/primitives.toml, with S and B on
        separate ports, and tests/test_netlist.py. The mirrors are open under

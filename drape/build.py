@@ -16,7 +16,7 @@ from laygo2.object.template import NativeInstanceTemplate
 
 from drape.cells import CellError, GENERATORS, make_cell
 
-# Distances of the pair's drawing, nm (IHP SG13G2 rules)
+# drawing distances, nm
 STRAP_HEIGHT = 440
 CONTACT = 160
 GATE_BAR_ENCLOSURE = 90
@@ -36,7 +36,10 @@ def load_catalogue(folder, variant):
     path = Path(folder) / f"{variant}.json"
     if not path.is_file():
         raise CellError(f"catalogue entry {path} is missing; run the catalogue step first")
-    entry = json.loads(path.read_text())
+    try:
+        entry = json.loads(path.read_text())
+    except ValueError as error:
+        raise CellError(f"catalogue entry {path} is not valid JSON: {error}") from None
     for key in ("library", "pcell", "params", "activ", "gates", "strips", "finger_pitch", "bbox"):
         if key not in entry:
             raise CellError(f"catalogue entry {path} has no {key!r}")
@@ -141,7 +144,7 @@ def ring(drawing, inner, net, implant):
     ]
     for side in metal:
         drawing.rect("Metal1", side, net)
-    # contacts: the long sides run over the corners, the short sides stop short of them
+    # fill contacts; the long sides run over the corners and the short sides stop short of them
     drawing.fill("cont", sides[0], net)
     drawing.fill("cont", sides[1], net)
     drawing.fill("cont", (sides[2][0], y0 + RING_WIDTH // 2, sides[2][2], y1 - RING_WIDTH // 2), net)
@@ -161,7 +164,7 @@ def build_pair(pair, catalogue):
     top = activ[3]
     slots = len(pair.pattern)
 
-    # placement grid at the finger pitch, so neighbouring units share a diffusion
+    # place the units on the finger pitch, so neighbours share a diffusion
     placement = PlacementGrid(
         name="fingers",
         vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[0]),
@@ -176,7 +179,7 @@ def build_pair(pair, catalogue):
         drawing.design.place(inst=inst, grid=placement, mn=[slot_index * ng, 0])
         units.append((slot, inst))
 
-    # horizontal tracks: source and drains over the devices, gates above them
+    # lay out the tracks, source and drains over the devices and gates above them
     strap_y0 = gates[0][3]
     strap_y1 = strap_y0 + STRAP_HEIGHT
     contact_y0 = strap_y0 + (STRAP_HEIGHT - CONTACT) // 2
@@ -220,7 +223,7 @@ def build_pair(pair, catalogue):
     for net in ("S", "D1", "D2"):
         drawing.design.route(grid=routing, mn=[[0, rows[net]], [last_column, rows[net]]])
 
-    # diffusion strips to their tracks
+    # connect the diffusion strips to their tracks
     drain_of = {"A": "D1", "B": "D2", "D": "S"}
     for slot_index, (slot, inst) in enumerate(units):
         for finger in range(ng + 1):
@@ -230,7 +233,7 @@ def build_pair(pair, catalogue):
             net = "S" if finger % 2 == 0 else drain_of[slot]
             add_via(column, net, STRIP_VIA_WIDTH // 2, net)
 
-    # gate straps, contacts and bars of every unit
+    # strap and contact the gates of every unit
     gate_net = {"A": "G1", "B": "G2", "D": "B"}
     for slot_index, (slot, inst) in enumerate(units):
         origin = int(inst.xy[0])
@@ -241,13 +244,13 @@ def build_pair(pair, catalogue):
         drawing.fill("cont", (x0, strap_y0, x1, strap_y1), net)
         drawing.rect("Metal1", (x0 + GATE_BAR_ENCLOSURE, bar_y0, x1 - GATE_BAR_ENCLOSURE, bar_y1), net)
 
-    # thick gate oxide over devices and straps
+    # cover devices and straps with thick gate oxide
     bbox = entry["bbox"]
     last_origin = int(units[-1][1].xy[0])
     oxide = (bbox[0], bbox[1], last_origin + bbox[2], strap_y1 + THICK_OXIDE_MARGIN)
     drawing.rect("ThickGateOx", oxide)
 
-    # ring around everything
+    # close the substrate ring around everything
     inner = (
         oxide[0] - RING_CLEARANCE,
         oxide[1] - RING_CLEARANCE,
@@ -257,7 +260,7 @@ def build_pair(pair, catalogue):
     outer = ring(drawing, inner, "B", "pSD")
     ring_metal_y = inner[3] + RING_WIDTH // 2
 
-    # gate stubs: active units to their gate track, dummies to the ring
+    # tie active gates to their tracks and dummy gates to the ring
     middle = ng // 2
     spans = {"G1": [], "G2": []}
     for slot_index, (slot, inst) in enumerate(units):
@@ -273,7 +276,7 @@ def build_pair(pair, catalogue):
     for net, columns in spans.items():
         drawing.design.route(grid=routing, mn=[[min(columns), rows[net]], [max(columns), rows[net]]])
 
-    # port labels at the middle of each track, B on the ring
+    # label the ports at the middle of each track, and B on the ring
     x_middle = (inner[0] + inner[2]) // 2
     for net, y in (("S", y_s), ("D1", y_d1), ("D2", y_d2), ("G1", y_g1), ("G2", y_g2)):
         drawing.label("Metal2", net, (x_middle, y))

@@ -4,10 +4,6 @@ from dataclasses import dataclass
 
 KIT = "ihp-sg13g2"
 
-# drawing grid of the kit, nm
-GRID_NM = 5
-
-
 class CellError(ValueError):
     """A cell was asked for with parameters that it cannot be drawn with."""
 
@@ -84,7 +80,7 @@ def make_unit(device, w, l, ng):
             f"finger width {finger_w:.4g} um (w = {w} um over {ng} fingers) is below "
             f"the minimum of {kind.min_finger_w} um for {device}"
         )
-    # The PCell draws a finger that is not on the 10 nm grid without contacts.
+    # Refuse sizes off the 10 nm grid, because the PCell draws such a finger without contacts.
     for name, value in (("finger width", finger_w), ("l", l)):
         nm = value * 1000
         if abs(nm - round(nm / 10) * 10) > 1e-6:

@@ -1,7 +1,4 @@
 # PCell catalogue
-#
-# Run as: klayout -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue
-# with KLAYOUT_PATH set to the kit's klayout folder.
 
 import json
 import os
@@ -45,7 +42,7 @@ def describe(unit):
     body = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     gates = [b for b in boxes(layout, cell, "GatPoly") if b[1] < body[1] and b[3] > body[3]]
     strips = [b for b in boxes(layout, cell, "Metal1") if body[1] <= b[1] and b[3] <= body[3]]
-    # Metal1 drawing and pin shapes coincide; keep one of each place
+    # keep one strip where Metal1 drawing and pin shapes coincide
     strips = [list(b) for b in sorted({tuple(b) for b in strips})]
     if len(gates) != unit.ng or len(strips) != unit.ng + 1:
         raise SystemExit(

@@ -1,7 +1,4 @@
 # Realise a placed and routed cell
-#
-# Run as: klayout -zz -r layout/realize.py -rd layout_json=build/layout/CELL.json -rd gds=build/gds/CELL.gds
-# with KLAYOUT_PATH set to the kit's klayout folder.
 
 import json
 import os
@@ -115,7 +112,7 @@ def main():
             indexes[name] = layout.layer(*LAYERS[name])
         return top.shapes(indexes[name])
 
-    # devices
+    # place the devices
     variants = {}
     for inst in data["instances"]:
         key = (inst["library"], inst["pcell"], tuple(sorted(inst["params"].items())))
@@ -132,18 +129,18 @@ def main():
         trans = pya.Trans(TRANSFORMS[inst["transform"]], x, y)
         top.insert(pya.CellInstArray(variants[key].cell_index(), trans))
 
-    # wires and shapes
+    # draw wires and shapes
     for rect in data["rects"]:
         shapes_of(rect["layer"]).insert(pya.Box(*rect["box"]))
 
-    # vias and contacts
+    # fill vias and contacts
     cuts = 0
     for via in data["vias"]:
         cuts += fill_cuts(shapes_of, via["kind"], via["box"])
     for fill in data["fills"]:
         cuts += fill_cuts(shapes_of, fill["kind"], fill["box"])
 
-    # port labels, each over a pin shape of the wire under it
+    # label the ports, each over a pin shape on its wire
     for label in data["labels"]:
         layer = label["layer"]
         x, y = label["xy"]

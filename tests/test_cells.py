@@ -76,3 +76,28 @@ def test_command_writes_nothing_on_error(tmp_path, python, arguments, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("entry, message", [
+    (None, "is missing; run the catalogue step first"),
+    ("{\"library\": \"SG13_dev\", \"pcell\"", "is not valid JSON"),
+    ("{\"library\": \"SG13_dev\"}", "has no 'pcell'"),
+], ids=["missing", "garbled", "incomplete"])
+def test_build_refuses_bad_catalogue(tmp_path, entry, message):
+    # write the catalogue entry of the default unit, or none
+    catalogue = tmp_path / "catalogue"
+    catalogue.mkdir()
+    if entry is not None:
+        (catalogue / f"{pair_abba().unit.variant}.json").write_text(entry)
+    out = tmp_path / "layout"
+
+    # run placement and routing against it
+    command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build",
+               "--catalogue", str(catalogue), "--out", str(out), "pair_abba"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(f"build with a {entry and 'bad' or 'missing'} catalogue: exit {result.returncode}, {result.stderr.strip()}")
+
+    # check the exit code, the message and that no layout was written
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not out.exists()
