@@ -40,7 +40,7 @@ that holds it, and the row stays open until that key leaves the pending list.
      - Sign-off's LVS extracts with Magic and compares with Netgen, not with
        that reader. The review's one-line probe matched 1 device and 4 ports.
      - The lvs items of signoff/primitives.toml, which report matched device
-       counts (6 devices and 6 ports for pair_abba).
+       counts (6 devices and 6 ports for pair_abba in ``make test``).
    * - 3 Centroid check cannot fail (section 3)
      - Grouping by gate net merges a mirror's reference with its outputs, so a
        misplaced reference passes; capacitor and resistor arrays have no gates
