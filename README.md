@@ -45,7 +45,7 @@ laygo2 imports numpy and matplotlib without declaring them, so its environment i
 | netlist | `.venv/bin/python -m drape.netlist CELL` | cells/CELL.spice (committed, marked as generated) |
 | sign-off | `signoff run signoff/primitives.toml` | build/signoff/primitives/report.json |
 
-`--set NAME=VALUE` changes a parameter of drape.build and drape.netlist from its default (for example `--set units_per_side=4`). A parameter that the kit cannot draw (an odd unit count, a finger below 0.30 um, a length below the device's minimum, an unknown device or kit) stops the step with an error, and nothing is written.
+`--set NAME=VALUE` changes a parameter of drape.build and drape.netlist from its default (for example `--set units_per_side=4`). A parameter that the kit cannot draw (an odd unit count, a finger below 0.30 um, a length below the device's minimum, an unknown device or kit) stops the step with an error, and nothing is written. The catalogue step describes the variants of the default sizes only, so drape.build with a changed size stops at the missing catalogue entry.
 
 The JSON bridge exists because laygo2 0.6.9 cannot evaluate KLayout PCells. laygo2 owns the placement grid (at the finger pitch that the catalogue step reads from the PCell, 2.18 um for l = 1.8 um) and the Metal1 and Metal2 routing grid, with its wires and via positions. It is not used for three points, where klayout.db or plain rectangles serve instead:
 
