@@ -8,7 +8,7 @@ drape-cells is a library of analog layout primitives on the thick-oxide devices 
 | --- | --- | --- | --- |
 | pair_abba | sg13_hv_nmos, 2 units per side, w = 60 um, l = 1.8 um, 8 fingers a unit | `D A B B A D` | G1 G2 D1 D2 S B |
 
-The default size is the op-amp's NMOS input pair, 216 um2 of gate area per side. Units abut, so neighbouring units share a source diffusion. A dummy (D) has its drain and source on S and its gate on B, which holds it off without shorting the tail S to the substrate. The cell sits in a closed ptap ring, which is port B. The ports are labelled on Metal2 (G1, G2, D1, D2, S) and on the ring's Metal1 (B).
+The default size is the op-amp's NMOS input pair, 216 um2 of gate area per side (two units of 60 um by 1.8 um). Units abut, so neighbouring units share a source diffusion. A dummy (D) has its drain and source on S and its gate on B, which holds it off without shorting the tail S to the substrate. The cell sits in a closed ptap ring, which is port B. The ports are labelled on Metal2 (G1, G2, D1, D2, S) and on the ring's Metal1 (B).
 
 The other cells of the plan (pair_cc2d, the 1:4 mirrors, device_array, the rings as cells of their own, cap_cmim_array, rppd_array) are not built yet. Each of them is a row of signoff/pending.
 
