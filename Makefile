@@ -7,15 +7,16 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 PYTHON ?= python3.11
 VENV := .venv
 LAYGO_VENV := .venv-laygo2
-CELLS := pair_abba
+space := $(subst ,, )
+CELLS := pair_abba pair_abba_4units
 
 CATALOGUE := build/catalogue/.done
 LAYOUTS := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=cells/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard drape/*.py)
 
-.PHONY: all venvs build catalogue layouts gds netlists signoff test clean
+.PHONY: all venvs build catalogue layouts gds netlists cells signoff test clean
 
 all: build signoff
 
@@ -39,7 +40,7 @@ catalogue: $(CATALOGUE)
 
 $(CATALOGUE): layout/catalogue.py drape/cells.py
 	mkdir -p build/catalogue
-	klayout -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue
+	klayout -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue -rd "cells=$(subst $(space),;,$(CELLS))"
 	touch $@
 
 layouts: $(LAYOUTS)
@@ -54,8 +55,12 @@ build/gds/%.gds: build/layout/%.json layout/realize.py
 
 netlists: $(NETLISTS)
 
-cells/%.spice: $(SOURCES) $(VENV)/.done
-	$(VENV)/bin/python -m drape.netlist --out cells $*
+build/netlist/%.spice: $(SOURCES) $(VENV)/.done
+	$(VENV)/bin/python -m drape.netlist --out build/netlist $*
+
+# refresh the committed copies that signoff's rebuilt check compares
+cells: netlists
+	cp $(NETLISTS) cells/
 
 signoff: build
 	signoff run signoff/primitives.toml

@@ -2,7 +2,8 @@ Design review
 =============
 
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
-one for each of its sections) and the cases of *Cases from a second review of
+one for each of its sections), those of *Review of the op-amp's sizing file,
+schematic and floorplan* (rows 11 to 15) and the cases of *Cases from a second review of
 the plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -103,6 +104,59 @@ that holds it, and the row stays open until that key leaves the pending list.
      - ``release2:fault:class_ab_bias_shrunk``,
        ``release2:fault:miller_cap_halved``, ``opamp:faults:*``
        (startup_removed).
+   * - 11 Start-up fault only fails off the CI corners (*Review of the op-amp's sizing file, schematic and floorplan*, section 11)
+     - The only dead start-up seen was slow, cold and at 3.0 V, a crossing
+       corner, so no CI corner is shown to leave a core without start-up
+       dead, and a weak start-up branch would pass CI.
+     - high
+     - The locked row startup_cold runs powerup at -40 C and 3.0 V at every
+       process corner, and startup_removed names that row. The lock was
+       copied again with the row.
+     - Not built yet: ``opamp:spec:*`` (startup_cold), ``opamp:faults:*``
+       (startup_removed).
+   * - 12 A role missing from the sizing file (section 12)
+     - Generators that skip an absent role build a smaller op-amp that LVS
+       still finds clean; generators that refuse the file make a planted
+       fault crash instead of fail.
+     - medium
+     - Every role is mandatory and checked; startup_removed patches the bias
+       core's generator code.
+     - Not built yet: ``release2:sizing:gm_id``, ``release2:cell:opamp_r2r``.
+   * - 13 The fourth loop-gain point read a device value (section 13)
+     - Locating the gm peak from @m values fails on the extracted netlist,
+       whose devices are renumbered, and under a layout fault.
+     - medium
+     - loopgain sweeps the common mode from 0.2 V to the supply less 0.2 V in
+       steps of at most 0.1 V, from ports only; gm_cm measures from ports and
+       labelled nets. The locked descriptions of ugbw and phase_margin say so.
+     - Not built yet: ``opamp:spec:*`` (ugbw, phase_margin, gm_variation),
+       ``opamp:faults:*`` (miller_cap_halved).
+   * - 14 One default size cannot serve every role (section 14)
+     - Mirrors serve the bias, the tail and steering and the summing stage at
+       different sizes and ratios, and role cells drawn apart would escape the
+       own layout checks.
+     - medium
+     - A generator draws any size the kit allows: the catalogue step
+       describes every variant that the named cells ask for, and a size may
+       be named as a cell of its own (pair_abba_4units). Each op-amp role
+       will be such a cell; the mirror generator will take its ratio as a
+       parameter.
+     - pair_abba_4units in the drc, lvs and pex items of
+       signoff/primitives.toml, and tests/test_sizes.py. Not built yet:
+       ``release1:cell:mirror_n1to4`` (the ratio parameter),
+       ``release2:cell:opamp_r2r`` (the role cells).
+   * - 15 The rebuilt check compared a netlist with itself (section 15)
+     - The netlist step overwrote the committed netlist, so a stale one would
+       land unseen.
+     - low
+     - drape.netlist writes build/netlist/CELL.spice, which sign-off reads,
+       and ``make cells`` copies it into cells/.
+     - The rebuilt item of signoff/primitives.toml (cells/*.spice against
+       build/netlist/*.spice). With cells/pair_abba.spice changed from w=60u
+       to w=50u, ``signoff run signoff/primitives.toml --only rebuilt``
+       failed with "cells/pair_abba.spice: differs from
+       build/netlist/pair_abba.spice". The op-amp's netlist is not built yet:
+       ``release2:cell:opamp_r2r``.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
@@ -125,8 +179,9 @@ that holds it, and the row stays open until that key leaves the pending list.
 Status of the covers
 --------------------
 
-The covers that run today are signoff's drc, lvs and pex items of pair_abba
-and the tests in tests/, all run by ``make test``. The op-amp, its benches,
+The covers that run today are signoff's drc, lvs, pex and rebuilt items of
+pair_abba and pair_abba_4units and the tests in tests/, all run by
+``make test``. The op-amp, its benches,
 the other primitives, the layout checks and the faults are not built yet, so
 their rows are covered only by their pending rows, and none of those covers
 has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they

@@ -14,7 +14,7 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect
 from laygo2.object.template import NativeInstanceTemplate
 
-from drape.cells import CellError, GENERATORS, make_cell
+from drape.cells import CELLS, CellError, make_cell
 
 # drawing distances, nm
 STRAP_HEIGHT = 440
@@ -35,7 +35,10 @@ RING_IMPLANT_MARGIN = 200
 def load_catalogue(folder, variant):
     path = Path(folder) / f"{variant}.json"
     if not path.is_file():
-        raise CellError(f"catalogue entry {path} is missing; run the catalogue step first")
+        raise CellError(
+            f"catalogue entry {path} is missing; run the catalogue step first with the same cells "
+            f"and settings (klayout -zz -r layout/catalogue.py -rd out={folder} -rd cells=\"CELL NAME=VALUE ...\")"
+        )
     try:
         entry = json.loads(path.read_text())
     except ValueError as error:
@@ -299,7 +302,7 @@ def main(argv=None):
     parser.add_argument("--catalogue", default="build/catalogue")
     parser.add_argument("--out", default="build/layout")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(GENERATORS)
+    names = args.cells or sorted(CELLS)
     out = Path(args.out)
     try:
         cells = [make_cell(name, args.set) for name in names]

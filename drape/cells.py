@@ -1,6 +1,8 @@
 """Cell parameters"""
 
-from dataclasses import dataclass
+import inspect
+import math
+from dataclasses import dataclass, replace
 
 KIT = "ihp-sg13g2"
 
@@ -70,6 +72,9 @@ def make_unit(device, w, l, ng):
         known = ", ".join(sorted(DEVICES))
         raise CellError(f"unknown device {device!r}; known devices: {known}")
     kind = DEVICES[device]
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CellError(f"{name} = {value!r} is not a length in um")
     if not isinstance(ng, int) or isinstance(ng, bool) or ng < 2 or ng % 2:
         raise CellError(f"ng = {ng!r}: a unit needs an even finger count of 2 or more")
     if not l >= kind.min_l:
@@ -122,33 +127,53 @@ def pair_abba(device="sg13_hv_nmos", w=60.0, l=1.8, ng=8, units_per_side=2, kit=
     return Pair("pair_abba", unit, abba_pattern(units_per_side))
 
 
-GENERATORS = {"pair_abba": pair_abba}
+# cell name: generator and the parameters that differ from its defaults
+CELLS = {
+    "pair_abba": (pair_abba, {}),
+    "pair_abba_4units": (pair_abba, {"units_per_side": 4}),
+}
+
+
+def parse_value(generator, name, text):
+    """Read one parameter as its default's type; a length may carry the suffix u."""
+    parameters = inspect.signature(generator).parameters
+    if name not in parameters:
+        known = ", ".join(parameters)
+        raise CellError(f"unknown parameter {name!r} of {generator.__name__}; known parameters: {known}")
+    default = parameters[name].default
+    if isinstance(default, int) and not isinstance(default, bool):
+        try:
+            return int(text)
+        except ValueError:
+            raise CellError(f"{name} = {text!r} is not a whole number") from None
+    if isinstance(default, float):
+        number = text[:-1] if text.endswith("u") else text
+        try:
+            value = float(number)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise CellError(f"{name} = {text!r} is not a length in um (a number, with or without the suffix u)")
+        return value
+    return text
 
 
 def parse_setting(text):
-    """Read NAME=VALUE from the command line; numbers become int or float."""
+    """Split NAME=VALUE from the command line."""
     if "=" not in text:
         raise CellError(f"setting {text!r} is not NAME=VALUE")
     name, value = text.split("=", 1)
-    for kind in (int, float):
-        try:
-            return name, kind(value)
-        except ValueError:
-            pass
-    return name, value
+    return name.strip(), value.strip()
 
 
 def make_cell(name, settings=()):
-    """The cell at its default size, with NAME=VALUE settings applied."""
-    if name not in GENERATORS:
-        known = ", ".join(sorted(GENERATORS))
+    """The named cell with NAME=VALUE settings applied over its own size."""
+    if name not in CELLS:
+        known = ", ".join(sorted(CELLS))
         raise CellError(f"unknown cell {name!r}; known cells: {known}")
-    overrides = dict(parse_setting(text) for text in settings)
-    try:
-        return GENERATORS[name](**overrides)
-    except TypeError as error:
-        raise CellError(f"{name}: {error}") from None
-
-
-def default_cell(name):
-    return make_cell(name)
+    generator, preset = CELLS[name]
+    parameters = dict(preset)
+    for text in settings:
+        key, value = parse_setting(text)
+        parameters[key] = parse_value(generator, key, value)
+    return replace(generator(**parameters), name=name)

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from drape.cells import CellError, GENERATORS, make_cell, spice_length
+from drape.cells import CELLS, CellError, make_cell, spice_length
 
 # drain and gate of each slot; a dummy has drain and source on S and its gate on B
 SLOT_NETS = {"A": ("D1", "G1"), "B": ("D2", "G2"), "D": ("S", "B")}
@@ -40,14 +40,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="change a parameter of the cells from its default")
-    parser.add_argument("--out", default="cells", help="output folder")
+    parser.add_argument("--out", default="build/netlist", help="output folder")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(GENERATORS)
+    names = args.cells or sorted(CELLS)
     try:
         cells = [make_cell(name, args.set) for name in names]
     except CellError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     for cell in cells:
         path = write_netlist(cell, args.out)
         print(f"netlist: wrote {path}")

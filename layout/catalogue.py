@@ -10,9 +10,16 @@ root = os.path.abspath(globals().get("root", "."))
 out = os.path.abspath(globals().get("out", os.path.join(root, "build", "catalogue")))
 sys.path.insert(0, root)
 
-from drape.cells import GENERATORS, default_cell  # noqa: E402
+from drape.cells import CELLS, CellError, make_cell  # noqa: E402
 
 LIBRARY = "SG13_dev"
+
+
+def fail(message):
+    # KLayout ends a script that raises SystemExit with status 0, so exit explicitly
+    print(f"catalogue: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "ThickGateOx": (44, 0)}
 
 
@@ -33,10 +40,10 @@ def describe(unit):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     if pya.Library.library_by_name(LIBRARY) is None:
-        raise SystemExit(f"catalogue: library {LIBRARY} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+        fail(f"library {LIBRARY} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
     cell = layout.create_cell(unit.kind.pcell, LIBRARY, unit.pcell_params())
     if cell is None:
-        raise SystemExit(f"catalogue: PCell {unit.kind.pcell} was not created")
+        fail(f"PCell {unit.kind.pcell} was not created")
 
     activ = [b for b in boxes(layout, cell, "Activ")]
     body = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
@@ -45,13 +52,13 @@ def describe(unit):
     # keep one strip where Metal1 drawing and pin shapes coincide
     strips = [list(b) for b in sorted({tuple(b) for b in strips})]
     if len(gates) != unit.ng or len(strips) != unit.ng + 1:
-        raise SystemExit(
-            f"catalogue: {unit.variant} drew {len(gates)} gates and {len(strips)} diffusion strips, "
+        fail(
+            f"{unit.variant} drew {len(gates)} gates and {len(strips)} diffusion strips, "
             f"expected {unit.ng} and {unit.ng + 1}"
         )
     pitch = gates[1][0] - gates[0][0]
     if any(b[0] - a[0] != pitch for a, b in zip(gates, gates[1:])):
-        raise SystemExit(f"catalogue: {unit.variant} has gates on an uneven pitch")
+        fail(f"{unit.variant} has gates on an uneven pitch")
     bbox = cell.bbox()
     return {
         "variant": unit.variant,
@@ -70,14 +77,27 @@ def describe(unit):
     }
 
 
+def requested_cells():
+    """Cells named in -rd cells="CELL NAME=VALUE ...;CELL ...", or every cell at its own size."""
+    text = globals().get("cells", "")
+    requests = [part.split() for part in text.split(";") if part.strip()]
+    if not requests:
+        requests = [[name] for name in sorted(CELLS)]
+    try:
+        return [make_cell(request[0], request[1:]) for request in requests]
+    except CellError as error:
+        fail(str(error))
+
+
 def main():
-    os.makedirs(out, exist_ok=True)
     units = {}
-    for name in sorted(GENERATORS):
-        cell = default_cell(name)
+    for cell in requested_cells():
         units[cell.unit.variant] = cell.unit
-    for variant, unit in sorted(units.items()):
-        entry = describe(unit)
+
+    # describe every variant before writing any
+    entries = {variant: describe(unit) for variant, unit in sorted(units.items())}
+    os.makedirs(out, exist_ok=True)
+    for variant, entry in entries.items():
         path = os.path.join(out, f"{variant}.json")
         with open(path, "w") as handle:
             json.dump(entry, handle, indent=1)

@@ -44,3 +44,19 @@ def realise():
         return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
 
     return run
+
+
+@pytest.fixture(scope="session")
+def catalogue_step():
+    """Run the catalogue step for some cell requests into a folder."""
+
+    def run(requests, out):
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        command = [
+            "klayout", "-zz", "-r", str(ROOT / "layout" / "catalogue.py"),
+            "-rd", f"root={ROOT}", "-rd", f"out={out}", "-rd", f"cells={';'.join(requests)}",
+        ]
+        print(f"catalogue: {requests} -> {out}")
+        return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+    return run

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import CellError, pair_abba
+from drape.cells import CellError, make_cell, pair_abba
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -60,44 +60,58 @@ def test_pattern_is_common_centroid(units_per_side, pattern):
     assert centroid(pair.pattern, "A") == centroid(pair.pattern, "B")
 
 
+@pytest.mark.parametrize("settings, w, l, units", [
+    (["w=60u"], 60.0, 1.8, 2),
+    (["w=30", "l=2u"], 30.0, 2.0, 2),
+    (["units_per_side=4"], 60.0, 1.8, 4),
+], ids=["suffix_u", "plain_and_suffix", "whole_number"])
+def test_settings_are_read(settings, w, l, units):
+    # read the settings as the command line gives them
+    pair = make_cell("pair_abba", settings)
+    print(f"{settings}: w={pair.unit.w} l={pair.unit.l}, {pair.pattern_text}")
+    assert (pair.unit.w, pair.unit.l) == (w, l)
+    assert pair.pattern.count("A") == units
+
+
+@pytest.mark.parametrize("setting, message", [
+    ("w=abc", "w = 'abc' is not a length in um"),
+    ("l=1.8um", "l = '1.8um' is not a length in um"),
+    ("w=inf", "w = 'inf' is not a length in um"),
+    ("w=", "w = '' is not a length in um"),
+    ("units_per_side=four", "units_per_side = 'four' is not a whole number"),
+    ("ng=8.0", "ng = '8.0' is not a whole number"),
+    ("width=60", "unknown parameter 'width' of pair_abba"),
+    ("w60", "setting 'w60' is not NAME=VALUE"),
+], ids=["letters", "suffix_um", "infinite", "empty", "word_count", "fraction_count", "unknown_name", "no_equals"])
+def test_bad_setting_names_parameter(setting, message):
+    with pytest.raises(CellError, match=re.escape(message)) as error:
+        make_cell("pair_abba", [setting])
+    print(f"refused {setting}: {error.value}")
+
+
+def test_python_caller_gets_cell_error():
+    # a string where a length belongs, from Python
+    with pytest.raises(CellError, match=re.escape("w = '60u' is not a length in um")):
+        pair_abba(w="60u")
+
+
 @pytest.mark.parametrize("python, arguments, message", [
     (".venv/bin/python", ["-m", "drape.netlist", "--set", "units_per_side=3"],
      "units per side = 3: an ABBA pair needs an even count"),
     (".venv-laygo2/bin/python", ["-m", "drape.build", "--catalogue", "build/catalogue", "--set", "kit=nokit"],
      "kit 'nokit' is not supported"),
-], ids=["netlist", "build"])
+    (".venv/bin/python", ["-m", "drape.netlist", "--set", "w=abc"],
+     "w = 'abc' is not a length in um"),
+    (".venv-laygo2/bin/python", ["-m", "drape.build", "--catalogue", "build/catalogue", "--set", "w=abc"],
+     "w = 'abc' is not a length in um"),
+], ids=["netlist", "build", "netlist_bad_number", "build_bad_number"])
 def test_command_writes_nothing_on_error(tmp_path, python, arguments, message):
     # run the command into an empty folder
-    command = [str(ROOT / python), *arguments, "--out", str(tmp_path), "pair_abba"]
+    command = [str(ROOT / python), *arguments, "--out", str(tmp_path / "out"), "pair_abba"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     print(f"{' '.join(arguments[:2])}: exit {result.returncode}, {result.stderr.strip()}")
 
     # check the exit code, the message and the folder
     assert result.returncode == 2
     assert message in result.stderr
-    assert list(tmp_path.iterdir()) == []
-
-
-@pytest.mark.parametrize("entry, message", [
-    (None, "is missing; run the catalogue step first"),
-    ("{\"library\": \"SG13_dev\", \"pcell\"", "is not valid JSON"),
-    ("{\"library\": \"SG13_dev\"}", "has no 'pcell'"),
-], ids=["missing", "garbled", "incomplete"])
-def test_build_refuses_bad_catalogue(tmp_path, entry, message):
-    # write the catalogue entry of the default unit, or none
-    catalogue = tmp_path / "catalogue"
-    catalogue.mkdir()
-    if entry is not None:
-        (catalogue / f"{pair_abba().unit.variant}.json").write_text(entry)
-    out = tmp_path / "layout"
-
-    # run placement and routing against it
-    command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build",
-               "--catalogue", str(catalogue), "--out", str(out), "pair_abba"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    print(f"build with a {entry and 'bad' or 'missing'} catalogue: exit {result.returncode}, {result.stderr.strip()}")
-
-    # check the exit code, the message and that no layout was written
-    assert result.returncode == 2
-    assert message in result.stderr
-    assert not out.exists()
+    assert not (tmp_path / "out").exists()

@@ -1,0 +1,90 @@
+"""Cells at sizes other than their defaults"""
+
+import json
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from drape.cells import make_cell
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZE = ["w=30u", "l=2", "units_per_side=4"]
+
+
+def build(catalogue, out, settings, cell="pair_abba"):
+    command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build",
+               "--catalogue", str(catalogue), "--out", str(out), cell]
+    for setting in settings:
+        command += ["--set", setting]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_two_sizes_in_one_run(tmp_path, catalogue_step):
+    # ask for the default pair and a narrower, longer one
+    result = catalogue_step(["pair_abba", "pair_abba " + " ".join(SIZE)], tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+
+    # one entry for each unit size
+    names = sorted(path.name for path in tmp_path.glob("*.json"))
+    expected = sorted(f"{make_cell('pair_abba', settings).unit.variant}.json" for settings in ([], SIZE))
+    assert names == expected == ["nmosHV_w30u_l2u_ng8.json", "nmosHV_w60u_l1.8u_ng8.json"]
+    entry = json.loads((tmp_path / "nmosHV_w30u_l2u_ng8.json").read_text())
+    assert entry["params"] == {"w": "30u", "l": "2u", "ng": "8"}
+    assert len(entry["gates"]) == 8
+
+
+def test_other_size_builds_and_realises(tmp_path, catalogue_step, realise, kit_library):
+    # describe, place and route, and realise a pair of another size
+    catalogue = tmp_path / "catalogue"
+    assert catalogue_step(["pair_abba " + " ".join(SIZE)], catalogue).returncode == 0
+    result = build(catalogue, tmp_path / "layout", SIZE)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    gds = tmp_path / "pair_abba.gds"
+    result = realise(tmp_path / "layout" / "pair_abba.json", gds)
+    assert result.returncode == 0, result.stderr
+
+    # read back the devices and their parameters
+    layout = db.Layout()
+    layout.read(str(gds))
+    devices = [inst for inst in layout.top_cell().each_inst() if inst.is_pcell()]
+    params = {(inst.pcell_parameter("w"), inst.pcell_parameter("l"), inst.pcell_parameter("ng")) for inst in devices}
+    print(f"realised: {len(devices)} devices with {params}")
+    assert len(devices) == 10
+    assert params == {("30u", "2u", "8")}
+
+
+def test_refused_size_writes_no_entry(tmp_path, catalogue_step):
+    result = catalogue_step(["pair_abba_4units", "pair_abba w=2.32 ng=8"], tmp_path / "catalogue")
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "finger width 0.29 um" in result.stderr
+    assert not (tmp_path / "catalogue").exists()
+
+
+@pytest.mark.parametrize("settings", [[], SIZE], ids=["default", "other_size"])
+@pytest.mark.parametrize("entry, message", [
+    (None, "is missing; run the catalogue step first"),
+    ("{\"library\": \"SG13_dev\", \"pcell\"", "is not valid JSON"),
+    ("{\"library\": \"SG13_dev\"}", "has no 'pcell'"),
+], ids=["missing", "garbled", "incomplete"])
+def test_build_refuses_bad_catalogue(tmp_path, settings, entry, message):
+    # write the catalogue entry of the unit, or none
+    catalogue = tmp_path / "catalogue"
+    catalogue.mkdir()
+    if entry is not None:
+        (catalogue / f"{make_cell('pair_abba', settings).unit.variant}.json").write_text(entry)
+    out = tmp_path / "layout"
+
+    # run placement and routing against it
+    result = build(catalogue, out, settings)
+    print(f"build {settings} with a {entry and 'bad' or 'missing'} entry: exit {result.returncode}, "
+          f"{result.stderr.strip()}")
+
+    # check the exit code, the message and that no layout was written
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not out.exists()

@@ -7,6 +7,7 @@ drape-cells is a library of analog layout primitives on the thick-oxide devices 
 | cell | devices | pattern | ports |
 | --- | --- | --- | --- |
 | pair_abba | sg13_hv_nmos, 2 units per side, w = 60 um, l = 1.8 um, 8 fingers a unit | `D A B B A D` | G1 G2 D1 D2 S B |
+| pair_abba_4units | pair_abba at 4 units per side | `D A B B A A B B A D` | G1 G2 D1 D2 S B |
 
 The default size is the op-amp's NMOS input pair, 216 um2 of gate area per side (two units of 60 um by 1.8 um). Units abut, so neighbouring units share a source diffusion. A dummy (D) has its drain and source on S and its gate on B, which holds it off without shorting the tail S to the substrate. The cell sits in a closed ptap ring, which is port B. The ports are labelled on Metal2 (G1, G2, D1, D2, S) and on the ring's Metal1 (B).
 
@@ -39,13 +40,24 @@ laygo2 imports numpy and matplotlib without declaring them, so its environment i
 
 | step | command | writes |
 | --- | --- | --- |
-| catalogue | `klayout -zz -r layout/catalogue.py` | build/catalogue/VARIANT.json: outline, diffusion strips and gates of each PCell variant |
+| catalogue | `klayout -zz -r layout/catalogue.py -rd cells="CELL NAME=VALUE ...;CELL ..."` | build/catalogue/VARIANT.json: outline, diffusion strips and gates of each PCell variant that the named cells use |
 | place and route | `.venv-laygo2/bin/python -m drape.build CELL` | build/layout/CELL.json: devices with PCell parameters and transforms, wires, vias, labels |
 | realise | `klayout -zz -r layout/realize.py` | build/gds/CELL.gds |
-| netlist | `.venv/bin/python -m drape.netlist CELL` | cells/CELL.spice (committed, marked as generated) |
+| netlist | `.venv/bin/python -m drape.netlist CELL` | build/netlist/CELL.spice, which sign-off reads |
 | sign-off | `signoff run signoff/primitives.toml` | build/signoff/primitives/report.json |
 
-`--set NAME=VALUE` changes a parameter of drape.build and drape.netlist from its default (for example `--set units_per_side=4`). A parameter that the kit cannot draw (an odd unit count, a finger below 0.30 um, a length below the device's minimum, an unknown device or kit) stops the step with an error, and nothing is written. The catalogue step describes the variants of the default sizes only, so drape.build with a changed size stops at the missing catalogue entry.
+`--set NAME=VALUE` changes a parameter of drape.build and drape.netlist from the cell's own size, for example `--set units_per_side=4` or `--set w=30u`. A length is given in um, with or without the suffix u. A value that is not a number where one belongs, an unknown parameter, or a size that the kit cannot draw (an odd unit count, a finger below 0.30 um or off the 10 nm grid, a length below the device's minimum, an unknown device or kit) stops the step with an error that names the parameter, and nothing is written.
+
+The catalogue step describes the unit variants of the cells that it is asked for, at any size, so a size of your own takes the same settings in both steps:
+
+```
+klayout -zz -r layout/catalogue.py -rd out=build/catalogue -rd "cells=pair_abba w=30u l=2u"
+.venv-laygo2/bin/python -m drape.build --set w=30u --set l=2u pair_abba
+```
+
+From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_pair(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size.
+
+The netlists that sign-off reads are written to build/netlist/. Their committed copies in cells/ are for users of the library, and signoff's rebuilt check holds each equal to the one just written, so a generator change must come with `make cells`, which copies the new netlists into cells/.
 
 The JSON bridge exists because laygo2 0.6.9 cannot evaluate KLayout PCells. laygo2 owns the placement grid (at the finger pitch that the catalogue step reads from the PCell, 2.18 um for l = 1.8 um) and the Metal1 and Metal2 routing grid, with its wires and via positions. It is not used for three points, where klayout.db or plain rectangles serve instead:
 
@@ -59,7 +71,7 @@ Note that laygo2 stores a routed wire as its centre line with extensions on both
 
 ## Sign-off and open items
 
-signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells and asks for RC extraction. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
+signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells, asks for RC extraction and holds the committed netlists equal to the built ones. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
 
 The plan expected signoff's LVS to drop a shorted dummy. It drops a device only when its drain, gate and source share one net, and a dummy whose gate is on B is kept, so the schematic lists the dummies as devices.
 
