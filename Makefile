@@ -8,7 +8,7 @@ PYTHON ?= python3.11
 VENV := .venv
 LAYGO_VENV := .venv-laygo2
 space := $(subst ,, )
-CELLS := pair_abba pair_abba_4units
+CELLS := pair_abba pair_abba_4units pair_cc2d mirror_n1to4 mirror_p1to4 device_array
 
 CATALOGUE := build/catalogue/.done
 LAYOUTS := $(CELLS:%=build/layout/%.json)

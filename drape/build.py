@@ -14,13 +14,15 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect
 from laygo2.object.template import NativeInstanceTemplate
 
-from drape.cells import CELLS, CellError, make_cell
+from drape.cells import CELLS, DUMMY, CellError, make_cell
 
 # drawing distances, nm
 STRAP_HEIGHT = 440
 CONTACT = 160
 GATE_BAR_ENCLOSURE = 90
 TRACK_WIDTH_SD = 1500
+TRACK_SPACE_SD = 400
+TRACK_WIDTH_MIN = 300  # Via1 with its Metal2 end cover
 TRACK_WIDTH_G = 500
 TRACK_SPACE_G = 400
 STUB_WIDTH = 300
@@ -30,6 +32,11 @@ RING_CLEARANCE = 1000
 RING_WIDTH = 700
 RING_METAL_WIDTH = 500
 RING_IMPLANT_MARGIN = 200
+NWELL_ENCLOSURE = 620
+ROW_GAP = 1000
+COLUMN_WIDTH = 400
+COLUMN_PITCH = 1000
+LABEL_OFFSET = 2000
 
 
 def load_catalogue(folder, variant):
@@ -124,7 +131,7 @@ def via_template(name):
     return NativeInstanceTemplate(libname="drape", cellname=name)
 
 
-def ring(drawing, inner, net, implant):
+def ring(drawing, inner, net, implant=None):
     """Closed tap ring around the inner box: Activ, implant, contacts and Metal1."""
     x0, y0, x1, y1 = inner
     w = RING_WIDTH
@@ -137,8 +144,9 @@ def ring(drawing, inner, net, implant):
     inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
     for side in sides:
         drawing.rect("Activ", side, net)
-        drawing.rect(implant, (side[0] - RING_IMPLANT_MARGIN, side[1] - RING_IMPLANT_MARGIN,
-                               side[2] + RING_IMPLANT_MARGIN, side[3] + RING_IMPLANT_MARGIN))
+        if implant:
+            drawing.rect(implant, (side[0] - RING_IMPLANT_MARGIN, side[1] - RING_IMPLANT_MARGIN,
+                                   side[2] + RING_IMPLANT_MARGIN, side[3] + RING_IMPLANT_MARGIN))
     metal = [
         (x0 - w + inset, y0 - w + inset, x1 + w - inset, y0 - inset),
         (x0 - w + inset, y1 + inset, x1 + w - inset, y1 + w - inset),
@@ -155,54 +163,106 @@ def ring(drawing, inner, net, implant):
     return (x0 - w, y0 - w, x1 + w, y1 + w)
 
 
-def build_pair(pair, catalogue):
-    entry = load_catalogue(catalogue, pair.unit.variant)
+def ring_substrate(drawing, inner, net):
+    """ptap ring of an NMOS cell."""
+    return ring(drawing, inner, net, "pSD")
+
+
+def ring_nwell(drawing, inner, net):
+    """ntap ring of a PMOS cell, with the n-well under the whole cell."""
+    outer = ring(drawing, inner, net)
+    x0, y0, x1, y1 = outer
+    margin = NWELL_ENCLOSURE
+    drawing.rect("NWell", (x0 - margin, y0 - margin, x1 + margin, y1 + margin))
+    return outer
+
+
+RINGS = {"substrate": ring_substrate, "nwell": ring_nwell}
+
+
+def row_tracks(cell, row):
+    """Metal2 nets over the diffusion and above the gate strap of one row, bottom first."""
+    diffusion, gates = [], []
+    for slot in row:
+        drain, gate, source = cell.nets(slot, row)
+        for net in (source, drain):
+            if net not in diffusion:
+                diffusion.append(net)
+        if slot != DUMMY and gate not in gates:
+            gates.append(gate)
+    return diffusion, gates
+
+
+def build_array(cell, catalogue):
+    """Rows of abutted units with Metal2 tracks, joined across rows on Metal3, inside a closed ring."""
+    entry = load_catalogue(catalogue, cell.unit.variant)
     template = unit_template(entry)
     pitch = entry["finger_pitch"]
-    ng = pair.unit.ng
+    ng = cell.unit.ng
     activ = entry["activ"]
     strips = entry["strips"]
     gates = entry["gates"]
+    bbox = entry["bbox"]
     strip_center = (strips[0][0] + strips[0][2]) // 2
-    top = activ[3]
-    slots = len(pair.pattern)
+    height = activ[3] - activ[1]
+    slots = max(len(row) for row in cell.rows)
+    last_column = slots * ng
 
-    # place the units on the finger pitch, so neighbours share a diffusion
-    placement = PlacementGrid(
-        name="fingers",
-        vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[0]),
-        hgrid=OneDimGrid(name="y", scope=[0, 100000], elements=[0]),
-    )
-    drawing = Drawing(pair.name)
-    names = {"A": 0, "B": 0, "D": 0}
-    units = []
-    for slot_index, slot in enumerate(pair.pattern):
-        names[slot] += 1
-        inst = template.generate(name=f"{slot}{names[slot]}", params={"pcell": entry["params"], "variant": entry["variant"]})
-        drawing.design.place(inst=inst, grid=placement, mn=[slot_index * ng, 0])
-        units.append((slot, inst))
-
-    # lay out the tracks, source and drains over the devices and gates above them
+    # stack the rows bottom first, each with its tracks, gate strap and gate tracks
     strap_y0 = gates[0][3]
     strap_y1 = strap_y0 + STRAP_HEIGHT
     contact_y0 = strap_y0 + (STRAP_HEIGHT - CONTACT) // 2
     bar_y0 = contact_y0 - GATE_BAR_ENCLOSURE
     bar_y1 = contact_y0 + CONTACT + GATE_BAR_ENCLOSURE
-    band = (top - activ[1]) // 3
-    y_s = activ[1] + band // 2
-    y_d1 = y_s + band
-    y_d2 = y_d1 + band
-    y_g1 = bar_y1 + TRACK_SPACE_G + TRACK_WIDTH_G // 2
-    y_g2 = y_g1 + TRACK_WIDTH_G + TRACK_SPACE_G
-    y_bar = (bar_y0 + bar_y1) // 2
-    rows = {"S": 0, "D1": 1, "D2": 2, "bar": 3, "G1": 4, "G2": 5}
-    heights = [y_s, y_d1, y_d2, y_bar, y_g1, y_g2]
-    widths = [TRACK_WIDTH_SD] * 3 + [bar_y1 - bar_y0, TRACK_WIDTH_G, TRACK_WIDTH_G]
+    layouts = []
+    origin = 0
+    for row in reversed(cell.rows):
+        diffusion, gate_nets = row_tracks(cell, row)
+        band = height // len(diffusion) // 20 * 20
+        width = min(TRACK_WIDTH_SD, band - TRACK_SPACE_SD)
+        if width < TRACK_WIDTH_MIN:
+            raise CellError(
+                f"{cell.name}: {len(diffusion)} tracks do not fit over a {height / 1000:g} um finger; "
+                f"widen the finger to {len(diffusion) * (TRACK_WIDTH_MIN + TRACK_SPACE_SD) / 1000:g} um"
+            )
+        tracks = [("sd", net, origin + activ[1] + band * index + band // 2, width)
+                  for index, net in enumerate(diffusion)]
+        tracks.append(("bar", None, origin + (bar_y0 + bar_y1) // 2, bar_y1 - bar_y0))
+        y = origin + bar_y1 + TRACK_SPACE_G + TRACK_WIDTH_G // 2
+        for net in gate_nets:
+            tracks.append(("gate", net, y, TRACK_WIDTH_G))
+            y += TRACK_WIDTH_G + TRACK_SPACE_G
+        top = tracks[-1][2] + tracks[-1][3] // 2
+        layouts.append({"row": row, "origin": origin, "tracks": tracks, "top": top})
+        origin = top + ROW_GAP - bbox[1]
+    layouts.reverse()
+
+    # place the units on the finger pitch, so neighbours share a diffusion
+    placement = PlacementGrid(
+        name="fingers",
+        vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[0]),
+        hgrid=OneDimGrid(name="y", scope=[0, origin], elements=sorted(item["origin"] for item in layouts)),
+    )
+    drawing = Drawing(cell.name)
+    counts = {}
+    for row_index, item in enumerate(layouts):
+        item["units"] = []
+        level = len(layouts) - 1 - row_index
+        for slot_index, slot in enumerate(item["row"]):
+            counts[slot] = counts.get(slot, 0) + 1
+            inst = template.generate(name=f"{slot}{counts[slot]}",
+                                     params={"pcell": entry["params"], "variant": entry["variant"]})
+            drawing.design.place(inst=inst, grid=placement, mn=[slot_index * ng, level])
+            item["units"].append((slot, inst))
+
+    # one routing grid holds the tracks of every row
+    heights = [y for item in reversed(layouts) for _, _, y, _ in item["tracks"]]
+    widths = [w for item in reversed(layouts) for _, _, _, w in item["tracks"]]
     via = via_template("via1")
     routing = RoutingGrid(
         name="m1m2",
         vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[strip_center]),
-        hgrid=OneDimGrid(name="y", scope=[0, 100000], elements=heights),
+        hgrid=OneDimGrid(name="y", scope=[0, origin], elements=heights),
         vwidth=CM([STUB_WIDTH]),
         hwidth=CM(widths),
         vextension=CM([0]),
@@ -214,84 +274,127 @@ def build_pair(pair, catalogue):
         viamap=CMA(elements=[[via] * len(heights)], dtype=object),
         primary_grid="horizontal",
     )
+    for item in layouts:
+        base = heights.index(item["tracks"][0][2])
+        item["index"] = {(kind, net): base + offset for offset, (kind, net, _, _) in enumerate(item["tracks"])}
 
-    def add_via(column, row, half_width, net):
-        placed = drawing.design.via(grid=routing, mn=[column, rows[row]])
+    def add_via(column, track, half_width, net):
+        placed = drawing.design.via(grid=routing, mn=[column, track])
         placed = placed[0] if isinstance(placed, list) else placed
         x, y = (int(v) for v in placed.xy)
-        half_height = widths[rows[row]] // 2
+        half_height = widths[track] // 2
         placed.params = {"box": [x - half_width, y - half_height, x + half_width, y + half_height], "net": net}
 
-    last_column = slots * ng
-    for net in ("S", "D1", "D2"):
-        drawing.design.route(grid=routing, mn=[[0, rows[net]], [last_column, rows[net]]])
+    # inner edge of the ring, around the thick oxide and the top row's gate tracks
+    first_origin = int(layouts[-1]["units"][0][1].xy[0])
+    last_origin = max(int(item["units"][-1][1].xy[0]) for item in layouts)
+    oxide = (first_origin + bbox[0], layouts[-1]["origin"] + bbox[1],
+             last_origin + bbox[2], layouts[0]["origin"] + strap_y1 + THICK_OXIDE_MARGIN)
+    inner = (oxide[0] - RING_CLEARANCE, oxide[1] - RING_CLEARANCE,
+             oxide[2] + RING_CLEARANCE, max(oxide[3], layouts[0]["top"]) + RING_CLEARANCE)
+    ring_left = inner[0] - RING_WIDTH // 2
+    ring_right = inner[2] + RING_WIDTH // 2
+    tie = STUB_WIDTH // 2
 
-    # connect the diffusion strips to their tracks
-    drain_of = {"A": "D1", "B": "D2", "D": "S"}
-    for slot_index, (slot, inst) in enumerate(units):
-        for finger in range(ng + 1):
-            if slot_index > 0 and finger == 0:
+    for item in layouts:
+        row, index, units = item["row"], item["index"], item["units"]
+        active = any(slot != DUMMY for slot in row)
+
+        # run the tracks; a row of dummies ties its track to the ring on both sides
+        for kind, net, y, width in item["tracks"]:
+            if kind == "bar":
                 continue
-            column = slot_index * ng + finger
-            net = "S" if finger % 2 == 0 else drain_of[slot]
-            add_via(column, net, STRIP_VIA_WIDTH // 2, net)
+            if active:
+                track = index[kind, net]
+                drawing.design.route(grid=routing, mn=[[0, track], [last_column, track]])
+            else:
+                drawing.rect("Metal2", (ring_left - tie, y - width // 2, ring_right + tie, y + width // 2), net)
+                for x in (ring_left, ring_right):
+                    drawing.fill("via1", (x - tie, y - width // 2, x + tie, y + width // 2), net)
 
-    # strap and contact the gates of every unit
-    gate_net = {"A": "G1", "B": "G2", "D": "B"}
-    for slot_index, (slot, inst) in enumerate(units):
-        origin = int(inst.xy[0])
-        x0 = origin + gates[0][0]
-        x1 = origin + gates[-1][2]
-        net = gate_net[slot]
-        drawing.rect("GatPoly", (x0, strap_y0, x1, strap_y1), net)
-        drawing.fill("cont", (x0, strap_y0, x1, strap_y1), net)
-        drawing.rect("Metal1", (x0 + GATE_BAR_ENCLOSURE, bar_y0, x1 - GATE_BAR_ENCLOSURE, bar_y1), net)
+        # connect the diffusion strips to their tracks
+        for slot_index, (slot, inst) in enumerate(units):
+            drain, gate, source = cell.nets(slot, row)
+            for finger in range(ng + 1):
+                if slot_index > 0 and finger == 0:
+                    continue
+                net = source if finger % 2 == 0 else drain
+                add_via(slot_index * ng + finger, index["sd", net], STRIP_VIA_WIDTH // 2, net)
+
+        # strap and contact the gates of every unit
+        y_origin = item["origin"]
+        spans = {}
+        middle = ng // 2
+        for slot_index, (slot, inst) in enumerate(units):
+            drain, gate, source = cell.nets(slot, row)
+            x_origin = int(inst.xy[0])
+            x0 = x_origin + gates[0][0]
+            x1 = x_origin + gates[-1][2]
+            drawing.rect("GatPoly", (x0, y_origin + strap_y0, x1, y_origin + strap_y1), gate)
+            drawing.fill("cont", (x0, y_origin + strap_y0, x1, y_origin + strap_y1), gate)
+            bar = [x0 + GATE_BAR_ENCLOSURE, y_origin + bar_y0, x1 - GATE_BAR_ENCLOSURE, y_origin + bar_y1]
+            if slot == DUMMY:
+                # hold a dummy off by running its gate bar into the ring beside it
+                if slot_index == 0 or not active:
+                    bar[0] = ring_left - tie
+                if slot_index == len(units) - 1 or not active:
+                    bar[2] = ring_right + tie
+                if 0 < slot_index < len(units) - 1 and active:
+                    raise CellError(f"{cell.name}: a dummy inside a row of devices has no way to the ring")
+            drawing.rect("Metal1", bar, gate)
+            if slot != DUMMY:
+                column = slot_index * ng + middle
+                drawing.design.route(grid=routing, mn=[[column, index["bar", None]], [column, index["gate", gate]]])
+                add_via(column, index["gate", gate], STUB_WIDTH // 2, gate)
+                spans.setdefault(gate, []).append(column)
+        for net, columns in spans.items():
+            if len(columns) > 1:
+                track = index["gate", net]
+                drawing.design.route(grid=routing, mn=[[min(columns), track], [max(columns), track]])
 
     # cover devices and straps with thick gate oxide
-    bbox = entry["bbox"]
-    last_origin = int(units[-1][1].xy[0])
-    oxide = (bbox[0], bbox[1], last_origin + bbox[2], strap_y1 + THICK_OXIDE_MARGIN)
     drawing.rect("ThickGateOx", oxide)
 
-    # close the substrate ring around everything
-    inner = (
-        oxide[0] - RING_CLEARANCE,
-        oxide[1] - RING_CLEARANCE,
-        oxide[2] + RING_CLEARANCE,
-        y_g2 + TRACK_WIDTH_G // 2 + RING_CLEARANCE,
-    )
-    outer = ring(drawing, inner, "B", "pSD")
-    ring_metal_y = inner[3] + RING_WIDTH // 2
+    # close the ring around everything
+    outer = RINGS[cell.ring](drawing, inner, cell.ring_net)
 
-    # tie active gates to their tracks and dummy gates to the ring
-    middle = ng // 2
-    spans = {"G1": [], "G2": []}
-    for slot_index, (slot, inst) in enumerate(units):
-        column = slot_index * ng + middle
-        x = int(inst.xy[0]) + strips[middle][0] + (strips[middle][2] - strips[middle][0]) // 2
-        if slot == "D":
-            drawing.rect("Metal1", (x - STUB_WIDTH // 2, bar_y0, x + STUB_WIDTH // 2, ring_metal_y), "B")
-            continue
-        net = gate_net[slot]
-        drawing.design.route(grid=routing, mn=[[column, rows["bar"]], [column, rows[net]]])
-        add_via(column, net, STUB_WIDTH // 2, net)
-        spans[net].append(column)
-    for net, columns in spans.items():
-        drawing.design.route(grid=routing, mn=[[min(columns), rows[net]], [max(columns), rows[net]]])
-
-    # label the ports at the middle of each track, and B on the ring
+    # join the tracks of a net that has more than one, on Metal3 columns near the middle
     x_middle = (inner[0] + inner[2]) // 2
-    for net, y in (("S", y_s), ("D1", y_d1), ("D2", y_d2), ("G1", y_g1), ("G2", y_g2)):
-        drawing.label("Metal2", net, (x_middle, y))
-    drawing.label("Metal1", "B", (x_middle, ring_metal_y))
+    places = {}
+    for item in layouts:
+        for kind, net, y, width in item["tracks"]:
+            if kind != "bar" and net != cell.ring_net:
+                places.setdefault(net, []).append((y, width))
+    joined = [net for net in cell.ports if len(places.get(net, [])) > 1]
+    for number, net in enumerate(joined):
+        offset = (number + 1) // 2 * COLUMN_PITCH * (1 if number % 2 else -1)
+        x = x_middle + offset + COLUMN_PITCH // 2 * (len(joined) % 2 == 0)
+        low = min(y - width // 2 for y, width in places[net])
+        high = max(y + width // 2 for y, width in places[net])
+        half = COLUMN_WIDTH // 2
+        drawing.rect("Metal3", (x - half, low, x + half, high), net)
+        for y, width in places[net]:
+            drawing.fill("via2", (x - half, y - width // 2, x + half, y + width // 2), net)
 
+    # label the ports on the lowest track of each net, and the ring's net on the ring
+    for net in cell.ports:
+        if net == cell.ring_net:
+            drawing.label("Metal1", net, (x_middle, inner[3] + RING_WIDTH // 2))
+        elif net in places:
+            y, _ = min(places[net])
+            drawing.label("Metal2", net, (x_middle - COLUMN_PITCH * (len(joined) + 1) // 2 - LABEL_OFFSET, y))
+        else:
+            raise CellError(f"{cell.name}: port {net} has no track")
+
+    groups = {letter: [gate, drain] for letter, drain, gate in cell.devices}
     extra = {
-        "ports": list(pair.ports),
-        "pattern": list(pair.pattern),
+        "ports": list(cell.ports),
+        "pattern": list(cell.pattern),
+        "rows": ["".join(row) for row in cell.rows],
         "outline": [int(v) for v in outer],
-        "groups": {"A": ["G1", "D1"], "B": ["G2", "D2"]},
+        "groups": groups,
     }
-    return drawing.to_json(pair, extra)
+    return drawing.to_json(cell, extra)
 
 
 def main(argv=None):
@@ -306,7 +409,7 @@ def main(argv=None):
     out = Path(args.out)
     try:
         cells = [make_cell(name, args.set) for name in names]
-        drawings = [(cell, build_pair(cell, args.catalogue)) for cell in cells]
+        drawings = [(cell, build_array(cell, args.catalogue)) for cell in cells]
     except CellError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

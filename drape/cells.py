@@ -93,18 +93,64 @@ def make_unit(device, w, l, ng):
     return Unit(device, float(w), float(l), ng)
 
 
+DUMMY = "D"
+
+
 @dataclass(frozen=True)
-class Pair:
-    """A differential pair in one row of unit slots; D is a dummy."""
+class Array:
+    """Unit slots in rows, top row first; D is a dummy and every other letter a device."""
 
     name: str
     unit: Unit
-    pattern: tuple
-    ports: tuple = ("G1", "G2", "D1", "D2", "S", "B")
+    rows: tuple
+    devices: tuple
+    ports: tuple
+    source: str = "S"
+    ring_net: str = "B"
+
+    @property
+    def pattern(self):
+        return tuple(slot for row in self.rows for slot in row)
 
     @property
     def pattern_text(self):
-        return " ".join(self.pattern)
+        return " / ".join(" ".join(row) for row in self.rows)
+
+    @property
+    def ring(self):
+        return "substrate" if self.unit.kind.polarity == "n" else "nwell"
+
+    def nets(self, slot, row):
+        """Drain, gate and source of a slot in the given row."""
+        if slot != DUMMY:
+            drain, gate = dict((letter, (d, g)) for letter, d, g in self.devices)[slot]
+            return drain, gate, self.source
+        # a dummy beside a device shares its source diffusion; one in a row of dummies is on the ring
+        if any(other != DUMMY for other in row):
+            return self.source, self.ring_net, self.source
+        return self.ring_net, self.ring_net, self.ring_net
+
+
+def whole_number(name, value, least, even=False):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise CellError(f"{name} {value!r} is not a whole number")
+    if value < least or (even and value % 2):
+        kind = "an even count" if even else "a count"
+        raise CellError(f"{name} = {value}: {kind} of {least} or more is needed")
+    return value
+
+
+def unit_of_polarity(cell, device, w, l, ng, polarity, kit):
+    check_kit(kit)
+    unit = make_unit(device, w, l, ng)
+    if unit.kind.polarity != polarity:
+        wanted = {"n": "NMOS", "p": "PMOS"}[polarity]
+        raise CellError(f"{cell} is drawn with {wanted} devices; {device} is not {wanted}")
+    return unit
+
+
+PAIR_PORTS = ("G1", "G2", "D1", "D2", "S", "B")
+PAIR_DEVICES = (("A", "D1", "G1"), ("B", "D2", "G2"))
 
 
 def abba_pattern(units_per_side):
@@ -115,22 +161,98 @@ def abba_pattern(units_per_side):
             f"units per side = {units_per_side}: an ABBA pair needs an even count of 2 or more"
         )
     body = ["A", "B", "B", "A"] * (units_per_side // 2)
-    return tuple(["D"] + body + ["D"])
+    return tuple([DUMMY] + body + [DUMMY])
 
 
 def pair_abba(device="sg13_hv_nmos", w=60.0, l=1.8, ng=8, units_per_side=2, kit=KIT):
     """Common-centroid NMOS pair `D A B B A D`; the default is the op-amp's input pair."""
-    check_kit(kit)
-    unit = make_unit(device, w, l, ng)
-    if unit.kind.polarity != "n":
-        raise CellError(f"pair_abba is an NMOS pair in a substrate ring; {device} is not NMOS")
-    return Pair("pair_abba", unit, abba_pattern(units_per_side))
+    unit = unit_of_polarity("pair_abba", device, w, l, ng, "n", kit)
+    return Array("pair_abba", unit, (abba_pattern(units_per_side),), PAIR_DEVICES, PAIR_PORTS)
+
+
+def cc2d_rows(units_per_side):
+    if not isinstance(units_per_side, int) or isinstance(units_per_side, bool):
+        raise CellError(f"units per side {units_per_side!r} is not a whole number")
+    if units_per_side < 2 or units_per_side % 2:
+        raise CellError(
+            f"units per side = {units_per_side}: a cross-coupled pair needs an even count of 2 or more"
+        )
+    top = ("A", "B") * (units_per_side // 2)
+    return ((DUMMY,) + top + (DUMMY,), (DUMMY,) + top[::-1] + (DUMMY,))
+
+
+def pair_cc2d(device="sg13_hv_pmos", w=60.0, l=1.8, ng=8, units_per_side=2, kit=KIT):
+    """Cross-coupled PMOS pair in two rows, `D A B D / D B A D`, in an n-well ring (B)."""
+    unit = unit_of_polarity("pair_cc2d", device, w, l, ng, "p", kit)
+    return Array("pair_cc2d", unit, cc2d_rows(units_per_side), PAIR_DEVICES, PAIR_PORTS)
+
+
+def palindrome(counts):
+    """One row in which every letter's centroid is the middle slot, or None."""
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        return None
+    halves = {letter: count // 2 for letter, count in counts.items()}
+    total = sum(halves.values())
+    # spread each letter evenly over the half row, the rarer letters nearer the middle
+    order = sorted(halves, key=lambda letter: (halves[letter], letter))
+    half = [None] * total
+    free = list(range(total))
+    for letter in order:
+        count = halves[letter]
+        picks = [free[len(free) - 1 - round((index + 0.5) * len(free) / count - 0.5)] for index in range(count)]
+        for place in picks:
+            half[place] = letter
+        free = [place for place in free if place not in picks]
+    middle = odd
+    return tuple(half) + tuple(middle) + tuple(reversed(half))
+
+
+def mirror(device="sg13_hv_nmos", w=4.0, l=4.0, ng=2, ratio=4, reference_units=1, kit=KIT):
+    """Interdigitated current mirror: A is the diode-connected reference, B the output."""
+    polarity = DEVICES[device].polarity if device in DEVICES else "n"
+    name = f"mirror_{polarity}"
+    unit = unit_of_polarity(name, device, w, l, ng, polarity, kit)
+    whole_number("ratio", ratio, 1)
+    whole_number("reference units", reference_units, 1)
+    counts = {"A": reference_units, "B": ratio * reference_units}
+    body = palindrome(counts)
+    if body is None:
+        raise CellError(
+            f"ratio = {ratio} with {reference_units} reference units gives {counts['A']} and {counts['B']} "
+            f"units, which no common-centroid row holds; use an even count of reference units"
+        )
+    devices = (("A", "IN", "IN"), ("B", "OUT", "IN"))
+    return Array(name, unit, ((DUMMY,) + body + (DUMMY,),), devices, ("IN", "OUT", "S", "B"))
+
+
+def device_array(device="sg13_hv_nmos", w=10.0, l=1.0, ng=2, rows="AB/BA", kit=KIT):
+    """Devices on a grid of units, with a dummy row above and below and a dummy at each row end."""
+    polarity = DEVICES[device].polarity if device in DEVICES else "n"
+    unit = unit_of_polarity("device_array", device, w, l, ng, polarity, kit)
+    inner = tuple(tuple(row.strip()) for row in rows.split("/"))
+    if not inner or not all(inner) or len({len(row) for row in inner}) != 1:
+        raise CellError(f"rows = {rows!r}: give rows of equal length, separated by /")
+    letters = sorted({slot for row in inner for slot in row})
+    bad = [letter for letter in letters if not ("A" <= letter <= "Z") or letter == DUMMY]
+    if bad:
+        raise CellError(f"rows = {rows!r}: devices are the capital letters other than {DUMMY}, not {bad}")
+    columns = len(inner[0]) + 2
+    full = (DUMMY,) * columns
+    grid = (full,) + tuple((DUMMY,) + row + (DUMMY,) for row in inner) + (full,)
+    devices = tuple((letter, f"D{letter}", f"G{letter}") for letter in letters)
+    ports = tuple(net for letter in letters for net in (f"D{letter}", f"G{letter}")) + ("S", "B")
+    return Array("device_array", unit, grid, devices, ports)
 
 
 # cell name: generator and the parameters that differ from its defaults
 CELLS = {
     "pair_abba": (pair_abba, {}),
     "pair_abba_4units": (pair_abba, {"units_per_side": 4}),
+    "pair_cc2d": (pair_cc2d, {}),
+    "mirror_n1to4": (mirror, {"device": "sg13_hv_nmos", "w": 6.0, "l": 4.0}),
+    "mirror_p1to4": (mirror, {"device": "sg13_hv_pmos", "w": 12.0, "l": 4.0}),
+    "device_array": (device_array, {}),
 }
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from drape.cells import pair_abba
-from drape.netlist import main, pair_lines
+from drape.netlist import main, cell_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,7 +27,7 @@ def length(text):
 
 def test_port_order():
     # find the subckt line of the default pair
-    lines = pair_lines(pair_abba())
+    lines = cell_lines(pair_abba())
     header = [line for line in lines if line.startswith(".subckt")]
     print(f"subckt: {header}")
     assert header == [".subckt pair_abba G1 G2 D1 D2 S B"]
@@ -37,7 +37,7 @@ def test_port_order():
 def test_one_instance_per_slot(units_per_side, slots):
     # list the instances in the order of the slots
     pair = pair_abba(units_per_side=units_per_side)
-    lines = instances(pair_lines(pair))
+    lines = instances(cell_lines(pair))
     print(f"units per side {units_per_side}: {len(lines)} instances for {pair.pattern_text}")
     assert len(lines) == slots
     assert [line[1] for line in lines] == list(pair.pattern)
@@ -51,7 +51,7 @@ def test_one_instance_per_slot(units_per_side, slots):
 def test_instances_carry_unit_size(units_per_side, slots):
     pair = pair_abba(units_per_side=units_per_side)
     unit = pair.unit
-    for line in instances(pair_lines(pair)):
+    for line in instances(cell_lines(pair)):
         # refuse a multiplier, since every unit is its own instance
         assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
 
