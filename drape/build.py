@@ -23,6 +23,7 @@ GATE_BAR_ENCLOSURE = 90
 TRACK_WIDTH_SD = 1500
 TRACK_SPACE_SD = 400
 TRACK_WIDTH_MIN = 300  # Via1 with its Metal2 end cover
+TRACK_DROP = 600
 TRACK_WIDTH_G = 500
 TRACK_SPACE_G = 400
 STUB_WIDTH = 300
@@ -215,33 +216,41 @@ def build_array(cell, catalogue):
     bar_y0 = contact_y0 - GATE_BAR_ENCLOSURE
     bar_y1 = contact_y0 + CONTACT + GATE_BAR_ENCLOSURE
     layouts = []
-    origin = 0
+    previous_top = -ROW_GAP
     for row in reversed(cell.rows):
         diffusion, gate_nets = row_tracks(cell, row)
         band = height // len(diffusion) // 20 * 20
         width = min(TRACK_WIDTH_SD, band - TRACK_SPACE_SD)
-        if width < TRACK_WIDTH_MIN:
-            raise CellError(
-                f"{cell.name}: {len(diffusion)} tracks do not fit over a {height / 1000:g} um finger; "
-                f"widen the finger to {len(diffusion) * (TRACK_WIDTH_MIN + TRACK_SPACE_SD) / 1000:g} um"
-            )
-        tracks = [("sd", net, origin + activ[1] + band * index + band // 2, width)
-                  for index, net in enumerate(diffusion)]
-        tracks.append(("bar", None, origin + (bar_y0 + bar_y1) // 2, bar_y1 - bar_y0))
-        y = origin + bar_y1 + TRACK_SPACE_G + TRACK_WIDTH_G // 2
+
+        # source and drain tracks over the diffusion, or below the row where the finger is too narrow
+        if width >= TRACK_WIDTH_MIN:
+            offsets = [("sd", net, activ[1] + band * index + band // 2, width) for index, net in enumerate(diffusion)]
+        else:
+            offsets = [("sd", net, activ[1] - TRACK_DROP - TRACK_WIDTH_G // 2 - index * (TRACK_WIDTH_G + TRACK_SPACE_G),
+                        TRACK_WIDTH_G) for index, net in enumerate(diffusion)]
+            offsets.reverse()
+            offsets.append(("strip", None, (activ[1] + activ[3]) // 2, STUB_WIDTH))
+        offsets.append(("bar", None, (bar_y0 + bar_y1) // 2, bar_y1 - bar_y0))
+        y = bar_y1 + TRACK_SPACE_G + TRACK_WIDTH_G // 2
         for net in gate_nets:
-            tracks.append(("gate", net, y, TRACK_WIDTH_G))
+            offsets.append(("gate", net, y, TRACK_WIDTH_G))
             y += TRACK_WIDTH_G + TRACK_SPACE_G
+
+        # stack the row above the previous one
+        below = max(-bbox[1], -(offsets[0][2] - offsets[0][3] // 2))
+        origin = previous_top + ROW_GAP + below
+        tracks = [(kind, net, origin + y, w) for kind, net, y, w in offsets]
         top = tracks[-1][2] + tracks[-1][3] // 2
-        layouts.append({"row": row, "origin": origin, "tracks": tracks, "top": top})
-        origin = top + ROW_GAP - bbox[1]
+        layouts.append({"row": row, "origin": origin, "tracks": tracks, "top": top, "bottom": origin - below})
+        previous_top = top
     layouts.reverse()
+    extent = previous_top + ROW_GAP
 
     # place the units on the finger pitch, so neighbours share a diffusion
     placement = PlacementGrid(
         name="fingers",
         vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[0]),
-        hgrid=OneDimGrid(name="y", scope=[0, origin], elements=sorted(item["origin"] for item in layouts)),
+        hgrid=OneDimGrid(name="y", scope=[0, extent], elements=sorted(item["origin"] for item in layouts)),
     )
     drawing = Drawing(cell.name)
     counts = {}
@@ -262,7 +271,7 @@ def build_array(cell, catalogue):
     routing = RoutingGrid(
         name="m1m2",
         vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[strip_center]),
-        hgrid=OneDimGrid(name="y", scope=[0, origin], elements=heights),
+        hgrid=OneDimGrid(name="y", scope=[0, extent], elements=heights),
         vwidth=CM([STUB_WIDTH]),
         hwidth=CM(widths),
         vextension=CM([0]),
@@ -290,7 +299,7 @@ def build_array(cell, catalogue):
     last_origin = max(int(item["units"][-1][1].xy[0]) for item in layouts)
     oxide = (first_origin + bbox[0], layouts[-1]["origin"] + bbox[1],
              last_origin + bbox[2], layouts[0]["origin"] + strap_y1 + THICK_OXIDE_MARGIN)
-    inner = (oxide[0] - RING_CLEARANCE, oxide[1] - RING_CLEARANCE,
+    inner = (oxide[0] - RING_CLEARANCE, layouts[-1]["bottom"] - RING_CLEARANCE,
              oxide[2] + RING_CLEARANCE, max(oxide[3], layouts[0]["top"]) + RING_CLEARANCE)
     ring_left = inner[0] - RING_WIDTH // 2
     ring_right = inner[2] + RING_WIDTH // 2
@@ -302,7 +311,7 @@ def build_array(cell, catalogue):
 
         # run the tracks; a row of dummies ties its track to the ring on both sides
         for kind, net, y, width in item["tracks"]:
-            if kind == "bar":
+            if kind in ("bar", "strip"):
                 continue
             if active:
                 track = index[kind, net]
@@ -319,7 +328,10 @@ def build_array(cell, catalogue):
                 if slot_index > 0 and finger == 0:
                     continue
                 net = source if finger % 2 == 0 else drain
-                add_via(slot_index * ng + finger, index["sd", net], STRIP_VIA_WIDTH // 2, net)
+                column = slot_index * ng + finger
+                if ("strip", None) in index:
+                    drawing.design.route(grid=routing, mn=[[column, index["strip", None]], [column, index["sd", net]]])
+                add_via(column, index["sd", net], STRIP_VIA_WIDTH // 2, net)
 
         # strap and contact the gates of every unit
         y_origin = item["origin"]
@@ -363,7 +375,7 @@ def build_array(cell, catalogue):
     places = {}
     for item in layouts:
         for kind, net, y, width in item["tracks"]:
-            if kind != "bar" and net != cell.ring_net:
+            if kind in ("sd", "gate") and net != cell.ring_net:
                 places.setdefault(net, []).append((y, width))
     joined = [net for net in cell.ports if len(places.get(net, [])) > 1]
     for number, net in enumerate(joined):

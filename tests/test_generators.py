@@ -1,0 +1,143 @@
+"""Patterns, nets and sizes of every generator"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from drape.cells import CELLS, CellError, device_array, make_cell, mirror, pair_cc2d
+from drape.netlist import cell_lines
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def centroid(cell, letter):
+    places = [(column, row) for row, slots in enumerate(cell.rows)
+              for column, slot in enumerate(slots) if slot == letter]
+    return (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))
+
+
+@pytest.mark.parametrize("name, pattern", [
+    ("pair_abba", "D A B B A D"),
+    ("pair_abba_4units", "D A B B A A B B A D"),
+    ("pair_cc2d", "D A B D / D B A D"),
+    ("mirror_n1to4", "D B B A B B D"),
+    ("mirror_p1to4", "D B B A B B D"),
+    ("device_array", "D D D D / D A B D / D B A D / D D D D"),
+])
+def test_default_patterns_are_common_centroid(name, pattern):
+    cell = make_cell(name)
+    letters = sorted({slot for slot in cell.pattern if slot != "D"})
+    centres = {letter: centroid(cell, letter) for letter in letters}
+    print(f"{name}: {cell.pattern_text}, centroids {centres}")
+    assert cell.pattern_text == pattern
+    assert len(set(centres.values())) == 1
+
+
+@pytest.mark.parametrize("ratio, reference_units, pattern", [
+    (4, 1, "D B B A B B D"),
+    (1, 2, "D B A A B D"),
+    (2, 1, "D B A B D"),
+    (4, 2, "D B B A B B B B A B B D"),
+    (8, 1, "D B B B B A B B B B D"),
+], ids=["1to4", "steering_1to1", "1to2", "2to8", "1to8"])
+def test_mirror_ratio(ratio, reference_units, pattern):
+    # the output holds ratio times the reference units, about the same centre
+    cell = mirror(ratio=ratio, reference_units=reference_units)
+    print(f"1:{ratio} with {reference_units} reference units: {cell.pattern_text}")
+    assert cell.pattern_text == pattern
+    assert cell.pattern.count("B") == ratio * cell.pattern.count("A")
+    assert centroid(cell, "A") == centroid(cell, "B")
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"ratio": 1}, "ratio = 1 with 1 reference units gives 1 and 1 units, which no common-centroid row holds"),
+    ({"ratio": 3}, "ratio = 3 with 1 reference units gives 1 and 3 units"),
+    ({"ratio": 0}, "ratio = 0: a count of 1 or more is needed"),
+    ({"reference_units": 0}, "reference units = 0: a count of 1 or more is needed"),
+    ({"device": "sg13_hv_pmos", "ng": 3}, "ng = 3: a unit needs an even finger count"),
+    ({"kit": "nokit"}, "kit 'nokit' is not supported"),
+])
+def test_mirror_refused(settings, message):
+    with pytest.raises(CellError, match=re.escape(message)) as error:
+        mirror(**settings)
+    print(f"refused {settings}: {error.value}")
+
+
+@pytest.mark.parametrize("generator, settings, message", [
+    (pair_cc2d, {"device": "sg13_hv_nmos"}, "pair_cc2d is drawn with PMOS devices; sg13_hv_nmos is not PMOS"),
+    (pair_cc2d, {"units_per_side": 3}, "units per side = 3: a cross-coupled pair needs an even count"),
+    (device_array, {"rows": "AB/B"}, "rows = 'AB/B': give rows of equal length"),
+    (device_array, {"rows": "AD/DA"}, "devices are the capital letters other than D, not ['D']"),
+    (device_array, {"rows": "ab/ba"}, "not ['a', 'b']"),
+    (device_array, {"rows": "AB//BA"}, "give rows of equal length"),
+])
+def test_array_refused(generator, settings, message):
+    with pytest.raises(CellError, match=re.escape(message)) as error:
+        generator(**settings)
+    print(f"refused {settings}: {error.value}")
+
+
+def test_cc2d_rows_cross():
+    # four units per side alternate in each row and cross between the rows
+    cell = pair_cc2d(units_per_side=4)
+    print(cell.pattern_text)
+    assert cell.pattern_text == "D A B A B D / D B A B A D"
+    assert centroid(cell, "A") == centroid(cell, "B")
+
+
+def test_device_array_ports_and_dummy_rows():
+    cell = device_array(rows="ABC/CBA/BCA")
+    print(f"{cell.pattern_text}: ports {cell.ports}")
+    assert cell.ports == ("DA", "GA", "DB", "GB", "DC", "GC", "S", "B")
+    assert cell.rows[0] == cell.rows[-1] == ("D",) * 5
+    assert all(row[0] == row[-1] == "D" for row in cell.rows)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_netlist_nets_of_every_slot(name):
+    cell = make_cell(name)
+    lines = [line for line in cell_lines(cell) if line.startswith("X")]
+    print(f"{name}: {len(lines)} instances")
+    assert len(lines) == len(cell.pattern)
+    nets = {letter: (drain, gate) for letter, drain, gate in cell.devices}
+    for line in lines:
+        drain, gate, source, bulk = line.split()[1:5]
+        assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
+        assert bulk == "B", line
+        if line[1] == "D":
+            # a dummy beside a device sits on S; one in a row of dummies is all on B
+            assert (drain, gate, source) in (("S", "B", "S"), ("B", "B", "B")), line
+        else:
+            assert (drain, gate, source) == (*nets[line[1]], "S"), line
+
+
+SWEEP = [
+    ("pair_cc2d", ["units_per_side=4"]),
+    ("pair_cc2d", ["w=20u", "l=1u", "ng=4"]),
+    ("mirror_n1to4", ["ratio=1", "reference_units=2"]),
+    ("mirror_p1to4", ["ratio=2", "w=8u"]),
+    ("device_array", ["rows=AABB/BBAA", "w=4u", "l=0.5u"]),
+    ("device_array", ["device=sg13_hv_pmos", "rows=A"]),
+]
+
+
+def test_size_sweep_builds(tmp_path, catalogue_step, realise):
+    # describe every size in one catalogue run
+    requests = [" ".join([name, *settings]) for name, settings in SWEEP]
+    result = catalogue_step(requests, tmp_path / "catalogue")
+    assert result.returncode == 0, result.stderr
+
+    # place, route and realise each
+    for index, (name, settings) in enumerate(SWEEP):
+        out = tmp_path / f"size{index}"
+        command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build",
+                   "--catalogue", str(tmp_path / "catalogue"), "--out", str(out), name]
+        for setting in settings:
+            command += ["--set", setting]
+        built = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+        print(f"{name} {settings}: {built.stdout.strip() or built.stderr.strip()}")
+        assert built.returncode == 0, built.stderr
+        done = realise(out / f"{name}.json", out / f"{name}.gds")
+        assert done.returncode == 0, done.stderr
