@@ -30,10 +30,11 @@ that holds it, and the row stays open until that key leaves the pending list.
        the dummies left out, reported 3 groups of parallel devices in the
        layout against 2 in the schematic. The schematic therefore lists every dummy
        (drain and source on S, gate on B).
-     - The lvs item of pair_abba in signoff/primitives.toml, with S and B on
-       separate ports, and tests/test_netlist.py. The mirrors are open under
-       ``release1:cell:mirror_n1to4`` and ``release1:cell:mirror_p1to4``, and
-       vos_high_v under ``opamp:spec:*``.
+     - The lvs items of pair_abba, pair_abba_4units, pair_cc2d,
+       mirror_n1to4, mirror_p1to4 and device_array in
+       signoff/primitives.toml, each with S and B on separate ports, and
+       tests/test_generators.py (the nets of every dummy). vos_high_v is open
+       under ``opamp:spec:*``.
    * - 2 X-lines and the kit's KLayout LVS reader (section 2)
      - Claimed: the kit's reader takes a device's X-line as a black box, so
        sizes go unchecked.
@@ -139,12 +140,14 @@ that holds it, and the row stays open until that key leaves the pending list.
      - A generator draws any size the kit allows: the catalogue step
        describes every variant that the named cells ask for, and a size may
        be named as a cell of its own (pair_abba_4units). Each op-amp role
-       will be such a cell; the mirror generator will take its ratio as a
-       parameter.
+       will be such a cell. The mirror generator takes the ratio and the
+       reference unit count, so the 1:1 steering mirror (``D B A A B D``) and
+       the 1:4 mirrors come from one generator.
      - pair_abba_4units in the drc, lvs and pex items of
-       signoff/primitives.toml, and tests/test_sizes.py. Not built yet:
-       ``release1:cell:mirror_n1to4`` (the ratio parameter),
-       ``release2:cell:opamp_r2r`` (the role cells).
+       signoff/primitives.toml, tests/test_sizes.py, and
+       tests/test_generators.py (mirror ratios and a size sweep through
+       build and realise). Not built yet: ``release2:cell:opamp_r2r`` (the
+       role cells).
    * - 15 The rebuilt check compared a netlist with itself (section 15)
      - The netlist step overwrote the committed netlist, so a stale one would
        land unseen.
@@ -171,18 +174,19 @@ that holds it, and the row stays open until that key leaves the pending list.
        fast corner all three can see one pair while the gm peak between them
        takes the margin below the limit.
      - high
-     - At each corner the gm_cm sweep finds the common mode of greatest gm,
-       which loopgain adds as a fourth point; the least margin and unity-gain
-       frequency of all four are reported.
+     - At first the gm_cm sweep was to find the common mode of greatest gm
+       for loopgain to add as a fourth point. Finding 13 replaced that with a
+       loopgain sweep from 0.2 V to the supply less 0.2 V in steps of at most
+       0.1 V, which holds the gm peak at every corner and reads only ports.
      - Not built yet: ``opamp:spec:*``, ``release2:cell:opamp_r2r``.
 
 Status of the covers
 --------------------
 
 The covers that run today are signoff's drc, lvs, pex and rebuilt items of
-pair_abba and pair_abba_4units and the tests in tests/, all run by
-``make test``. The op-amp, its benches,
-the other primitives, the layout checks and the faults are not built yet, so
+the six primitive cells and the tests in tests/, all run by ``make test``.
+The op-amp, its benches, cap_cmim_array, rppd_array, the layout checks and
+the faults are not built yet, so
 their rows are covered only by their pending rows, and none of those covers
 has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they
 concern is not built. The severities of R2.1 and R2.2 are the project's own

@@ -8,10 +8,25 @@ drape-cells is a library of analog layout primitives on the thick-oxide devices 
 | --- | --- | --- | --- |
 | pair_abba | sg13_hv_nmos, 2 units per side, w = 60 um, l = 1.8 um, 8 fingers a unit | `D A B B A D` | G1 G2 D1 D2 S B |
 | pair_abba_4units | pair_abba at 4 units per side | `D A B B A A B B A D` | G1 G2 D1 D2 S B |
+| pair_cc2d | sg13_hv_pmos, 2 units per side in two rows, w = 60 um, l = 1.8 um, 8 fingers a unit | `D A B D / D B A D` | G1 G2 D1 D2 S B |
+| mirror_n1to4 | sg13_hv_nmos, 1 reference and 4 output units, w = 6 um, l = 4 um, 2 fingers a unit | `D B B A B B D` | IN OUT S B |
+| mirror_p1to4 | sg13_hv_pmos, as mirror_n1to4 with w = 12 um | `D B B A B B D` | IN OUT S B |
+| device_array | sg13_hv_nmos, devices A and B on a 2 by 2 grid, w = 10 um, l = 1 um, 2 fingers a unit | `D D D D / D A B D / D B A D / D D D D` | DA GA DB GB S B |
 
-The default size is the op-amp's NMOS input pair, 216 um2 of gate area per side (two units of 60 um by 1.8 um). Units abut, so neighbouring units share a source diffusion. A dummy (D) has its drain and source on S and its gate on B, which holds it off without shorting the tail S to the substrate. The cell sits in a closed ptap ring, which is port B. The ports are labelled on Metal2 (G1, G2, D1, D2, S) and on the ring's Metal1 (B).
+A pattern is read left to right and top to bottom, with rows separated by `/`. The units of a row abut, so neighbouring units share a source diffusion, and every row has a dummy (D) at both ends. A dummy beside a device has its drain and source on S and its gate on B, which holds it off without shorting S to B. A dummy in a row of dummies has every terminal on B. The schematic lists every dummy, because signoff's LVS keeps such a device.
 
-The other cells of the plan (pair_cc2d, the 1:4 mirrors, device_array, the rings as cells of their own, cap_cmim_array, rppd_array) are not built yet. Each of them is a row of signoff/pending.
+NMOS cells sit in a closed ptap ring and PMOS cells in a closed ntap ring inside an n-well that covers the whole cell. The ring is port B in both cases, so B is the n-well net of a PMOS cell. The ports are labelled on Metal2, on the lowest track of their net, and B on the ring's Metal1. Inside a row, Metal2 tracks run over the diffusion (source and drains) and above the gate strap (gates), and Metal3 columns near the middle join the tracks of a net across rows. Where a finger is too narrow for its tracks, they run below the row instead.
+
+| generator | parameters | notes |
+| --- | --- | --- |
+| pair_abba | device, w, l, ng, units_per_side | NMOS only; units_per_side even |
+| pair_cc2d | device, w, l, ng, units_per_side | PMOS only; each row holds units_per_side units, A and B alternating and crossed between the rows |
+| mirror | device, w, l, ng, ratio, reference_units | A is the diode-connected reference (drain and gate on IN), B the outputs (drain OUT, gate IN); the row is symmetric about its middle, so the reference and output counts cannot both be odd (1:1 takes `reference_units=2`, `D B A A B D`) |
+| device_array | device, w, l, ng, rows | rows such as `AB/BA`, capital letters other than D; a full row of dummies is added above and below; device L has ports DL and GL |
+
+The defaults are the sizes that the op-amp is planned to use. The input pairs are 216 um2 of gate area per side, which puts the sigma of the hand-over offset step near the plan's 0.8 mV with the kit's mismatch coefficients. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
+
+cap_cmim_array and rppd_array are not built yet and are rows of signoff/pending.
 
 ## Set-up
 
@@ -55,7 +70,7 @@ klayout -zz -r layout/catalogue.py -rd out=build/catalogue -rd "cells=pair_abba 
 .venv-laygo2/bin/python -m drape.build --set w=30u --set l=2u pair_abba
 ```
 
-From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_pair(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size.
+From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_array(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size.
 
 The netlists that sign-off reads are written to build/netlist/. Their committed copies in cells/ are for users of the library, and signoff's rebuilt check holds each equal to the one just written, so a generator change must come with `make cells`, which copies the new netlists into cells/.
 
