@@ -8,6 +8,9 @@ PYTHON ?= python3.11
 VENV := .venv
 LAYGO_VENV := .venv-laygo2
 space := $(subst ,, )
+
+# The kit's PCell library writes fixed names under TMPDIR, so parallel runs must not share it.
+KLAYOUT := TMPDIR=$$(mktemp -d) klayout
 CELLS := pair_abba pair_abba_4units pair_cc2d mirror_n1to4 mirror_p1to4 device_array
 
 CATALOGUE := build/catalogue/.done
@@ -40,7 +43,7 @@ catalogue: $(CATALOGUE)
 
 $(CATALOGUE): layout/catalogue.py drape/cells.py
 	mkdir -p build/catalogue
-	klayout -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue -rd "cells=$(subst $(space),;,$(CELLS))"
+	$(KLAYOUT) -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue -rd "cells=$(subst $(space),;,$(CELLS))"
 	touch $@
 
 layouts: $(LAYOUTS)
@@ -51,7 +54,7 @@ build/layout/%.json: $(CATALOGUE) $(SOURCES) $(LAYGO_VENV)/.done
 gds: $(GDS)
 
 build/gds/%.gds: build/layout/%.json layout/realize.py
-	klayout -zz -r layout/realize.py -rd layout_json=$< -rd gds=$@
+	$(KLAYOUT) -zz -r layout/realize.py -rd layout_json=$< -rd gds=$@
 
 netlists: $(NETLISTS)
 

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -35,7 +36,7 @@ def realise():
     """Run the realise step on a layout JSON and return the finished process."""
 
     def run(layout_json, gds):
-        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=tempfile.mkdtemp())
         command = [
             "klayout", "-zz", "-r", str(ROOT / "layout" / "realize.py"),
             "-rd", f"layout_json={layout_json}", "-rd", f"gds={gds}",
@@ -51,7 +52,7 @@ def catalogue_step():
     """Run the catalogue step for some cell requests into a folder."""
 
     def run(requests, out):
-        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=tempfile.mkdtemp())
         command = [
             "klayout", "-zz", "-r", str(ROOT / "layout" / "catalogue.py"),
             "-rd", f"root={ROOT}", "-rd", f"out={out}", "-rd", f"cells={';'.join(requests)}",
