@@ -19,11 +19,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard drape/*.py)
 
-.PHONY: all venvs build catalogue layouts gds netlists cells signoff test clean
+.PHONY: all venvs build catalogue layouts gds netlists cells signoff compare test clean
 
 all: build signoff
 
-build: gds netlists
+build: gds netlists benches/.spiceinit
+
+# the kit's .spiceinit beside the benches, for ngspice runs from benches/
+benches/.spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+	cp $< $@
 
 venvs: $(VENV)/.done $(LAYGO_VENV)/.done
 
@@ -68,9 +72,14 @@ cells: netlists
 signoff: build
 	signoff run signoff/primitives.toml
 
+# the pairs' extracted offset sigma against Pelgrom's law; 0.999 keeps a factor of 2 outside the band
+compare:
+	$(VENV)/bin/python -m drape.pelgrom --values build/signoff/primitives/spec/values.csv --confidence 0.999
+
 test: build
 	$(VENV)/bin/python -m pytest -v tests
 	signoff run signoff/primitives.toml
+	$(MAKE) compare
 
 clean:
 	rm -rf build

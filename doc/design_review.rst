@@ -87,9 +87,17 @@ that holds it, and the row stays open until that key leaves the pending list.
        and a 30-sample sigma reads low often enough to pass a bad design.
      - medium
      - AVT from the cards; sigma rows sized for a true 1.59 mV at most.
-     - ``primitives:spec:pair_abba_offset_sigma``,
-       ``primitives:spec:pair_cc2d_offset_sigma`` and ``opamp:spec:*`` (the
-       offset rows).
+       drape.pelgrom reads AVT from the kit's mismatch cards (7 mV um for
+       sg13_hv_nmos, 4.5 mV um for sg13_hv_pmos), which gives 0.674 mV for
+       pair_abba and 0.433 mV for pair_cc2d at their default size.
+     - Rows pair_abba_offset_sigma and pair_cc2d_offset_sigma, met on the
+       extracted pairs: 0.551 mV and 0.440 mV over 30 samples at tt (limit
+       2 mV; ``signoff run signoff/primitives.toml`` on commit ec66134 with
+       the benches added). ``make compare`` holds each to the Pelgrom figure
+       within the 0.999 band of a 30-sample sigma (ratios 0.817 and 1.016 in
+       that run), and tests/test_pelgrom.py puts factors 0.55, 2 and 1.46
+       outside it. The op-amp's offset rows are open under
+       ``opamp:spec:*``.
    * - 9 Current budget miscounted (section 9)
      - The steered tail was counted twice and bias branches left out; the
        fault named no device and could only lower the current.
@@ -146,8 +154,14 @@ that holds it, and the row stays open until that key leaves the pending list.
      - pair_abba_4units in the drc, lvs and pex items of
        signoff/primitives.toml, tests/test_sizes.py, and
        tests/test_generators.py (mirror ratios and a size sweep through
-       build and realise). Not built yet: ``release2:cell:opamp_r2r`` (the
-       role cells).
+       build and realise). Rows mirror_n_ratio_error and
+       mirror_p_ratio_error, met on the extracted 1:4 mirrors: at most
+       0.0041 % and 0.0015 % over tt, ss_hot and ff_cold (limit 1 %; the
+       signoff run of row 8), against below 1e-9 % on the schematic
+       (``signoff sim signoff/primitives.toml mirror_n1to4_ratio
+       --schematic`` and the same for mirror_p1to4_ratio);
+       tests/test_mirror_ratio.py (the benches on wrong ratios). Not built
+       yet: ``release2:cell:opamp_r2r`` (the role cells).
    * - 15 The rebuilt check compared a netlist with itself (section 15)
      - The netlist step overwrote the committed netlist, so a stale one would
        land unseen.
@@ -184,8 +198,11 @@ Status of the covers
 --------------------
 
 The covers that run today are signoff's drc, lvs, pex and rebuilt items of
-the six primitive cells and the tests in tests/, all run by ``make test``.
-The op-amp, its benches, cap_cmim_array, rppd_array, the layout checks and
+the six primitive cells, the offset and mirror-ratio rows of the four cells
+that carry them, ``make compare`` and the tests in tests/, all run by ``make
+test``. The pair_abba_hd and pair_cc2d_hd benches are not written yet
+(``primitives:spec:pair_abba_hd2``, ``primitives:spec:pair_cc2d_hd2``). The
+op-amp, its benches, cap_cmim_array, rppd_array, the layout checks and
 the faults are not built yet, so
 their rows are covered only by their pending rows, and none of those covers
 has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they

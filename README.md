@@ -88,6 +88,17 @@ Note that laygo2 stores a routed wire as its centre line with extensions on both
 
 signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells, asks for RC extraction and holds the committed netlists equal to the built ones. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
 
+## Benches
+
+Each bench in benches/ is a plain ngspice deck with a title line. signoff/primitives.toml names it, and signoff runs it on the extracted netlist at the corners of the specification, with the models, temperature, supply and seeds of each run.
+
+| bench | cell | prints | how |
+| --- | --- | --- | --- |
+| pair_abba_offset, pair_cc2d_offset | pair_abba, pair_cc2d | vos_v | the input common mode at half the supply, a 30 uA tail, the drains held 0.5 V from the rail that they face (the supply for NMOS, ground for PMOS); a 0.1 mV sweep of the differential input, and vos_v where the two drain currents are equal; over the 30 mismatch samples of the row |
+| mirror_n1to4_ratio, mirror_p1to4_ratio | mirror_n1to4, mirror_p1to4 | iunit_a, iout_a, error_signed_pct, error_pct | 7.5 uA into IN, OUT held at the voltage of IN by a controlled source, error_pct the magnitude of iout/(4 iunit) - 1 in percent |
+
+Two comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails.
+
 The plan expected signoff's LVS to drop a shorted dummy. It drops a device only when its drain, gate and source share one net, and a dummy whose gate is on B is kept, so the schematic lists the dummies as devices.
 
 The project's review table is doc/design_review.rst.
