@@ -92,8 +92,7 @@ that holds it, and the row stays open until that key leaves the pending list.
        pair_abba and 0.433 mV for pair_cc2d at their default size.
      - Rows pair_abba_offset_sigma and pair_cc2d_offset_sigma, met on the
        extracted pairs: 0.551 mV and 0.440 mV over 30 samples at tt (limit
-       2 mV; ``signoff run signoff/primitives.toml`` on commit ec66134 with
-       the benches added). ``make compare`` holds each to the Pelgrom figure
+       2 mV; ``signoff run signoff/primitives.toml`` on commit d81984a). ``make compare`` holds each to the Pelgrom figure
        within the 0.999 band of a 30-sample sigma (ratios 0.817 and 1.016 in
        that run), and tests/test_pelgrom.py puts factors 0.55, 2 and 1.46
        outside it. The op-amp's offset rows are open under
