@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard drape/*.py)
 
-.PHONY: all venvs build catalogue layouts gds netlists cells signoff compare test clean
+.PHONY: all venvs build catalogue layouts gds netlists cells checks signoff compare test clean
 
 all: build signoff
 
@@ -72,12 +72,17 @@ cells: netlists
 signoff: build
 	signoff run signoff/primitives.toml
 
+# own layout checks on every primitive GDS
+checks: $(GDS) $(VENV)/.done
+	$(VENV)/bin/python -m drape.checks $(GDS)
+
 # the pairs' extracted offset sigma against Pelgrom's law; 0.999 keeps a factor of 2 outside the band
 compare:
 	$(VENV)/bin/python -m drape.pelgrom --values build/signoff/primitives/spec/values.csv --confidence 0.999
 
 test: build
 	$(VENV)/bin/python -m pytest -v tests
+	$(MAKE) checks
 	signoff run signoff/primitives.toml
 	$(MAKE) compare
 

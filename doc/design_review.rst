@@ -3,8 +3,9 @@ Design review
 
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
-schematic and floorplan* (rows 11 to 15) and the cases of *Cases from a second review of
-the plan* (rows R2.1 and R2.2), each with the test or run that covers it.
+schematic and floorplan* (rows 11 to 15), the project's own findings (rows P1
+to P3) and the cases of *Cases from a second review of the plan* (rows R2.1
+and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
 
@@ -51,8 +52,17 @@ that holds it, and the row stays open until that key leaves the pending list.
      - Devices are told apart by gate, drain and source nets, capacitors by
        PLUS net, resistors by terminal nets; fewer than two devices in a
        declared group fails.
-     - ``release1:check:centroid``; the arrays: ``release2:cell:cap_cmim_array``,
-       ``release2:cell:rppd_array``.
+     - The centroid check of drape.checks, run by ``make checks`` on every
+       primitive in ``make test``: the declared group of each cell is every
+       device, told apart by gate net and diffusion nets traced from the port
+       labels, and all six cells show 0.0000 um between centroids. The fault
+       pair_aabb of signoff/primitives.toml (``D A A B B D``) fails it, as
+       does the mirror drawn ``D A B B B B D`` in
+       tests/test_layout_faults.py; tests/test_check_centroid.py holds
+       0.004 um and 0.006 um offsets and an off-centre mirror reference. The
+       arrays are not built yet: ``release2:cell:cap_cmim_array``,
+       ``release2:cell:rppd_array``, which must add the capacitor and
+       resistor devices to the check.
    * - 4 HD3 from the hand-over under mismatch (section 4)
      - The hd3 swing always crosses the hand-over, where the offset difference
        of the two pairs appears as a step at the output; a nominal bench sees
@@ -173,6 +183,39 @@ that holds it, and the row stays open until that key leaves the pending list.
        failed with "cells/pair_abba.spice: differs from
        build/netlist/pair_abba.spice". The op-amp's netlist is not built yet:
        ``release2:cell:opamp_r2r``.
+   * - P1 The kit's LU.b rule is weaker than the rule (project's own)
+     - The kit's KLayout deck (ihp-sg13g2.drc, which signoff's drc runs)
+       flags an N+ area only when the whole shape lies beyond 20 um of a
+       tie. In a probe run outside CI, an N+ strip from 2 um to 50 um beside
+       a ptap at 0 to 1 um was not flagged, and a 1 um square at 80 um was.
+     - medium
+     - The latchup check of drape.checks measures every part of the N+ area
+       against the ties. On the same probe GDS it reported both areas, the
+       strip as over 20 um from x = 21 um.
+     - tests/test_check_latchup.py (ties at 19.99, 20.00 and 20.01 um along
+       x, y and the diagonal, and a worst point between two ties) and ``make
+       checks``, which prints the worst point of every cell (6.195 um in
+       pair_abba).
+   * - P2 Two wide Metal2 lines too close pass the kit's deck (project's own)
+     - In the same probe, the kit's deck flagged a 1 um Metal2 line 0.22 um
+       from a narrow one (M2.e) and a 1 um Metal1 line 0.20 um from a narrow
+       one (M1.e), but not two 1 um Metal2 lines 0.21 um apart over 5 um,
+       which M2.e forbids.
+     - medium
+     - The spacing check of drape.checks checks the whole layer against its
+       wide parts with shielding off, for Metal1 to Metal5 and TopMetal2.
+     - tests/test_check_spacing.py (two wide lines 0.219 um and 0.220 um
+       apart, each rule 0.001 um inside and outside, width and run just past
+       and short of their thresholds) and ``make checks``.
+   * - P3 A ring with a gap or a dummy left out (project's own)
+     - A tap ring that is open on one side, or a row that ends in a device
+       instead of a dummy, passes DRC and LVS.
+     - medium
+     - The ring and dummies checks of drape.checks.
+     - The fault ring_opened of signoff/primitives.toml (which fails ring
+       and dummies on all six cells), the pair without its right dummy in
+       tests/test_layout_faults.py, tests/test_check_ring.py and
+       tests/test_check_dummies.py.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
@@ -198,11 +241,11 @@ Status of the covers
 
 The covers that run today are signoff's drc, lvs, pex and rebuilt items of
 the six primitive cells, the offset and mirror-ratio rows of the four cells
-that carry them, ``make compare`` and the tests in tests/, all run by ``make
-test``. The pair_abba_hd and pair_cc2d_hd benches are not written yet
+that carry them, the faults pair_aabb and ring_opened, ``make checks``,
+``make compare`` and the tests in tests/, all run by ``make test``. The pair_abba_hd and pair_cc2d_hd benches are not written yet
 (``primitives:spec:pair_abba_hd2``, ``primitives:spec:pair_cc2d_hd2``). The
-op-amp, its benches, cap_cmim_array, rppd_array, the layout checks and
-the faults are not built yet, so
+op-amp, its benches and faults, cap_cmim_array and rppd_array are not
+built yet, so
 their rows are covered only by their pending rows, and none of those covers
 has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they
 concern is not built. The severities of R2.1 and R2.2 are the project's own

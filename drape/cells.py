@@ -120,6 +120,11 @@ class Array:
     def ring(self):
         return "substrate" if self.unit.kind.polarity == "n" else "nwell"
 
+    @property
+    def matched(self):
+        """The devices that must share a centroid, each as its gate, drain and source nets."""
+        return tuple((gate, drain, self.source) for _, drain, gate in self.devices)
+
     def nets(self, slot, row):
         """Drain, gate and source of a slot in the given row."""
         if slot != DUMMY:

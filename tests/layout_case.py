@@ -1,0 +1,36 @@
+"""Layout cases for the check tests"""
+
+import json
+from pathlib import Path
+
+import klayout.db as db
+
+from drape.checks.gds import LAYERS
+
+CASES = Path(__file__).resolve().parent / "cases" / "checks"
+
+
+def load_case(name):
+    """A case of tests/cases/checks: a cell name, boxes and labels in um."""
+    return json.loads((CASES / f"{name}.json").read_text())
+
+
+def write_gds(case, path, moves=()):
+    """Write a case as GDS; each move is (shape index, dx, dy, dx1, dy1) in um added to a box's corners."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(case["cell"])
+    boxes = [list(shape) for shape in case["shapes"]]
+    for index, *delta in moves:
+        boxes[index][1:5] = [value + step for value, step in zip(boxes[index][1:5], delta)]
+
+    # draw the boxes and the labels
+    for layer, x0, y0, x1, y1 in boxes:
+        index = layout.layer(*LAYERS[layer])
+        cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+    for layer, text, x, y in case.get("labels", []):
+        index = layout.layer(*LAYERS[layer])
+        cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    layout.write(str(path))
+    print(f"case {case['cell']}: {len(boxes)} boxes, {len(case.get('labels', []))} labels -> {path}")
+    return path

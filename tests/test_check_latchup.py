@@ -1,0 +1,113 @@
+"""Latch-up check LU.b"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from drape.checks import latchup
+from drape.checks.gds import Gds
+from layout_case import load_case, write_gds
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "gds"
+CELLS = ("pair_abba", "pair_abba_4units", "pair_cc2d", "mirror_n1to4", "mirror_p1to4", "device_array")
+PMOS_CELLS = ("pair_cc2d", "mirror_p1to4")
+CASES = {name: load_case(name)["variants"] for name in ("latchup_x", "latchup_y", "latchup_diagonal", "latchup_between", "latchup_two")}
+WORST = re.compile(r"worst distance ([\d.]+) um from N\+ Activ at (\(.*?\)-\(.*?\))")
+
+
+def variant_gds(name, variant, folder):
+    """Write one variant of a case: shapes dropped, added or moved."""
+    case = load_case(name)
+    change = case["variants"][variant]
+    drop, add, moves = change.get("drop", []), change.get("add", []), change.get("moves", [])
+    assert not (drop and moves), "a variant either drops or moves shapes, since a drop renumbers them"
+    shapes = [shape for index, shape in enumerate(case["shapes"]) if index not in drop] + add
+    return write_gds(dict(case, shapes=shapes), folder / f"{name}_{variant}.gds", moves)
+
+
+def run_check(path, capsys):
+    """Violations and the printed report of the check on one GDS."""
+    violations = latchup.check(Gds(path), [])
+    report = capsys.readouterr().out
+    print(report, end="")
+    return violations, report
+
+
+def built_cells():
+    return sorted(set(CELLS) | {path.stem for path in BUILT.glob("*.gds")})
+
+
+@pytest.mark.parametrize("cell", built_cells())
+def test_built_cell_is_tied(cell, capsys):
+    # read the built cell and run the check
+    path = BUILT / f"{cell}.gds"
+    assert path.is_file(), f"{path} is missing; build the cells first"
+    violations, report = run_check(path, capsys)
+    print(f"{cell}: {violations or 'every N+ area tied'}")
+    assert violations == []
+    if cell in PMOS_CELLS:
+        assert "nothing to check" in report
+    else:
+        assert float(WORST.search(report).group(1)) <= latchup.LIMIT
+
+
+@pytest.mark.parametrize("name, variant", [(name, variant) for name, variants in CASES.items() for variant in variants])
+def test_latchup_case(name, variant, tmp_path, capsys):
+    # draw the variant, then compare violations and the worst distance
+    expected = CASES[name][variant]
+    violations, report = run_check(variant_gds(name, variant, tmp_path), capsys)
+    print(f"{name} {variant}: {violations or 'every N+ area tied'}")
+    if "violation" in expected:
+        assert any(expected["violation"] in violation for violation in violations), f"no violation with {expected['violation']!r}"
+        assert len(violations) == expected.get("violations", len(violations))
+    else:
+        assert violations == []
+    if "worst" in expected:
+        worst = WORST.search(report)
+        assert float(worst.group(1)) == pytest.approx(expected["worst"], abs=0.0005)
+        assert worst.group(2) == expected.get("worst_at", worst.group(2))
+
+
+def test_ring_cell_passes(tmp_path, capsys):
+    # check a closed ptap ring around one N+ area
+    case = load_case("ring_nmos")
+    violations, report = run_check(write_gds(case, tmp_path / "ring_nmos.gds"), capsys)
+    assert violations == []
+    assert float(WORST.search(report).group(1)) == pytest.approx(3.0, abs=0.0005)
+
+
+def test_pmos_cell_has_nothing_to_check(tmp_path, capsys):
+    # check an ntap ring in NWell, with no N+ Activ outside the well
+    case = load_case("ring_pmos")
+    violations, report = run_check(write_gds(case, tmp_path / "ring_pmos.gds"), capsys)
+    assert violations == []
+    assert "nothing to check" in report
+
+
+def cannot_run_input(kind, folder):
+    path = folder / f"{kind}.gds"
+    if kind == "empty":
+        path.write_bytes(b"")
+    elif kind == "junk":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout " * 16)
+    elif kind == "truncated":
+        whole = write_gds(load_case("latchup_two"), folder / "whole.gds")
+        path.write_bytes(whole.read_bytes()[:300])
+    elif kind == "no_activ":
+        write_gds(load_case("ring_no_activ"), path)
+    return path
+
+
+@pytest.mark.parametrize("kind", ["missing", "empty", "junk", "truncated", "no_activ"])
+def test_unreadable_input_cannot_run(kind, tmp_path):
+    # run the command line on a bad input
+    path = cannot_run_input(kind, tmp_path)
+    result = subprocess.run([sys.executable, "-m", "drape.checks", str(path), "--check", "latchup"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 2
+    assert "CANNOT RUN latchup" in result.stdout

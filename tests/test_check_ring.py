@@ -1,0 +1,77 @@
+"""Tap ring check"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from drape.checks import ring
+from drape.checks.gds import Gds
+from layout_case import load_case, write_gds
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "gds"
+CELLS = ("pair_abba", "pair_abba_4units", "pair_cc2d", "mirror_n1to4", "mirror_p1to4", "device_array")
+CASES = {name: load_case(name)["variants"] for name in ("ring_nmos", "ring_pmos")}
+
+
+def variant_gds(name, variant, folder):
+    """Write one variant of a case: shapes dropped, added or moved."""
+    case = load_case(name)
+    change = case["variants"][variant]
+    drop, add, moves = change.get("drop", []), change.get("add", []), change.get("moves", [])
+    assert not (drop and moves), "a variant either drops or moves shapes, since a drop renumbers them"
+    shapes = [shape for index, shape in enumerate(case["shapes"]) if index not in drop] + add
+    return write_gds(dict(case, shapes=shapes), folder / f"{name}_{variant}.gds", moves)
+
+
+def built_cells():
+    return sorted(set(CELLS) | {path.stem for path in BUILT.glob("*.gds")})
+
+
+@pytest.mark.parametrize("cell", built_cells())
+def test_built_cell_has_closed_ring(cell):
+    # read the built cell and run the check
+    path = BUILT / f"{cell}.gds"
+    assert path.is_file(), f"{path} is missing; build the cells first"
+    violations = ring.check(Gds(path), [])
+    print(f"{cell}: {violations or 'closed ring'}")
+    assert violations == []
+
+
+@pytest.mark.parametrize("name, variant", [(name, variant) for name, variants in CASES.items() for variant in variants])
+def test_ring_case(name, variant, tmp_path):
+    # draw the variant and compare with the expected violation
+    expected = CASES[name][variant].get("violation")
+    violations = ring.check(Gds(variant_gds(name, variant, tmp_path)), [])
+    print(f"{name} {variant}: {violations or 'closed ring'}")
+    if expected is None:
+        assert violations == []
+    else:
+        assert any(expected in violation for violation in violations), f"no violation with {expected!r}"
+
+
+def cannot_run_input(kind, folder):
+    path = folder / f"{kind}.gds"
+    if kind == "empty":
+        path.write_bytes(b"")
+    elif kind == "junk":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout " * 16)
+    elif kind == "truncated":
+        whole = write_gds(load_case("ring_nmos"), folder / "whole.gds")
+        path.write_bytes(whole.read_bytes()[:300])
+    elif kind == "no_activ":
+        write_gds(load_case("ring_no_activ"), path)
+    return path
+
+
+@pytest.mark.parametrize("kind", ["missing", "empty", "junk", "truncated", "no_activ"])
+def test_unreadable_input_cannot_run(kind, tmp_path):
+    # run the command line on a bad input
+    path = cannot_run_input(kind, tmp_path)
+    result = subprocess.run([sys.executable, "-m", "drape.checks", str(path), "--check", "ring"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 2
+    assert "CANNOT RUN ring" in result.stdout

@@ -88,6 +88,27 @@ Note that laygo2 stores a routed wire as its centre line with extensions on both
 
 signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells, asks for RC extraction and holds the committed netlists equal to the built ones. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
 
+## Layout checks
+
+drape.checks reads a primitive's GDS with klayout.db and checks what the generator meant against what was drawn. `make checks` runs every check on every GDS of CELLS, and `make test` calls it, so a violation fails CI. To run them on a GDS of your own:
+
+```
+.venv/bin/python -m drape.checks build/gds/pair_abba.gds
+.venv/bin/python -m drape.checks my_mirror.gds --check centroid --group "IN/IN/S,IN/OUT/S"
+```
+
+| check | passes when |
+| --- | --- |
+| centroid | the area-weighted gate centroids of the devices of every matched group coincide within 0.005 um in x and in y. A device is the set of gate fingers with the same gate net and the same pair of diffusion nets, traced from the port labels, so a mirror's reference (IN, IN, S) is told apart from its outputs (IN, OUT, S). A declared group in which fewer than two devices are found fails |
+| dummies | the first and the last gate finger of every row belong to dummies, which have their gate on the ring's net or all terminals on one net |
+| ring | the tap diffusion of the ring, merged, is one polygon with one hole, every other Activ shape lies in the hole, and the Metal1 over the ring is one closed loop |
+| latchup | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (rule LU.b) |
+| spacing | wide-metal spacing: 0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, each over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um |
+
+The matched group of a library cell is the set of its devices (drape.cells, `Array.matched`), and `--group` gives one for any other GDS, each device as GATE/DRAIN/SOURCE. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
+
+Planted faults show that the checks catch what they are for. Each is a patch in tests/faults/ that is applied to a copy of the generators: the pair drawn `D A A B B D` (pair_aabb) and a tap ring with one side left out (ring_opened) are faults of signoff/primitives.toml, which must make `make checks` fail, and the mirror drawn `D A B B B B D` and the pair without its right-hand dummy are cases of tests/test_layout_faults.py.
+
 ## Benches
 
 Each bench in benches/ is a plain ngspice deck with a title line. signoff/primitives.toml names it, and signoff runs it on the extracted netlist at the corners of the specification, with the models, temperature, supply and seeds of each run.
