@@ -4,7 +4,7 @@ Design review
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the project's own findings (rows P1
-to P3) and the cases of *Cases from a second review of the plan* (rows R2.1
+to P5) and the cases of *Cases from a second review of the plan* (rows R2.1
 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -216,6 +216,31 @@ that holds it, and the row stays open until that key leaves the pending list.
        and dummies on all six cells), the pair without its right dummy in
        tests/test_layout_faults.py, tests/test_check_ring.py and
        tests/test_check_dummies.py.
+   * - P4 A paper figure that the derivation does not give (project's own)
+     - *Distortion in Elementary Transistor Circuits*, section "Distortion in
+       a MOST Differential Amplifier", puts the MOS pair's HD3 at 1.6 times
+       the bipolar pair's at equal current swing. Derived with sympy from the
+       two device laws, with the swing of one device over its own current in
+       both, the pairs give x^2/32 and x^2/12, a ratio of 0.375.
+     - low
+     - None in the code: the derivation is kept, because FFTs of the exact
+       square-root and tanh transfers agree with it. A ratio near 1.5
+       appears only when the two swings are counted over different
+       currents.
+     - The listed miss ``test_mos_pair_against_bipolar_pair_example`` in
+       tests/test_sansen.py (strict xfail).
+   * - P5 The square-law model reads the pair's HD3 low (project's own)
+     - At gm/ID near 19 the input pairs run in moderate inversion, where the
+       transfer bends more than the square law. The extracted pair_abba
+       shows HD3 4.9 dB above x^2/32 at x = 0.2 at tt (4.2 dB at ff_cold,
+       5.4 dB at ss_hot), and pair_cc2d 3.3 dB to 4.1 dB.
+     - low
+     - None needed for the binding rows, which hold HD2. The stretch row
+       pair_abba_hd3_model_error prints the gap at every corner, and the
+       study over x from 0.05 to 0.4 is open.
+     - ``signoff run signoff/primitives.toml`` on commit 10ffe04 with the
+       distortion benches added (the figures above);
+       ``release1:study:sansen_fft``.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
@@ -241,12 +266,10 @@ Status of the covers
 
 The covers that run today are signoff's drc, lvs, pex and rebuilt items of
 the six primitive cells, the offset and mirror-ratio rows of the four cells
-that carry them, the faults pair_aabb and ring_opened, ``make checks``,
-``make compare`` and the tests in tests/, all run by ``make test``. The pair_abba_hd and pair_cc2d_hd benches are not written yet
-(``primitives:spec:pair_abba_hd2``, ``primitives:spec:pair_cc2d_hd2``). The
-op-amp, its benches and faults, cap_cmim_array and rppd_array are not
-built yet, so
-their rows are covered only by their pending rows, and none of those covers
-has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they
+that carry them, the distortion rows of the two pairs, the faults pair_aabb
+and ring_opened, ``make checks``, ``make compare`` and the tests in tests/,
+all run by ``make test``. The op-amp, its benches and faults, cap_cmim_array
+and rppd_array are not built yet, so their rows are covered only by their
+pending rows, and none of those covers has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they
 concern is not built. The severities of R2.1 and R2.2 are the project's own
 rating, since the second review gave none.

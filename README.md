@@ -37,7 +37,7 @@ make        # builds every layout and netlist, then runs signoff on them
 make test   # builds, runs the tests, then runs signoff/primitives.toml whole
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the library today.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. signoff/primitives.toml passes today (`make test` on commit 10ffe04 with the distortion benches added); the op-amp's configuration is not written yet, and signoff/pending lists it with the parts of the plan that are not built.
 
 Every make target sets PDK=ihp-sg13g2, because the machine's default PDK is another kit. CI runs `.ci/run`, which installs the two virtual environments, builds everything from source, runs `make test`, and prints signoff/pending and the time of each stage.
 
@@ -45,11 +45,11 @@ Every make target sets PDK=ihp-sg13g2, because the machine's default PDK is anot
 
 | environment | holds | used for |
 | --- | --- | --- |
-| .venv (Python 3.11) | klayout, numpy, pytest (requirements.txt) | netlists and tests |
+| .venv (Python 3.11) | klayout, numpy, sympy, pytest (requirements.txt) | netlists, layout checks, distortion figures and tests |
 | .venv-laygo2 (Python 3.11) | laygo2 0.6.9, numpy, matplotlib, pyyaml (requirements-laygo2.txt) | placement and routing |
 | `klayout -zz -r` | KLayout's own Python with the kit's PCell library | catalogue and realise steps |
 
-laygo2 imports numpy and matplotlib without declaring them, so its environment installs both beside it. Every package that the plan names (numpy, scipy, sympy, spicelib, matplotlib, klayout, pytest, laygo2) is served by PyPI. scipy, sympy and spicelib are not installed yet, because no code uses them so far.
+laygo2 imports numpy and matplotlib without declaring them, so its environment installs both beside it. Every package that the plan names (numpy, scipy, sympy, spicelib, matplotlib, klayout, pytest, laygo2) is served by PyPI. scipy and spicelib are not installed yet, because no code uses them so far.
 
 ## Flow
 
@@ -117,8 +117,12 @@ Each bench in benches/ is a plain ngspice deck with a title line. signoff/primit
 | --- | --- | --- | --- |
 | pair_abba_offset, pair_cc2d_offset | pair_abba, pair_cc2d | vos_v | the input common mode at half the supply, a 30 uA tail, the drains held 0.5 V from the rail that they face (the supply for NMOS, ground for PMOS); a 0.1 mV sweep of the differential input, and vos_v where the two drain currents are equal; over the 30 mismatch samples of the row |
 | mirror_n1to4_ratio, mirror_p1to4_ratio | mirror_n1to4, mirror_p1to4 | iunit_a, iout_a, error_signed_pct, error_pct | 7.5 uA into IN, OUT held at the voltage of IN by a controlled source, error_pct the magnitude of iout/(4 iunit) - 1 in percent |
+| pair_abba_hd, pair_cc2d_hd | pair_abba, pair_cc2d | gm_s, id_a, vpeak_v, swing_x, hd2_dbc, hd3_dbc, hd3_model_dbc, hd3_error_db | as the offset benches; a DC step of the input measures gm and the drain current, the control block sets the 10 kHz drive to x = gm V / (2 ID) = 0.2, and the transient runs one period to settle and five of record at 2000 steps a period; the post script reads the differential drain current |
+| pair_abba_im3 | pair_abba | hd3_single_dbc, im3_dbc, im3_over_hd3_db | one tone at 7 kHz, then tones at 7 kHz and 8 kHz of the same amplitude (x = 0.2 each), on a 1 kHz base with one base period to settle and one of record |
 
-Two comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails.
+The distortion benches write raw files that their post script, `.venv/bin/python -m drape.distortion hd` or `im3`, reads in the run folder. It takes a whole number of periods after settling, resamples them on a uniform grid and reads the harmonics by an FFT without a window (drape.spectrum). hd3_error_db is the measured HD3 less the square-law pair's x^2/32 at the measured swing (drape.sansen, derived with sympy after Sansen, "Distortion in Elementary Transistor Circuits"). The two tones sit on bins 7 and 8 of the record, where no product up to the fifth order lands on the IM3 bins 6 and 9.
+
+Two comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails. The distortion figures are compared in tests: drape.spectrum against ngspice's `fourier` on the same transient (a weakly nonlinear source in tests/test_spectrum.py, and pair_abba_hd on the schematic in tests/test_distortion.py, within 0.5 dB), and the post script against synthetic drain currents with known harmonics.
 
 The plan expected signoff's LVS to drop a shorted dummy. It drops a device only when its drain, gate and source share one net, and a dummy whose gate is on B is kept, so the schematic lists the dummies as devices.
 
