@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard drape/*.py)
 
-.PHONY: all venvs build catalogue layouts gds netlists cells checks signoff compare test clean
+.PHONY: all venvs build catalogue layouts gds netlists cells checks signoff compare study test clean
 
 all: build signoff
 
@@ -75,6 +75,13 @@ signoff: build
 # own layout checks on every primitive GDS
 checks: $(GDS) $(VENV)/.done
 	$(VENV)/bin/python -m drape.checks $(GDS)
+
+# distortion study of the extracted pair, outside CI
+build/extracted/pair_abba.spice: build/gds/pair_abba.gds build/netlist/pair_abba.spice
+	signoff extract signoff/primitives.toml pair_abba
+
+study: build/extracted/pair_abba.spice $(VENV)/.done
+	$(VENV)/bin/python -m drape.study
 
 # the pairs' extracted offset sigma against Pelgrom's law; 0.999 keeps a factor of 2 outside the band
 compare:

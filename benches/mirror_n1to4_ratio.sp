@@ -15,13 +15,15 @@ Vout hold out 0
 * tighten the solver, because a 0.01 % ratio error is read
 .options reltol=1e-7 abstol=1e-15 vntol=1e-9
 
-* step a spare source over two points, because a measure needs an interval
-Vstep step 0 0
-.dc Vstep 0 1 1
-.meas dc iunit_a find i(Vin) at=0
-.meas dc iout_a find i(Vout) at=0
-.meas dc vin_v find v(in) at=0
-.meas dc error_signed_pct param='100*(iout_a/(4*iunit_a)-1)'
-.meas dc error_pct param='abs(error_signed_pct)'
+.control
+set num_threads=1
+op
+let iunit_a = i(Vin)
+let iout_a = i(Vout)
+let vin_v = v(in)
+let error_signed_pct = 100 * (iout_a / (4 * iunit_a) - 1)
+let error_pct = abs(error_signed_pct)
+print iunit_a iout_a vin_v error_signed_pct error_pct
+.endc
 
 .end

@@ -19,6 +19,8 @@ Itail s 0 30u
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
+set num_threads=1
+
 * measure gm and the drain current about zero input
 dc Vid -1m 1m 1m
 let idiff = i(Vd1) - i(Vd2)

@@ -16,7 +16,10 @@ Vd2 vdd d2 0.5
 Itail s 0 30u
 
 * sweep in 0.1 mV steps and interpolate the zero of i(d1) - i(d2)
-.dc Vid -20m 20m 0.1m
-.meas dc vos_v when i(Vd1)=i(Vd2)
+.control
+set num_threads=1
+dc Vid -20m 20m 0.1m
+meas dc vos_v when i(Vd1)=i(Vd2)
+.endc
 
 .end

@@ -238,9 +238,9 @@ that holds it, and the row stays open until that key leaves the pending list.
      - None needed for the binding rows, which hold HD2. The stretch row
        pair_abba_hd3_model_error prints the gap at every corner, and the
        study over x from 0.05 to 0.4 is open.
-     - ``signoff run signoff/primitives.toml`` on commit 10ffe04 with the
-       distortion benches added (the figures above);
-       ``release1:study:sansen_fft``.
+     - ``bash .ci/run`` on a clean clone of commit 2d98988 for pair_abba,
+       and ``signoff sim signoff/primitives.toml pair_cc2d_hd`` on the same
+       tree for pair_cc2d (the figures above); ``release1:study:sansen_fft``.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a

@@ -135,7 +135,7 @@ def test_pair_bench_against_fourier(tmp_path):
     header = [body[0], ".lib cornerMOShv.lib mos_tt", f".include {ROOT / 'cells' / 'pair_abba.spice'}", ".temp 27",
               ".param vdd=3.3"]
     end = body.index(".endc")
-    extra = ["set num_threads=1", "set fourgridsize=4096", "let idd = i(Vd1) - i(Vd2)", "fourier 10k idd"]
+    extra = ["set fourgridsize=4096", "let idd = i(Vd1) - i(Vd2)", "fourier 10k idd"]
     log = run_ngspice("\n".join(header + body[1:end] + extra + body[end:]) + "\n", tmp_path)
     magnitudes = read_fourier(log, "idd")
     figures = distortion.hd_figures(tmp_path)

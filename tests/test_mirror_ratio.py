@@ -49,7 +49,7 @@ def run_bench(bench, netlist, folder):
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     header = [f"* {bench} at tt", ".lib cornerMOShv.lib mos_tt", f".include {netlist}", ".temp 27", ".param vdd=3.3"]
-    (folder / "bench.sp").write_text("\n".join(header + body + [".control", "set num_threads=1", ".endc", ".end", ""]))
+    (folder / "bench.sp").write_text("\n".join(header + body + [".end", ""]))
 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     print(f"ngspice: {bench} on {netlist.name} in {folder}")

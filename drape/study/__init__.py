@@ -1,0 +1,1 @@
+"""Distortion study of the extracted pair"""

@@ -37,7 +37,7 @@ make        # builds every layout and netlist, then runs signoff on them
 make test   # builds, runs the tests, then runs signoff/primitives.toml whole
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. signoff/primitives.toml passes today (`make test` on commit 10ffe04 with the distortion benches added); the op-amp's configuration is not written yet, and signoff/pending lists it with the parts of the plan that are not built.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. signoff/primitives.toml passes today (`bash .ci/run` on a clean clone of commit 2d98988); the op-amp's configuration is not written yet, and signoff/pending lists it with the parts of the plan that are not built.
 
 Every make target sets PDK=ihp-sg13g2, because the machine's default PDK is another kit. CI runs `.ci/run`, which installs the two virtual environments, builds everything from source, runs `make test`, and prints signoff/pending and the time of each stage.
 
@@ -111,7 +111,7 @@ Planted faults show that the checks catch what they are for. Each is a patch in 
 
 ## Benches
 
-Each bench in benches/ is a plain ngspice deck with a title line. signoff/primitives.toml names it, and signoff runs it on the extracted netlist at the corners of the specification, with the models, temperature, supply and seeds of each run.
+Each bench in benches/ is a plain ngspice deck with a title line. signoff/primitives.toml names it, and signoff runs it on the extracted netlist at the corners of the specification, with the models, temperature, supply and seeds of each run. Each deck does its analysis in a control block that starts with `set num_threads=1`, because ngspice runs two threads unless told otherwise.
 
 | bench | cell | prints | how |
 | --- | --- | --- | --- |
