@@ -4,7 +4,7 @@ Design review
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the project's own findings (rows P1
-to P5) and the cases of *Cases from a second review of the plan* (rows R2.1
+to P6) and the cases of *Cases from a second review of the plan* (rows R2.1
 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -233,14 +233,30 @@ that holds it, and the row stays open until that key leaves the pending list.
      - At gm/ID near 19 the input pairs run in moderate inversion, where the
        transfer bends more than the square law. The extracted pair_abba
        shows HD3 4.9 dB above x^2/32 at x = 0.2 at tt (4.2 dB at ff_cold,
-       5.4 dB at ss_hot), and pair_cc2d 3.3 dB to 4.1 dB.
+       5.4 dB at ss_hot), and pair_cc2d 3.3 dB to 4.1 dB. IIP3 lies 2.4 dB
+       and the 1 dB compression point 2.2 dB below the model's.
      - low
      - None needed for the binding rows, which hold HD2. The stretch row
-       pair_abba_hd3_model_error prints the gap at every corner, and the
-       study over x from 0.05 to 0.4 is open.
+       pair_abba_hd3_model_error prints the gap at every corner, and
+       doc/distortion.rst gives the departure over x from 0.05 to 0.39 with
+       its cause.
      - ``bash .ci/run`` on a clean clone of commit 2d98988 for pair_abba,
-       and ``signoff sim signoff/primitives.toml pair_cc2d_hd`` on the same
-       tree for pair_cc2d (the figures above); ``release1:study:sansen_fft``.
+       ``signoff sim signoff/primitives.toml pair_cc2d_hd`` on the same tree
+       for pair_cc2d, and ``make study`` on commit 348e652 (the sweep,
+       IIP3 and compression).
+   * - P6 Degeneration of a substrate NMOS pair (project's own)
+     - With the substrate on ground, a source resistor feeds back through gm
+       and gmb, so the loop gain is (gm + gmb) RS, 1.23 times gm RS for
+       pair_abba at tt. Sizing degeneration on gm RS overstates the loop
+       gain that the resistors give, and the HD3 reduction with it.
+     - low
+     - The study sizes its rppd resistors on (gm + gmb) RS, measured on a
+       source follower, and then b1/a1 follows 1/(1+T) within 0.005 % and
+       HD3 falls as 1/(1+T) within 0.15 dB up to T = 5. The op-amp's sizing
+       code must do the same where it degenerates a device.
+     - ``make study`` on commit 348e652 (doc/distortion.rst, "Degeneration")
+       and tests/test_study_degeneration.py; the op-amp's sizing:
+       ``release2:sizing:gm_id``.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
@@ -268,7 +284,7 @@ The covers that run today are signoff's drc, lvs, pex and rebuilt items of
 the six primitive cells, the offset and mirror-ratio rows of the four cells
 that carry them, the distortion rows of the two pairs, the faults pair_aabb
 and ring_opened, ``make checks``, ``make compare`` and the tests in tests/,
-all run by ``make test``. The op-amp, its benches and faults, cap_cmim_array
+all run by ``make test``, and ``make study``, which runs outside CI. The op-amp, its benches and faults, cap_cmim_array
 and rppd_array are not built yet, so their rows are covered only by their
 pending rows, and none of those covers has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they
 concern is not built. The severities of R2.1 and R2.2 are the project's own

@@ -45,11 +45,11 @@ Every make target sets PDK=ihp-sg13g2, because the machine's default PDK is anot
 
 | environment | holds | used for |
 | --- | --- | --- |
-| .venv (Python 3.11) | klayout, numpy, sympy, pytest (requirements.txt) | netlists, layout checks, distortion figures and tests |
+| .venv (Python 3.11) | klayout, numpy, sympy, spicelib, matplotlib, pytest (requirements.txt) | netlists, layout checks, distortion figures, the study and tests |
 | .venv-laygo2 (Python 3.11) | laygo2 0.6.9, numpy, matplotlib, pyyaml (requirements-laygo2.txt) | placement and routing |
 | `klayout -zz -r` | KLayout's own Python with the kit's PCell library | catalogue and realise steps |
 
-laygo2 imports numpy and matplotlib without declaring them, so its environment installs both beside it. Every package that the plan names (numpy, scipy, sympy, spicelib, matplotlib, klayout, pytest, laygo2) is served by PyPI. scipy and spicelib are not installed yet, because no code uses them so far.
+laygo2 imports numpy and matplotlib without declaring them, so its environment installs both beside it. Every package that the plan names (numpy, scipy, sympy, spicelib, matplotlib, klayout, pytest, laygo2) is served by PyPI. spicelib brings scipy with it.
 
 ## Flow
 
@@ -123,6 +123,10 @@ Each bench in benches/ is a plain ngspice deck with a title line. signoff/primit
 The distortion benches write raw files that their post script, `.venv/bin/python -m drape.distortion hd` or `im3`, reads in the run folder. It takes a whole number of periods after settling, resamples them on a uniform grid and reads the harmonics by an FFT without a window (drape.spectrum). hd3_error_db is the measured HD3 less the square-law pair's x^2/32 at the measured swing (drape.sansen, derived with sympy after Sansen, "Distortion in Elementary Transistor Circuits"). The two tones sit on bins 7 and 8 of the record, where no product up to the fifth order lands on the IM3 bins 6 and 9.
 
 Two comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails. The distortion figures are compared in tests: drape.spectrum against ngspice's `fourier` on the same transient (a weakly nonlinear source in tests/test_spectrum.py, and pair_abba_hd on the schematic in tests/test_distortion.py, within 0.5 dB), and the post script against synthetic drain currents with known harmonics.
+
+## Distortion study
+
+`make study` extracts pair_abba and compares it with the weak-distortion model over its whole range: HD2, HD3 and IM3 against the current swing, IIP3 and the 1 dB compression point, source degeneration with rppd resistors, and a Monte Carlo matching probe that reads the pair's offset from its HD2. It runs outside CI, in a few minutes on 8 cores, and rewrites the figures in doc/figures/ and the tables in doc/distortion_results.rst. doc/distortion.rst is its user guide, with the results of the crossing corners.
 
 The plan expected signoff's LVS to drop a shorted dummy. It drops a device only when its drain, gate and source share one net, and a dummy whose gate is on B is kept, so the schematic lists the dummies as devices.
 
