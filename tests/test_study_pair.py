@@ -3,6 +3,8 @@
 import json
 import math
 import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -91,11 +93,16 @@ def test_model_by_hand():
 
 # decks
 
-@pytest.mark.parametrize("deck, highest, record", [
-    (pair.single_deck(0.02), pair.HD_FREQUENCY, pair.HD_FREQUENCY),
-    (pair.two_tone_deck(0.02), max(pair.TONES) * pair.BASE_FREQUENCY, pair.BASE_FREQUENCY),
+@pytest.mark.parametrize("kind, highest, record", [
+    ("single", pair.HD_FREQUENCY, pair.HD_FREQUENCY),
+    ("two_tone", max(pair.TONES) * pair.BASE_FREQUENCY, pair.BASE_FREQUENCY),
 ])
-def test_deck_timing(deck, highest, record):
+def test_deck_timing(tmp_path, monkeypatch, kind, highest, record):
+    # the decks include the extracted netlist, which a clean clone has not made, so point them at the schematic
+    from drape.study import runner
+    shutil.copy(Path(__file__).resolve().parents[1] / "cells" / "pair_abba.spice", tmp_path / "pair_abba.spice")
+    monkeypatch.setattr(runner, "EXTRACTED", tmp_path)
+    deck = pair.single_deck(0.02) if kind == "single" else pair.two_tone_deck(0.02)
     # a max step of a thousandth of the highest tone's period, and whole periods after settling
     step, stop, start, largest = (float(word) for word in re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+)$", deck,
                                                                      re.M).groups())
