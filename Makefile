@@ -13,13 +13,14 @@ space := $(subst ,, )
 KLAYOUT := TMPDIR=$$(mktemp -d) klayout
 CELLS := pair_abba pair_abba_4units pair_cc2d mirror_n1to4 mirror_p1to4 device_array
 
+SIZING := sizing/opamp_r2r.toml
 CATALOGUE := build/catalogue/.done
 LAYOUTS := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/opamp_r2r.spice
 SOURCES := $(wildcard drape/*.py)
 
-.PHONY: all venvs build catalogue layouts gds netlists cells checks signoff compare study test clean
+.PHONY: all venvs build catalogue layouts gds netlists cells sizing checks signoff compare study test clean
 
 all: build signoff
 
@@ -45,9 +46,9 @@ $(LAYGO_VENV)/.done: requirements-laygo2.txt
 
 catalogue: $(CATALOGUE)
 
-$(CATALOGUE): layout/catalogue.py drape/cells.py
+$(CATALOGUE): layout/catalogue.py drape/cells.py drape/opamp.py $(SIZING)
 	mkdir -p build/catalogue
-	$(KLAYOUT) -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue -rd "cells=$(subst $(space),;,$(CELLS))"
+	$(KLAYOUT) -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue -rd "cells=$(subst $(space),;,$(CELLS))" -rd sizing=$(SIZING)
 	touch $@
 
 layouts: $(LAYOUTS)
@@ -65,12 +66,21 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: $(SOURCES) $(VENV)/.done
 	$(VENV)/bin/python -m drape.netlist --out build/netlist $*
 
+# the op-amp's netlist from the committed sizing file, which the build never rewrites
+build/netlist/opamp_r2r.spice: $(SIZING) $(SOURCES) $(VENV)/.done
+	$(VENV)/bin/python -m drape.opamp --sizing $(SIZING) --out build/netlist
+
+# gm/ID tables and the sizes derived from them, into build/sizing; the committed copy is held equal by signoff
+sizing: $(VENV)/.done
+	$(VENV)/bin/python -m drape.sizing --sweep
+
 # refresh the committed copies that signoff's rebuilt check compares
 cells: netlists
 	cp $(NETLISTS) cells/
 
-signoff: build
+signoff: build sizing
 	signoff run signoff/primitives.toml
+	signoff run signoff/opamp.toml
 
 # own layout checks on every primitive GDS
 checks: $(GDS) $(VENV)/.done
@@ -86,11 +96,16 @@ study: build/extracted/pair_abba.spice $(VENV)/.done
 # the pairs' extracted offset sigma against Pelgrom's law; 0.999 keeps a factor of 2 outside the band
 compare:
 	$(VENV)/bin/python -m drape.pelgrom --values build/signoff/primitives/spec/values.csv --confidence 0.999
+	$(VENV)/bin/python -m drape.sizing.check --sizing $(SIZING) --values build/signoff/opamp/spec/values.csv
 
-test: build
+# each sign-off prints its time and keeps its exit status
+test: build sizing
 	$(VENV)/bin/python -m pytest -v tests
 	$(MAKE) checks
-	signoff run signoff/primitives.toml
+	@start=$$(date +%s); signoff run signoff/primitives.toml; status=$$?; \
+	echo "signoff primitives: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/opamp.toml; status=$$?; \
+	echo "signoff opamp: $$(($$(date +%s) - start)) s"; exit $$status
 	$(MAKE) compare
 
 clean:

@@ -89,9 +89,24 @@ def requested_cells():
         fail(str(error))
 
 
+def sized_cells():
+    """The transistor roles of a sizing file given as -rd sizing=FILE, each at its size."""
+    path = globals().get("sizing", "")
+    if not path:
+        return []
+    from drape.cells import Array
+    from drape.opamp import SizingError, read_sizing
+
+    try:
+        roles = read_sizing(os.path.join(root, path))
+    except SizingError as error:
+        fail(str(error))
+    return [cell for cell in roles.values() if isinstance(cell, Array)]
+
+
 def main():
     units = {}
-    for cell in requested_cells():
+    for cell in requested_cells() + sized_cells():
         units[cell.unit.variant] = cell.unit
 
     # describe every variant before writing any
