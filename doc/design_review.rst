@@ -83,15 +83,27 @@ that holds it, and the row stays open until that key leaves the pending list.
      - Hot with low-sheet rppd, the bias draws up to 1.66 times its tt
        current, past 400 uA, and no corner combined the two.
      - high
-     - Corner ff_hot added, tt budget cut to 240 uA, bias spread reported.
-     - ``opamp:spec:*`` (iq at ff_hot), ``release2:sizing:gm_id``.
+     - Corner ff_hot added and the bias spread reported. drape.sizing runs
+       the buffer at every corner and cuts the core current until the supply
+       current at ff_hot is under 330 uA; the tt total came to 204.4 uA
+       planned, and the core's spread at ff_hot to 1.43.
+     - iq/schematic: 329.7 uA at ff_hot, the worst of the six corners
+       (limit 400 uA; ``signoff run signoff/opamp.toml`` on commit b126887); ``make sizing`` prints the spread at every
+       corner. The extracted op-amp is open under ``opamp:spec:iq``.
    * - 7 Dead start-up hidden from operating points (section 7)
      - A bias core with no working start-up looks fine at ``.op`` but stays
        off after a supply ramp; every bench began at an operating point.
      - medium
-     - powerup ramps the supplies from 0 V with ``uic``; row startup; fault
+     - powerup ramps the supply from 0 V in 1 us and in 1 ms with ``uic``
+       and reads the output 200 us after each ramp; row startup; fault
        startup_removed must fail it.
-     - ``opamp:spec:*`` (startup), ``opamp:faults:*`` (startup_removed).
+     - startup/schematic: 0.227 mV at ss_hot, the worst of six corners
+       (limit 10 mV; ``signoff run signoff/opamp.toml`` on commit b126887). startup_removed is caught by startup_cold at
+       every process (219.7 mV to 305.4 mV). In runs of the same bench outside
+       CI without the branch, the core stayed off after the 1 us ramp at all
+       eleven conditions tried, while after the 1 ms ramp at ff_hot it
+       started by itself.
+       The extracted op-amp is open under ``opamp:spec:startup``.
    * - 8 Mismatch coefficient about 20% low (section 8)
      - The offset budget used a small-sample reading below the kit's cards,
        and a 30-sample sigma reads low often enough to pass a bad design.
@@ -106,22 +118,30 @@ that holds it, and the row stays open until that key leaves the pending list.
        within the 0.999 band of a 30-sample sigma (ratios 0.817 and 1.016 in
        that run), and tests/test_pelgrom.py puts factors 0.55, 2 and 1.46
        outside it. The op-amp's offset rows are open under
-       ``opamp:spec:*``.
+       ``opamp:spec:offset_sigma*``.
    * - 9 Current budget miscounted (section 9)
      - The steered tail was counted twice and bias branches left out; the
        fault named no device and could only lower the current.
      - low
-     - Stage table sums to 240 uA with every branch; the fault shrinks the
-       translinear reference so the output current rises.
-     - ``opamp:spec:*`` (iq), ``release2:fault:class_ab_bias_shrunk``.
+     - The sizing plan sums every branch in units of the core current (bias
+       5, input 6, summing 12, class-AB references 4, output 20), and
+       class_ab_bias_shrunk shrinks the NMOS translinear reference so the
+       output current rises.
+     - ``make compare`` holds iq at tt within 15% of the plan (204.8 uA
+       against 204.4 uA in ``signoff run signoff/opamp.toml`` on commit b126887), and tests/test_opamp.py puts 0.849 and
+       1.151 of the plan outside. class_ab_bias_shrunk is caught by
+       iq/schematic at ff_hot (501.6 uA) in the same run.
    * - 10 Op-amp faults caught by LVS (section 10)
      - Faults drawn only in the layout make LVS fail first, so a fault counts
        as caught whether or not its own row would see it.
      - medium
-     - Faults edit the sizing file both generators read; each names its row.
-     - ``release2:fault:class_ab_bias_shrunk``,
-       ``release2:fault:miller_cap_halved``, ``opamp:faults:*``
-       (startup_removed).
+     - Faults edit the sizing file or the generator code that both views
+       come from; each names its row, and signoff's faults check runs that
+       row alone on the faulted build.
+     - The faults check of ``signoff run signoff/opamp.toml`` on commit b126887: class_ab_bias_shrunk caught by spec:iq,
+       startup_removed by spec:startup_cold. The layout is not drawn yet, so
+       LVS has not run on a faulted build (``release2:cell:opamp_r2r``);
+       miller_cap_halved is open (``release2:fault:miller_cap_halved``).
    * - 11 Start-up fault only fails off the CI corners (*Review of the op-amp's sizing file, schematic and floorplan*, section 11)
      - The only dead start-up seen was slow, cold and at 3.0 V, a crossing
        corner, so no CI corner is shown to leave a core without start-up
@@ -130,8 +150,10 @@ that holds it, and the row stays open until that key leaves the pending list.
      - The locked row startup_cold runs powerup at -40 C and 3.0 V at every
        process corner, and startup_removed names that row. The lock was
        copied again with the row.
-     - Not built yet: ``opamp:spec:*`` (startup_cold), ``opamp:faults:*``
-       (startup_removed).
+     - startup_cold/schematic: 0.089 mV at ff_cold (worst of the five
+       processes at -40 C and 3.0 V; ``signoff run signoff/opamp.toml`` on commit b126887), and startup_removed caught by
+       it at every process. The extracted op-amp is open under
+       ``opamp:spec:startup_cold``.
    * - 12 A role missing from the sizing file (section 12)
      - Generators that skip an absent role build a smaller op-amp that LVS
        still finds clean; generators that refuse the file make a planted
@@ -139,7 +161,11 @@ that holds it, and the row stays open until that key leaves the pending list.
      - medium
      - Every role is mandatory and checked; startup_removed patches the bias
        core's generator code.
-     - Not built yet: ``release2:sizing:gm_id``, ``release2:cell:opamp_r2r``.
+     - drape.opamp.read_sizing refuses a missing, unknown or mistyped role
+       (tests/test_opamp.py: a missing startup_kick or output_n, an unknown
+       role, a wrong primitive, wrong ports); startup_removed leaves the
+       roles in the sizing file and drops the branch in the generator code,
+       so it builds and fails its row instead of crashing.
    * - 13 The fourth loop-gain point read a device value (section 13)
      - Locating the gm peak from @m values fails on the extracted netlist,
        whose devices are renumbered, and under a layout fault.
@@ -284,8 +310,10 @@ The covers that run today are signoff's drc, lvs, pex and rebuilt items of
 the six primitive cells, the offset and mirror-ratio rows of the four cells
 that carry them, the distortion rows of the two pairs, the faults pair_aabb
 and ring_opened, ``make checks``, ``make compare`` and the tests in tests/,
-all run by ``make test``, and ``make study``, which runs outside CI. The op-amp, its benches and faults, cap_cmim_array
-and rppd_array are not built yet, so their rows are covered only by their
-pending rows, and none of those covers has run. Nothing was simulated for R2.1 and R2.2, because the op-amp that they
-concern is not built. The severities of R2.1 and R2.2 are the project's own
+all run by ``make test``, and ``make study``, which runs outside CI. The op-amp is held on its
+schematic by iq, powerup and two faults in signoff/opamp.toml; its layout,
+its other benches, miller_cap_halved and the layouts of cap_cmim_array and
+rppd_array are not built yet, so their rows are covered only by their
+pending rows. Nothing was simulated for R2.1 and R2.2, because the op-amp's crossing run
+and its loopgain bench are not written yet. The severities of R2.1 and R2.2 are the project's own
 rating, since the second review gave none.

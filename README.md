@@ -26,18 +26,18 @@ NMOS cells sit in a closed ptap ring and PMOS cells in a closed ntap ring inside
 
 The defaults are the sizes that the op-amp is planned to use. The input pairs are 216 um2 of gate area per side, which puts the sigma of the hand-over offset step near the plan's 0.8 mV with the kit's mismatch coefficients. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
 
-cap_cmim_array and rppd_array are not built yet and are rows of signoff/pending.
+cap_cmim_array (unit cap_cmim capacitors in parallel, ports PLUS MINUS) and rppd_array (unit rppd resistors in series, ports P N B) have netlist writers in drape/passives.py, which the op-amp uses; their layout generators are not written yet and are rows of signoff/pending.
 
 ## Set-up
 
 You need the tools of the machine image on PATH: KLayout with the SG13_dev PCells, Magic, Netgen, ngspice 45, `python3.11`, the kit at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk), and `signoff`, the sign-off command that judges the built cells. Two commands do the rest:
 
 ```
-make        # builds every layout and netlist, then runs signoff on them
-make test   # builds, runs the tests, then runs signoff/primitives.toml whole
+make        # builds every layout and netlist and the sizing file, then runs signoff on them
+make test   # builds, runs the tests and the layout checks, then signoff/primitives.toml and signoff/opamp.toml whole
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. signoff/primitives.toml passes today (`bash .ci/run` on a clean clone of commit 2d98988); the op-amp's configuration is not written yet, and signoff/pending lists it with the parts of the plan that are not built.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. signoff/primitives.toml passes today (`bash .ci/run` on a clean clone of commit 2d98988). signoff/opamp.toml ends open, because the op-amp is held on its schematic until its layout is drawn and several of its benches are not written yet; signoff/pending lists those rows with the parts of the plan that are not built.
 
 Every make target sets PDK=ihp-sg13g2, because the machine's default PDK is another kit. CI runs `.ci/run`, which installs the two virtual environments, builds everything from source, runs `make test`, and prints signoff/pending and the time of each stage.
 
@@ -70,7 +70,7 @@ klayout -zz -r layout/catalogue.py -rd out=build/catalogue -rd "cells=pair_abba 
 .venv-laygo2/bin/python -m drape.build --set w=30u --set l=2u pair_abba
 ```
 
-From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_array(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size.
+From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_array(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size, and with `-rd sizing=sizing/opamp_r2r.toml` for the unit of every transistor role of the op-amp, so each role can be drawn at its size.
 
 The netlists that sign-off reads are written to build/netlist/. Their committed copies in cells/ are for users of the library, and signoff's rebuilt check holds each equal to the one just written, so a generator change must come with `make cells`, which copies the new netlists into cells/.
 
@@ -123,6 +123,40 @@ Each bench in benches/ is a plain ngspice deck with a title line. signoff/primit
 The distortion benches write raw files that their post script, `.venv/bin/python -m drape.distortion hd` or `im3`, reads in the run folder. It takes a whole number of periods after settling, resamples them on a uniform grid and reads the harmonics by an FFT without a window (drape.spectrum). hd3_error_db is the measured HD3 less the square-law pair's x^2/32 at the measured swing (drape.sansen, derived with sympy after Sansen, "Distortion in Elementary Transistor Circuits"). The two tones sit on bins 7 and 8 of the record, where no product up to the fifth order lands on the IM3 bins 6 and 9.
 
 Two comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails. The distortion figures are compared in tests: drape.spectrum against ngspice's `fourier` on the same transient (a weakly nonlinear source in tests/test_spectrum.py, and pair_abba_hd on the schematic in tests/test_distortion.py, within 0.5 dB), and the post script against synthetic drain currents with known harmonics.
+
+## Op-amp
+
+opamp_r2r is a two-stage, rail-to-rail-input, class-AB-output op-amp at 3.3 V, built only from the primitives above. A beta multiplier with an rppd resistor and a start-up branch biases it. The NMOS pair (pair_abba) and the PMOS pair (pair_cc2d) share one tail current, which a current switch steers from the PMOS pair to the NMOS pair through a 1:1 mirror above a common mode of about 1.9 V. A folded cascode adds the pair currents and drives a floating class-AB control, whose two translinear references set the quiescent current of the common-source output devices. Two Miller capacitors, each with an rppd nulling resistor, compensate it.
+
+| port | function |
+| --- | --- |
+| INP | non-inverting input |
+| INN | inverting input |
+| OUT | output |
+| VDD | supply, 3.0 V to 3.6 V |
+| VSS | ground |
+
+Every device belongs to a primitive that is instanced by its role (input_n, summing_mirror_n, class_ab_ref_n_outer, output_p and so on). The roles and their connections are in drape/opamp.py, and their sizes in sizing/opamp_r2r.toml. A sizing file that lacks a role, names one that the op-amp does not have, or gives a role another primitive stops the build with an error.
+
+`make sizing` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at lengths of 0.5 um to 4 um through the kit's models at the six corners of the specification (build/sizing/tables), and derives every size from them: each unit from its current and the gm/ID that its role needs, the input pairs at the library's sizes, the capacitors from the plan's 5 pF, the nulling resistors at 1/gm of the output devices, and the bias resistor from operating points of the core. It then runs the buffer at every corner and cuts the core current until the supply current at ff_hot is under 330 uA, a margin below the 360 uA of finding 6. It prints each stage's planned current at tt and the bias spread, and writes build/sizing/opamp_r2r.toml. The committed sizing/opamp_r2r.toml is a copy that the build reads and never rewrites, and signoff/opamp.toml holds the two equal, as it holds cells/opamp_r2r.spice equal to the netlist that drape.opamp writes.
+
+signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, so each row is judged as the item ROW/schematic. Its benches are iq (the buffer at half the supply, no load) and powerup (the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp, and the larger error printed as vout_error_mv by drape.powerup). The other rows' benches are not written yet and are rows of signoff/pending.
+
+| figure | value on the schematic | run |
+| --- | --- | --- |
+| planned supply current at tt | 204.4 uA, core 4.350 uA a branch | `make sizing` on commit b126887 |
+| iq | 204.8 uA at tt, 329.7 uA at ff_hot (worst; limit 400 uA) | `signoff run signoff/opamp.toml` on commit b126887 |
+| startup | 0.227 mV at ss_hot (worst; limit 10 mV) | same run |
+| startup_cold | 0.089 mV at ff_cold, -40 C and 3.0 V (worst; limit 10 mV) | same run |
+
+`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt.
+
+| fault | patch | caught by |
+| --- | --- | --- |
+| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (501.6 uA); every other corner stays under 400 uA |
+| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes (219.7 mV to 305.4 mV, worst at fs) |
+
+The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default ngspice stopped with "timestep too small" on the start-up edges of the bias core at some cold corners. Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
 
 ## Distortion study
 
