@@ -21,6 +21,7 @@ CORE_TOLERANCE = 0.01
 IQ_FF_HOT_LIMIT = 360e-6
 RESISTOR_WIDTH_UM = 1.0
 ITERATIONS = 4
+PMOS_PAIR_UNITS = 4
 
 # role: device, L (um), fingers, current of one unit in units of the core current, gm/ID at that current
 SIZED = {
@@ -33,11 +34,11 @@ SIZED = {
     "steering_mirror": (NMOS, 2.0, 2, 3.0, 9.6),
     "cascode_p_left": (PMOS, 1.0, 4, 4.0, 9.6),
     "cascode_p_right": (PMOS, 1.0, 4, 4.0, 9.6),
-    "summing_mirror_n": (NMOS, 2.0, 2, 3.0, 9.6),
+    "summing_mirror_n": (NMOS, 4.0, 2, 3.0, 7.0),
     "cascode_n_left": (NMOS, 1.0, 2, 5.0, 10.8),
     "cascode_n_right": (NMOS, 1.0, 2, 5.0, 10.8),
     "class_ab_p": (PMOS, 1.0, 8, 2.0, 16.2),
-    "class_ab_n": (NMOS, 1.0, 4, 2.0, 17.3),
+    "class_ab_n": (NMOS, 1.0, 4, 2.0, 10.0),
     "class_ab_ref_p_outer": (PMOS, 0.5, 8, 2.0, 18.5),
     "class_ab_ref_n_outer": (NMOS, 0.5, 4, 2.0, 23.1),
 }
@@ -57,7 +58,7 @@ SAME_UNIT = {
 ROWS = {
     "bias_core_n_ref": "A",
     "bias_core_n_wide": "AAAA",
-    "sources_p": "LLLLLLRRRRR/TTTTTTTTTTT/RRRRRRLLLLL/LRTCCWWXXXX",
+    "sources_p": "LLLLLLRRRRRRTTTTTTTCWXX/RRRRRRLLLLLLTTTTTTTCWXX",
     "sources_n": "PYY",
     "cascode_bias_n": "A",
     "cascode_bias_p": "A",
@@ -93,13 +94,18 @@ STARTUP = {
 # unit MIM capacitor, the plan's density and capacitances
 CAP_UNIT_UM = (20.0, 21.0)
 CAP_DENSITY_F_PER_UM2 = 1.5e-15
-MILLER_CAPACITANCE_F = 2.5e-12
+MILLER_CAPACITANCE_F = 1.8e-12
 DECOUPLING_UNITS = 4
+LOAD_CAPACITANCE_F = 10e-12
+
+# The nulling resistors are three times the value that puts the zero on the output pole,
+# (1 + CL/Cc)/gm2, a factor that the loop-gain runs at ff_cold needed for the summing node's pole.
+NULLING_FACTOR = 3.0
 
 # supply current of each stage at tt, in units of the core current, from the units of the sources
 STAGES = {
     "bias (core, cascode and hand-over references)": 5.0,
-    "input (one tail, steered between the pairs)": 6.0,
+    "input (one tail, steered between the pairs)": 7.0,
     "summing (two folded branches)": 12.0,
     "class-AB references": 4.0,
     "output (ten times a reference branch)": 20.0,
@@ -147,11 +153,12 @@ def device_roles(tabs):
     for role, (device, width, length, fingers) in STARTUP.items():
         roles[role] = {"primitive": "device_array", "device": device, "w": width, "l": length, "ng": fingers}
 
-    # the input pairs keep the library's sizes, set by the offset budget; the switch repeats a PMOS pair unit
-    for role, primitive in (("input_n", "pair_abba"), ("input_p", "pair_cc2d")):
+    # the input pairs keep the library's unit; the PMOS pair takes twice the units, so that its gm comes near
+    # the NMOS pair's on the same tail (gm_variation); the switch repeats a PMOS pair unit
+    for role, primitive, units in (("input_n", "pair_abba", 2), ("input_p", "pair_cc2d", PMOS_PAIR_UNITS)):
         cell = opamp.PRIMITIVES[primitive]()
         roles[role] = {"primitive": primitive, "device": cell.unit.device, "w": cell.unit.w, "l": cell.unit.l,
-                       "ng": cell.unit.ng, "units_per_side": 2}
+                       "ng": cell.unit.ng, "units_per_side": units}
     pair = roles["input_p"]
     roles["switch"] = {"primitive": "device_array", "device": PMOS, "w": pair["w"], "l": pair["l"], "ng": pair["ng"]}
 
@@ -174,9 +181,12 @@ def passive_roles(tabs):
                         ("bias_decoupling_p", DECOUPLING_UNITS), ("startup_decoupling", DECOUPLING_UNITS)):
         roles[role] = {"primitive": "cap_cmim_array", "w": width, "l": length, "count": count}
     sheet = kit_sheet_resistance()
-    for role, model in (("nulling_res_p", "class_ab_ref_p_outer"), ("nulling_res_n", "class_ab_ref_n_outer")):
-        gm = SIZED[model][4] * SIZED[model][3] * UNIT_CURRENT * 10
-        roles[role] = {"primitive": "rppd_array", "w": RESISTOR_WIDTH_UM, "l": rppd_length(1 / gm, sheet),
+    output_gm = sum(SIZED[model][4] * SIZED[model][3] * UNIT_CURRENT * 10
+                    for model in ("class_ab_ref_p_outer", "class_ab_ref_n_outer"))
+    miller_total = 2 * miller * width * length * CAP_DENSITY_F_PER_UM2
+    resistance = NULLING_FACTOR * (1 + LOAD_CAPACITANCE_F / miller_total) / output_gm
+    for role in ("nulling_res_p", "nulling_res_n"):
+        roles[role] = {"primitive": "rppd_array", "w": RESISTOR_WIDTH_UM, "l": rppd_length(resistance, sheet),
                        "count": 1}
     return roles, sheet
 

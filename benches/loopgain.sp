@@ -1,0 +1,67 @@
+* opamp_r2r loop gain of the unity-gain buffer
+
+* drive the buffer at the common mode into 10 pF
+Vdd vdd 0 {vdd}
+Vcm inp 0 {vdd/2}
+Xop inp inn out vdd 0 opamp_r2r
+Cload out 0 10p
+
+* loop-gain probe at INN (Middlebrook's double injection): a voltage run through Vprobe and a current
+* run through Iprobe, each with the other source at zero, so the loop stays closed at DC and OUT
+* still drives the input's own capacitance
+Vprobe inn out dc 0 ac 1
+Iprobe 0 inn dc 0 ac 0
+
+.control
+set num_threads=1
+
+* read the supply
+op
+let supply = v(vdd)
+let half = supply / 2
+let top = supply - 0.2
+let count = floor((top - 0.2) / 0.1 + 1e-6)
+echo "loop gain supply: $&supply V"
+
+* list the common modes, 0.1 V apart with half the supply placed among them
+set modes = ( )
+let step = 0
+let placed = 0
+while step <= count
+  let mode = 0.2 + step * 0.1
+  if placed = 0 and mode > half + 1e-6
+    set modes = ( $modes "$&half" )
+    let placed = 1
+  end
+  if abs(mode - half) < 1e-6
+    let placed = 1
+  end
+  set modes = ( $modes "$&mode" )
+  let step = step + 1
+end
+if top - mode > 1e-6
+  set modes = ( $modes "$&top" )
+end
+
+* run both injections at each common mode into raw files of their own; the sweep starts at 1 mHz,
+* far below the first pole, so that the post can read the sign of the loop gain at DC
+set index = 0
+foreach mode $modes
+  alter @Vcm[dc] = $mode
+  alter Vprobe ac = 1
+  alter Iprobe ac = 0
+  ac dec 50 1m 1g
+  write lg_{$index}_v.raw v(out) v(inn)
+  destroy
+  alter Vprobe ac = 0
+  alter Iprobe ac = 1
+  ac dec 50 1m 1g
+  write lg_{$index}_i.raw i(Vprobe)
+  destroy
+  echo "loop gain point {$index}: common mode $mode V in lg_{$index}_v.raw and lg_{$index}_i.raw"
+  let next = $index + 1
+  set index = "$&next"
+end
+.endc
+
+.end

@@ -1,0 +1,196 @@
+"""gm_cm bench, its post script and the input devices' gm"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from drape import gm_cm
+
+BENCH = ROOT / "benches" / "gm_cm.sp"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+CC = 3.8e-12
+
+
+def point_line(cm, gain, out_error=1e-7, bend=0.0):
+    """A gm_cm_point line whose gain falls as 1/f, the 200 kHz gain raised by bend (a fraction)."""
+    return (f"gm_cm_point cm {cm:g} out_error {out_error:g} vid 1e-4 gain_50k {2 * gain:g} gain_100k {gain:g} "
+            f"gain_200k {gain / 2 * (1 + bend):g} cc {CC:g}")
+
+
+def sweep_log(gains, step=0.1, changes=None):
+    """A log of a whole sweep from 0 V in equal steps, with one gain at each common mode."""
+    changes = changes or {}
+    steps = len(gains) - 1
+    supply = round(step * steps, 6)
+    lines = [f"gm_cm_supply {supply:g} steps {steps}"]
+    for index, gain in enumerate(gains):
+        lines.append(point_line(round(supply * index / steps, 6), gain, **changes.get(index, {})))
+    return "\n".join(["Circuit: * opamp_r2r input-stage gm over the common mode", *lines, ""])
+
+
+def gm_of(gain):
+    return gain * 2 * math.pi * gm_cm.FREQUENCY * CC
+
+
+def run_post(tmp_path, capsys, log):
+    (tmp_path / "run.log").write_text(log)
+    code = gm_cm.main([str(tmp_path)])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    return code, dict(re.findall(r"^(\w+) = (\S+)$", captured.out, re.M)), captured.err
+
+
+# least and greatest gm of the sweep
+
+@pytest.mark.parametrize("gains, least, greatest", [
+    ([60.0, 62.0, 90.0, 88.0], 0, 2),
+    ([88.0, 90.0, 62.0, 60.0], 3, 1),
+    ([75.0, 60.0, 75.0, 90.0], 1, 3),
+    ([90.0, 75.0, 60.0, 75.0], 2, 0),
+], ids=["rising", "falling", "dip_then_rail", "rail_then_dip"])
+def test_least_and_greatest(gains, least, greatest):
+    supply, points = gm_cm.read_sweep(sweep_log(gains))
+    found = gm_cm.figures(points)
+    print(f"gains {gains} over 0 V to {supply} V: gm {found['gm_min_s']:.4g} S at {found['cm_gm_min_v']} V, "
+          f"{found['gm_max_s']:.4g} S at {found['cm_gm_max_v']} V, {found['gm_dev_pct']:.4f}%")
+    assert found["gm_min_s"] == pytest.approx(gm_of(gains[least]), rel=1e-9)
+    assert found["gm_max_s"] == pytest.approx(gm_of(gains[greatest]), rel=1e-9)
+    assert found["cm_gm_min_v"] == pytest.approx(0.1 * least)
+    assert found["cm_gm_max_v"] == pytest.approx(0.1 * greatest)
+    assert found["gm_cm_low_s"] == pytest.approx(gm_of(gains[0]), rel=1e-9)
+    assert found["gm_cm_high_s"] == pytest.approx(gm_of(gains[-1]), rel=1e-9)
+    spread = 100 * (gains[greatest] - gains[least]) / (gains[greatest] + gains[least])
+    assert found["gm_dev_pct"] == pytest.approx(spread, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, printed", [
+    (79999.0, 120001.0, "20.001"),
+    (80001.0, 119999.0, "19.999"),
+    (120001.0, 79999.0, "20.001"),
+], ids=["just_past_20", "just_under_20", "past_20_falling"])
+def test_figure_is_printed_exactly(tmp_path, capsys, low, high, printed):
+    code, found, _ = run_post(tmp_path, capsys, sweep_log([low, high, high]))
+    assert code == 0
+    assert found["gm_dev_pct"] == printed
+
+
+# sweeps that measure no gm
+
+@pytest.mark.parametrize("log, says", [
+    ("", "0 gm_cm_supply lines"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gm_cm_supply 0.2 steps 2\n", ""), "0 gm_cm_supply lines"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gm_cm_supply 0.2 steps 2\n", "gm_cm_supply 0.2 steps 2\n" * 2),
+     "2 gm_cm_supply lines"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gm_cm_supply 0.2 steps 2", "gm_cm_supply 0.2"), "garbled line"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gm_cm_supply 0.2 steps 2", "gm_cm_supply 0.2 steps 3"),
+     "3 points in the log, not the 4"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gain_100k 70", "gain_100k 7o"), "gain_100k is not a number"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gain_100k 70", "gain_100k nan"), "gain_100k is not a number"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gain_100k 70", "gain_100k 1e999"), "gain_100k is not finite"),
+    (sweep_log([60.0, 70.0, 80.0]).replace(" cc 3.8e-12", "", 1), "garbled line"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("gain_100k 70", "gain_100k -70"), "not positive"),
+    (sweep_log([60.0, 70.0, 80.0]).replace("cm 0.2 ", "cm 0.19 "), "runs from 0 V to 0.19 V"),
+    (sweep_log([60.0, 70.0, 80.0], step=0.1001), "a step from 0 V to 0.1001 V"),
+], ids=["empty", "no_supply", "two_supplies", "garbled_supply", "missing_point", "garbled_number", "nan", "not_finite",
+        "missing_field", "negative_gain", "short_of_supply", "step_too_large"])
+def test_bad_log_fails(tmp_path, capsys, log, says):
+    code, found, error = run_post(tmp_path, capsys, log)
+    assert code == 1 and not found
+    assert says in error
+
+
+def test_post_missing_log(tmp_path, capsys):
+    assert gm_cm.main([str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "cannot read" in error
+
+
+# the output held at half the supply and the 1/f region, each on both sides of its limit
+
+@pytest.mark.parametrize("out_error, code", [(0.99e-3, 0), (-0.99e-3, 0), (1.01e-3, 1), (-1.01e-3, 1)],
+                         ids=["under", "under_negative", "past", "past_negative"])
+def test_output_hold_limit(tmp_path, capsys, out_error, code):
+    log = sweep_log([60.0, 70.0, 80.0], changes={2: {"out_error": out_error}})
+    assert run_post(tmp_path, capsys, log)[0] == code
+
+
+@pytest.mark.parametrize("bend, code", [(0.0099, 0), (0.0101, 1)], ids=["under", "past"])
+def test_flatness_limit(tmp_path, capsys, bend, code):
+    log = sweep_log([60.0, 70.0, 80.0], changes={1: {"bend": bend}})
+    _, points = gm_cm.read_sweep(log)
+    print(f"bend {bend}: spread {gm_cm.flatness_pct(points[1]):.4f}%")
+    assert run_post(tmp_path, capsys, log)[0] == code
+
+
+# the bench's gm against the input devices' gm from operating points at tt
+
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                         timeout=600)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"\berror\b|too small", log, re.I), log[-2000:]
+    return log
+
+
+def units(role, side):
+    """Unit instances of one side of a pair in the committed netlist."""
+    text = (ROOT / "cells" / "opamp_r2r.spice").read_text()
+    body = text.split(f".subckt opamp_r2r_{role} ", 1)[1].split(".ends", 1)[0]
+    found = re.findall(rf"^X{side.upper()}(\d+) ", body, re.M)
+    assert found, f"no units of side {side} in {role}"
+    return [int(unit) for unit in found]
+
+
+def device_sum(side):
+    """The gm of one side of both pairs: NMOS and PMOS units on the same input."""
+    names = [f"@n.xop.xinput_n.x{side}{unit}.nsg13_hv_nmos[gm]" for unit in units("input_n", side)]
+    names += [f"@n.xop.xinput_p.x{side}{unit}.nsg13_hv_pmos[gm]" for unit in units("input_p", side)]
+    return " + ".join(names)
+
+
+def test_bench_against_operating_points(tmp_path):
+    text = BENCH.read_text()
+    lines = text.splitlines()
+    circuit = text.split("\n.control", 1)[0].split("\n", 1)[1]
+    body = re.search(r"^( *alter Vcm dc = \$cm\n.*?^ *echo \"gm_cm_point [^\n]*\n)", text, re.M | re.S)
+    assert lines[0].startswith("*") and body, "the bench lacks its title or its per-point measurement"
+
+    header = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+              f".include {ROOT / 'cells' / 'opamp_r2r.spice'}", ".temp 27", ".param vdd=3.3"]
+    control = [".control", "set num_threads=1", "foreach cm 0.5 1.65 2.8", body[1].rstrip("\n"),
+               f"  let gm_inp = {device_sum('a')}", f"  let gm_inn = {device_sum('b')}",
+               '  echo "gm_devices cm $cm inp $&gm_inp inn $&gm_inn"', "end",
+               "alter Vcm dc = 1.65", "ac oct 1 5k 320k", "let product = mag(v(out)) * real(frequency)",
+               "print product", ".endc", ".end"]
+    log = run_deck(tmp_path / "gm", "\n".join([lines[0], *header, circuit, *control]) + "\n")
+
+    # each bench gm against the sum of the devices' gm on the non-inverting side
+    points = [gm_cm.read_point(line) for line in log.splitlines() if line.startswith("gm_cm_point")]
+    devices = re.findall(r"^gm_devices cm (\S+) inp (\S+) inn (\S+)$", log, re.M)
+    assert len(points) == 3 and len(devices) == 3, log[-2000:]
+    for point, (cm, inp, inn) in zip(points, devices):
+        bench, device = gm_cm.gm(point), float(inp)
+        print(f"tt, common mode {cm} V: bench gm {bench * 1e6:.2f} uS (Cc {point['cc'] * 1e12:.3f} pF), "
+              f"devices {device * 1e6:.2f} uS on INP and {float(inn) * 1e6:.2f} uS on INN, ratio {bench / device:.3f}")
+        assert float(cm) == pytest.approx(point["cm"])
+        assert abs(point["out_error"]) <= gm_cm.HOLD_MAX
+        assert bench == pytest.approx(device, rel=0.15)
+
+    # gain times frequency at half the supply from 5 kHz to 320 kHz
+    products = [float(value) for value in re.findall(r"^\d+\t\S+\t(\S+)\s*$", log, re.M)]
+    assert len(products) == 7, log[-2000:]
+    spread = 100 * (max(products) - min(products)) / min(products)
+    print(f"tt, 1.65 V: gain times frequency {min(products):.5g} Hz to {max(products):.5g} Hz from 5 kHz to 320 kHz, "
+          f"spread {spread:.4f}%")
+    assert spread <= 1.0
