@@ -70,15 +70,23 @@ that holds it, and the row stays open until that key leaves the pending list.
      - medium
      - Pairs sized for a sigma of VosN - VosP of at most 0.8 mV; stretch row
        hd3_mismatch holds all 30 samples to the limit.
-     - ``opamp:spec:*`` (hd3, hd3_mismatch), ``release2:sizing:gm_id``,
-       ``release2:cell:opamp_r2r``.
+     - The offset bench prints handover_step_v, and the project's own row
+       handover_step_sigma holds its sigma to 0.8 mV: 0.931 mV over 30
+       samples at tt on the schematic (``signoff run signoff/opamp.toml`` on commit 4b84bac), missed. The pairs alone give
+       0.74 mV with the PMOS pair at four units a side; the summing mirror
+       adds the rest. Open under ``opamp:spec:handover_step_sigma*``; the
+       hd3 rows are open under ``opamp:spec:hd3``.
    * - 5 Phase margin at ff_cold in the hand-over (section 5)
      - With both pairs on at ff_cold and low Cc, the crossover nears the
        second pole and the margin falls to about 52 degrees, unmeasured.
      - high
-     - Budget set there with C1; a nulling resistor per Miller capacitor;
-       loopgain reports the least of three common modes.
-     - ``opamp:spec:*`` (ugbw, phase_margin), ``release2:cell:opamp_r2r``.
+     - A nulling resistor per Miller capacitor, three times (1 + CL/Cc)/gm2;
+       loopgain reports the least margin over the common-mode sweep.
+     - phase_margin/schematic: least 61.8 deg at ff_hot and 2.0 V over five
+       corners (``signoff run signoff/opamp.toml`` on commit 4b84bac). At ff_cold the open loop has a right-half-plane pole
+       for common modes from 1.9 V to 2.5 V, so that corner is not measured
+       and the row stays open under ``opamp:spec:phase_margin*``; outside
+       those common modes ff_cold reads 63.9 deg or more.
    * - 6 Supply current hot with low-sheet rppd (section 6)
      - Hot with low-sheet rppd, the bias draws up to 1.66 times its tt
        current, past 400 uA, and no corner combined the two.
@@ -117,8 +125,11 @@ that holds it, and the row stays open until that key leaves the pending list.
        2 mV; ``signoff run signoff/primitives.toml`` on commit d81984a). ``make compare`` holds each to the Pelgrom figure
        within the 0.999 band of a 30-sample sigma (ratios 0.817 and 1.016 in
        that run), and tests/test_pelgrom.py puts factors 0.55, 2 and 1.46
-       outside it. The op-amp's offset rows are open under
-       ``opamp:spec:offset_sigma*``.
+       outside it. The op-amp's offset rows are met on the schematic:
+       1.011 mV, 1.020 mV and 0.797 mV at half the supply, 0.2 V and the
+       supply less 0.2 V (``signoff run signoff/opamp.toml`` on commit 4b84bac), and tests/test_offset.py holds them within
+       30% of Pelgrom's law for the pairs and the summing mirror referred to
+       the input.
    * - 9 Current budget miscounted (section 9)
      - The steered tail was counted twice and bias branches left out; the
        fault named no device and could only lower the current.
@@ -173,8 +184,14 @@ that holds it, and the row stays open until that key leaves the pending list.
      - loopgain sweeps the common mode from 0.2 V to the supply less 0.2 V in
        steps of at most 0.1 V, from ports only; gm_cm measures from ports and
        labelled nets. The locked descriptions of ugbw and phase_margin say so.
-     - Not built yet: ``opamp:spec:*`` (ugbw, phase_margin, gm_variation),
-       ``opamp:faults:*`` (miller_cap_halved).
+     - gm_variation/schematic: 15.4 % to 18.4 % over the six corners
+       (``signoff run signoff/opamp.toml`` on commit 4b84bac), read from the ports. loopgain sweeps 0.2 V to the supply
+       less 0.2 V in 0.1 V steps (27, 31 and 33 points) and refuses a list
+       without half the supply; ugbw/schematic least 7.46 MHz at ss_hot over
+       five corners, with ff_cold open as in row 5 (``opamp:spec:ugbw*``).
+       miller_cap_halved reads 26.5 deg to 38.4 deg on its faulted build but
+       is open until phase_margin passes without it
+       (``opamp:faults:miller_cap_halved``).
    * - 14 One default size cannot serve every role (section 14)
      - Mirrors serve the bias, the tail and steering and the summing stage at
        different sizes and ratios, and role cells drawn apart would escape the
@@ -301,7 +318,9 @@ that holds it, and the row stays open until that key leaves the pending list.
        for loopgain to add as a fourth point. Finding 13 replaced that with a
        loopgain sweep from 0.2 V to the supply less 0.2 V in steps of at most
        0.1 V, which holds the gm peak at every corner and reads only ports.
-     - Not built yet: ``opamp:spec:*``, ``release2:cell:opamp_r2r``.
+     - The loopgain bench as in row 13. At every corner the least ugbw lies
+       at 0.2 V and the least margin between 2.0 V and 2.2 V, in the
+       hand-over (``signoff run signoff/opamp.toml`` on commit 4b84bac).
 
 Status of the covers
 --------------------
@@ -310,10 +329,11 @@ The covers that run today are signoff's drc, lvs, pex and rebuilt items of
 the six primitive cells, the offset and mirror-ratio rows of the four cells
 that carry them, the distortion rows of the two pairs, the faults pair_aabb
 and ring_opened, ``make checks``, ``make compare`` and the tests in tests/,
-all run by ``make test``, and ``make study``, which runs outside CI. The op-amp is held on its
-schematic by iq, powerup and two faults in signoff/opamp.toml; its layout,
-its other benches, miller_cap_halved and the layouts of cap_cmim_array and
-rppd_array are not built yet, so their rows are covered only by their
-pending rows. Nothing was simulated for R2.1 and R2.2, because the op-amp's crossing run
-and its loopgain bench are not written yet. The severities of R2.1 and R2.2 are the project's own
-rating, since the second review gave none.
+all run by ``make test``, and ``make study``, which runs outside CI. The
+op-amp is held on its schematic by the iq, powerup, offset, gm_cm and
+loopgain benches and by two faults in signoff/opamp.toml. Its layout, its
+other benches and the layouts of cap_cmim_array and rppd_array are not built
+yet, so their rows are covered only by their pending rows. R2.1 is not
+simulated, because the op-amp's crossing run is not written yet. The
+severities of R2.1 and R2.2 are the project's own rating, since the second
+review gave none.

@@ -140,21 +140,43 @@ Every device belongs to a primitive that is instanced by its role (input_n, summ
 
 `make sizing` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at lengths of 0.5 um to 4 um through the kit's models at the six corners of the specification (build/sizing/tables), and derives every size from them: each unit from its current and the gm/ID that its role needs, the input pairs at the library's sizes, the capacitors from the plan's 5 pF, the nulling resistors at 1/gm of the output devices, and the bias resistor from operating points of the core. It then runs the buffer at every corner and cuts the core current until the supply current at ff_hot is under 330 uA, a margin below the 360 uA of finding 6. It prints each stage's planned current at tt and the bias spread, and writes build/sizing/opamp_r2r.toml. The committed sizing/opamp_r2r.toml is a copy that the build reads and never rewrites, and signoff/opamp.toml holds the two equal, as it holds cells/opamp_r2r.spice equal to the netlist that drape.opamp writes.
 
-signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, so each row is judged as the item ROW/schematic. Its benches are iq (the buffer at half the supply, no load) and powerup (the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp, and the larger error printed as vout_error_mv by drape.powerup). The other rows' benches are not written yet and are rows of signoff/pending.
+signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, so each row is judged as the item ROW/schematic. Its benches are plain ngspice decks with a title line:
 
-| figure | value on the schematic | run |
+| bench | set-up | figures |
 | --- | --- | --- |
-| planned supply current at tt | 204.4 uA, core 4.350 uA a branch | `make sizing` on commit b126887 |
-| iq | 204.8 uA at tt, 329.7 uA at ff_hot (worst; limit 400 uA) | `signoff run signoff/opamp.toml` on commit b126887 |
-| startup | 0.227 mV at ss_hot (worst; limit 10 mV) | same run |
-| startup_cold | 0.089 mV at ff_cold, -40 C and 3.0 V (worst; limit 10 mV) | same run |
+| iq | the buffer at half the supply, no load | iq_a |
+| powerup | the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp; drape.powerup prints the larger error | vout_error_mv |
+| offset | the buffer at 0.2 V, half the supply and the supply less 0.2 V | vos_low_v, vos_mid_v, vos_high_v, handover_step_v |
+| gm_cm | the open-loop gain at 50 kHz to 200 kHz times 2 pi f Cc, with the output held at half the supply by a DC-only servo, over common modes from 0 V to the supply in 0.1 V steps; drape.gm_cm picks the greatest and least | gm_dev_pct, gm_max_s, gm_min_s |
+| loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.loopgain picks the least | ugbw_hz, pm_deg, a0_db |
 
-`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt.
+handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The benches for hd3, swing, psrr, cmrr, noise, slew and steps are not written yet and are rows of signoff/pending.
+
+These figures come from `signoff run signoff/opamp.toml` on commit 4b84bac, on the schematic:
+
+| row (limit) | value | where |
+| --- | --- | --- |
+| iq (at most 400 uA) | 326.9 uA worst, 208.2 uA at tt | ff_hot |
+| startup (at most 10 mV) | 0.56 mV worst | ff_hot |
+| startup_cold (at most 10 mV) | 0.107 mV worst | ff_cold, -40 C, 3.0 V |
+| offset_sigma, _cm_low, _cm_high (at most 2 mV) | 1.011 mV, 1.020 mV, 0.797 mV | tt, 30 samples |
+| handover_step_sigma (at most 0.8 mV, own row) | 0.931 mV, missed | tt, 30 samples |
+| gm_variation (at most 20 %) | 18.4 % worst, 15.4 % to 18.4 % | ff_hot |
+| ugbw (at least 5 MHz) | 7.46 MHz least of five corners | ss_hot, 0.2 V |
+| phase_margin (at least 55 deg) | 61.8 deg least of five corners | ff_hot, 2.0 V |
+| open_loop_gain (stretch, at least 90 dB) | 75.2 dB at ff_hot, 83.8 dB at ss_hot, about 100 dB at 27 C | half the supply |
+
+At ff_cold the loop gain is negative at DC for common modes from 1.9 V to 2.5 V: the open loop has a right-half-plane pole in the hand-over, so loopgain refuses that corner and ugbw and phase_margin stay open (signoff/pending). The closed buffer is stable there, and outside those common modes ff_cold reads 63.9 deg or more. The planned supply current at tt is 221.9 uA (`make sizing` on the same commit), against 208.2 uA simulated.
+
+`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) and pm within 10 deg of a two-stage estimate at tt, and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input.
 
 | fault | patch | caught by |
 | --- | --- | --- |
-| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (501.6 uA); every other corner stays under 400 uA |
-| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes (219.7 mV to 305.4 mV, worst at fs) |
+| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot; every other corner stays under 400 uA |
+| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes |
+| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | pending: the faulted build reads 26.5 deg to 38.4 deg of phase margin at five corners, but phase_margin is not measured at ff_cold without the fault either, so signoff cannot count the catch |
+
+The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); Miller capacitors of 1.9 pF each with nulling resistors of about 2.7 kohm, three times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; and the floating NMOS class-AB device at gm/ID 10, which keeps the common-mode conductance of the floating pair positive at low common mode at ff_cold.
 
 The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default ngspice stopped with "timestep too small" on the start-up edges of the bias core at some cold corners. Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
 
