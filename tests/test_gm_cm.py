@@ -1,19 +1,14 @@
 """gm_cm bench, its post script and the input devices' gm"""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_deck
 from drape import gm_cm
 
 BENCH = ROOT / "benches" / "gm_cm.sp"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 CC = 3.8e-12
 
 
@@ -130,18 +125,6 @@ def test_flatness_limit(tmp_path, capsys, bend, code):
 
 
 # the bench's gm against the input devices' gm from operating points at tt
-
-def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=600)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"\berror\b|too small", log, re.I), log[-2000:]
-    return log
-
 
 def units(role, side):
     """Unit instances of one side of a pair in the committed netlist."""

@@ -1,22 +1,17 @@
 """Loop-gain bench of opamp_r2r and its post script"""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_deck
 from drape import loopgain
 
 BENCH = ROOT / "benches" / "loopgain.sp"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 # the bench's sweep: 50 points a decade from 1 mHz to 1 GHz
 FREQUENCY = np.logspace(-3, 9, 12 * 50 + 1)
@@ -308,18 +303,6 @@ def test_missing_log_fails(tmp_path, capsys):
 
 
 # the deck's list of common modes at each supply
-
-def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=600)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"\berror\b|too small", log, re.I), log[-2000:]
-    return log
-
 
 @pytest.mark.parametrize("supply", [3.0, 3.3, 3.6, 3.25])
 def test_deck_lists_the_common_modes(tmp_path, supply):

@@ -1,20 +1,15 @@
 """opamp_r2r netlist, sizing file and the figures of its benches"""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_deck
 from drape import opamp, powerup
 from drape.sizing import check
 
 SIZING = ROOT / "sizing" / "opamp_r2r.toml"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 
 @pytest.fixture(scope="module")
@@ -169,18 +164,6 @@ def test_plan_missing(tmp_path, capsys):
 
 
 # the output after start-up against an operating point of the same buffer
-
-def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=600)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"\berror\b|too small", log, re.I), log[-2000:]
-    return log
-
 
 def printed(log, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
