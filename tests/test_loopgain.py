@@ -102,7 +102,7 @@ def test_two_pole_loop_by_hand(tmp_path, capsys):
     crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     margin = 180 - math.degrees(math.atan(crossing / pole1) + math.atan(crossing / pole2))
     a0_db = 20 * math.log10(gain_dc / math.hypot(1, 10 / pole1))
-    print(f"by hand: ugbw {crossing / 1e6:.4f} MHz, pm {margin:.3f} deg, a0 {a0_db:.3f} dB")
+    print(f"hand figures: ugbw {crossing / 1e6:.4f} MHz, pm {margin:.3f} deg, a0 {a0_db:.3f} dB")
 
     folder = write_run(tmp_path, 1.0, {mode: two_pole(gain_dc, pole1, pole2) for mode in grid(1.0)})
     code, figures, _, _ = run_post(folder, capsys)

@@ -29,7 +29,7 @@ PAIR_FEEDBACK = {
 # kT/q at 302 K
 THERMAL_VOLTAGE = 8.617333262e-5 * 302
 
-# closed forms, written out by hand
+# closed forms, written out in the test
 COEFFICIENTS = {
     "mos_stage": (2 * I / Vov, I / Vov**2, 0),
     "mos_pair": (2 * I / Vov, 0, -I / (4 * Vov**3)),

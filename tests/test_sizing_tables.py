@@ -354,7 +354,7 @@ CHECK_STEP_V = 0.005
 
 
 def check_deck(vgs, frequency):
-    """One sg13_hv_pmos written out by hand: ID at |VGS| and 5 mV either side, and Cgg from .ac."""
+    """One sg13_hv_pmos in a deck of its own: ID at |VGS| and 5 mV either side, and Cgg from .ac."""
     gate = 3.3 - vgs
     return "\n".join([
         "* sg13_hv_pmos at one bias, written apart from the table decks",
@@ -381,7 +381,7 @@ def test_table_against_a_separate_run(tmp_path):
     print(f"table row at |VGS| = {vgs} V: ID {table.id_a[row]:.5g} A, gm/ID {table.gm_over_id_per_v[row]:.4f} /V, "
           f"Cgg/W {table.cgg_over_w_f_per_um[row]:.5g} F/um")
 
-    # run the device again as two 5 um halves, by hand
+    # run the device again as two 5 um halves, apart from the table sweep
     raw = runner.run_all({"check": check_deck(vgs, 1e6)}, tmp_path / "check", workers=1)["check"]
     plots = {plot.get_plot_name(): plot for plot in RawRead(str(raw), verbose=False).plots}
     print(f"read {raw.name}: plots {sorted(plots)}")
@@ -391,7 +391,7 @@ def test_table_against_a_separate_run(tmp_path):
     current = np.real(dc.get_wave("i(vd)"))
     gm = (current[0] - current[2]) / (2 * CHECK_STEP_V)
     cgg = -np.imag(ac.get_wave("i(vg)")[0]) / (2 * math.pi * 1e6)
-    print(f"by hand: ID {current[1]:.5g} A, gm/ID {gm / current[1]:.4f} /V, Cgg {cgg:.5g} F")
+    print(f"separate run: ID {current[1]:.5g} A, gm/ID {gm / current[1]:.4f} /V, Cgg {cgg:.5g} F")
 
     assert current[1] > 0
     assert table.id_over_w_a_per_um[row] * tables.WIDTH_UM == pytest.approx(current[1], rel=1e-6)

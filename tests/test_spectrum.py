@@ -372,7 +372,7 @@ def test_intermod_of_cubic():
     tone = amplitude + 9 / 4 * cubic * amplitude ** 3
     expected = 20 * math.log10(3 / 4 * cubic * amplitude ** 3 / tone)
     print(f"tones at {k1} and {k2}: IM3 low {result['im3_low_dbc']:.3f}, high {result['im3_high_dbc']:.3f}, "
-          f"worse {result['im3_dbc']:.3f} dBc, by hand {expected:.3f} dBc; tones {result['tone1']:.6f}, "
+          f"worse {result['im3_dbc']:.3f} dBc, hand figure {expected:.3f} dBc; tones {result['tone1']:.6f}, "
           f"{result['tone2']:.6f}")
     assert result["tone1"] == pytest.approx(tone, rel=1e-4)
     assert result["tone2"] == pytest.approx(tone, rel=1e-4)
@@ -480,7 +480,7 @@ def test_against_ngspice_fourier(tmp_path):
     hand = {2: 20 * math.log10(0.0005 / (1 + 0.75 * 0.0003)), 3: 20 * math.log10(0.0003 / 4 / (1 + 0.75 * 0.0003))}
     for order in (2, 3):
         print(f"HD{order}: drape.spectrum {ours[order]:.3f} dBc, ngspice fourier {theirs[order]:.3f} dBc, "
-              f"by hand {hand[order]:.3f} dBc")
+              f"hand figure {hand[order]:.3f} dBc")
         assert ours[order] == pytest.approx(theirs[order], abs=0.5)
         assert ours[order] == pytest.approx(hand[order], abs=0.1)
 

@@ -84,7 +84,7 @@ ROWS = {
 }
 MIRRORS = {"bias_core_p": (1, 2), "steering_mirror": (1, 2)}
 
-# the start-up branch is sized by hand: a weak pull-up against a strong sense device
+# the start-up branch has fixed sizes: a weak pull-up against a strong sense device
 STARTUP = {
     "startup_pull_up": (PMOS, 0.6, 100.0, 2),
     "startup_sense": (NMOS, 10.0, 1.0, 2),
