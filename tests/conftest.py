@@ -1,5 +1,6 @@
 """Shared test fixtures"""
 
+import math
 import os
 import re
 import shutil
@@ -78,3 +79,23 @@ def run_deck(folder, text):
     log = run.stdout + run.stderr
     assert run.returncode == 0 and not re.search(r"\berror\b|too small", log, re.I), log[-2000:]
     return log
+
+
+def read_figures(log, names, error=ValueError):
+    """Each named figure printed as "name = number" once, as a finite number; anything else raises error."""
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match[1] not in names:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise error(f"{match[1]} is not a number: {match[2]!r}") from None
+        if not math.isfinite(value) or match[1] in found:
+            raise error(f"{match[1]} is not finite or is repeated: {line.strip()!r}")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"no figure {', '.join(missing)}")
+    return found

@@ -34,3 +34,18 @@ def write_gds(case, path, moves=()):
     layout.write(str(path))
     print(f"case {case['cell']}: {len(boxes)} boxes, {len(case.get('labels', []))} labels -> {path}")
     return path
+
+
+def cannot_run_input(kind, folder, whole_case):
+    """A GDS that no check can read: missing, empty, junk, cut short (from a case) or without Activ."""
+    path = folder / f"{kind}.gds"
+    if kind == "empty":
+        path.write_bytes(b"")
+    elif kind == "junk":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout " * 16)
+    elif kind == "truncated":
+        whole = write_gds(load_case(whole_case), folder / "whole.gds")
+        path.write_bytes(whole.read_bytes()[:300])
+    elif kind == "no_activ":
+        write_gds(load_case("ring_no_activ"), path)
+    return path

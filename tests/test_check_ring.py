@@ -8,7 +8,7 @@ import pytest
 
 from drape.checks import ring
 from drape.checks.gds import Gds
-from layout_case import load_case, write_gds
+from layout_case import cannot_run_input, load_case, write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
@@ -52,24 +52,10 @@ def test_ring_case(name, variant, tmp_path):
         assert any(expected in violation for violation in violations), f"no violation with {expected!r}"
 
 
-def cannot_run_input(kind, folder):
-    path = folder / f"{kind}.gds"
-    if kind == "empty":
-        path.write_bytes(b"")
-    elif kind == "junk":
-        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout " * 16)
-    elif kind == "truncated":
-        whole = write_gds(load_case("ring_nmos"), folder / "whole.gds")
-        path.write_bytes(whole.read_bytes()[:300])
-    elif kind == "no_activ":
-        write_gds(load_case("ring_no_activ"), path)
-    return path
-
-
 @pytest.mark.parametrize("kind", ["missing", "empty", "junk", "truncated", "no_activ"])
 def test_unreadable_input_cannot_run(kind, tmp_path):
     # run the command line on a bad input
-    path = cannot_run_input(kind, tmp_path)
+    path = cannot_run_input(kind, tmp_path, "ring_nmos")
     result = subprocess.run([sys.executable, "-m", "drape.checks", str(path), "--check", "ring"],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     print(result.stdout)

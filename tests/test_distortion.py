@@ -5,31 +5,12 @@ import math
 import numpy as np
 import pytest
 
+from transient_case import simulator_grid, write_raw
+
 from drape import distortion, sansen
 from drape.spectrum import SpectrumError
 
 DRAIN = 15e-6
-
-
-def write_raw(path, time, vectors):
-    """An ASCII ngspice raw file of a transient."""
-    names = ["time"] + list(vectors)
-    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'current'}" for index, name in enumerate(names)]
-    lines.append("Values:")
-    columns = [time] + list(vectors.values())
-    for point in range(len(time)):
-        lines.append(f" {point}\t{columns[0][point]:.17e}")
-        lines += [f"\t{column[point]:.17e}" for column in columns[1:]]
-    path.write_text("\n".join(lines) + "\n")
-    print(f"raw: {len(time)} points of {', '.join(names)} -> {path}")
-
-
-def simulator_grid(frequency, periods, points):
-    """A time grid that is finer near the peaks, as a simulator's is."""
-    phase = np.linspace(0, periods, periods * points + 1)
-    return (phase + 0.1 / (2 * math.pi) * np.sin(4 * math.pi * phase) / points) / frequency
 
 
 def pair_currents(time, frequency, swing, hd2, hd3, phase3=0.0):
@@ -128,15 +109,15 @@ def test_prints_figures(tmp_path, capsys):
 
 def test_pair_bench_against_fourier(tmp_path):
     # the committed bench at tt on the schematic, with ngspice's fourier of the same transient
-    from conftest import ROOT
-    from test_spectrum import read_fourier, run_ngspice
+    from conftest import ROOT, run_deck
+    from test_spectrum import read_fourier
 
     body = (ROOT / "benches" / "pair_abba_hd.sp").read_text().splitlines()
     header = [body[0], ".lib cornerMOShv.lib mos_tt", f".include {ROOT / 'cells' / 'pair_abba.spice'}", ".temp 27",
               ".param vdd=3.3"]
     end = body.index(".endc")
     extra = ["set fourgridsize=4096", "let idd = i(Vd1) - i(Vd2)", "fourier 10k idd"]
-    log = run_ngspice("\n".join(header + body[1:end] + extra + body[end:]) + "\n", tmp_path)
+    log = run_deck(tmp_path, "\n".join(header + body[1:end] + extra + body[end:]) + "\n")
     magnitudes = read_fourier(log, "idd")
     figures = distortion.hd_figures(tmp_path)
 

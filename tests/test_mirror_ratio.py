@@ -1,6 +1,5 @@
 """Mirror ratio benches against a hand calculation on the schematic and on wrong netlists"""
 
-import math
 import os
 import re
 import shutil
@@ -8,6 +7,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import read_figures as read_log_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -23,23 +24,8 @@ class BenchError(Exception):
 
 
 def read_figures(log):
-    """Each figure of the bench once, as a finite number; anything else fails."""
-    figures = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match[1] not in FIGURES:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchError(f"{match[1]} is not a number: {match[2]!r}") from None
-        if not math.isfinite(value) or match[1] in figures:
-            raise BenchError(f"{match[1]} is not finite or is repeated: {line.strip()!r}")
-        figures[match[1]] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise BenchError(f"no figure {', '.join(missing)}")
-    return figures
+    """The figures of the bench, each printed once as a finite number."""
+    return read_log_figures(log, FIGURES, BenchError)
 
 
 def run_bench(bench, netlist, folder):

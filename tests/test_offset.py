@@ -6,7 +6,7 @@ import statistics
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, read_figures as read_log_figures
 from drape import pelgrom
 from drape.study import runner
 
@@ -35,23 +35,8 @@ class OffsetError(ValueError):
 
 
 def read_figures(log):
-    """The four figures of the bench, each printed once as a finite number."""
-    found = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match[1] not in FIGURES:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise OffsetError(f"{match[1]} is not a number: {match[2]!r}") from None
-        if not math.isfinite(value) or match[1] in found:
-            raise OffsetError(f"{match[1]} is not finite or repeated: {line.strip()!r}")
-        found[match[1]] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise OffsetError(f"no {', '.join(missing)} in the log")
-    return found
+    """The figures of the bench, each printed once as a finite number."""
+    return read_log_figures(log, FIGURES, OffsetError)
 
 
 def within(simulated, expected, tolerance=TOLERANCE):
@@ -263,8 +248,8 @@ def test_read_figures():
 
 
 @pytest.mark.parametrize("log, says", [
-    ("", "no vos_low_v, vos_mid_v, vos_high_v, handover_step_v"),
-    (LOG.replace("vos_high_v = -2.0e-04\n", ""), "no vos_high_v"),
+    ("", "no figure vos_low_v, vos_mid_v, vos_high_v, handover_step_v"),
+    (LOG.replace("vos_high_v = -2.0e-04\n", ""), "no figure vos_high_v"),
     (LOG.replace("9.0e-04", "9.0e-0x4"), "is not a number"),
     (LOG.replace("9.0e-04", "nan"), "not finite"),
     (LOG + "vos_mid_v = 9.0e-04\n", "repeated"),

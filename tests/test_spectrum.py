@@ -2,20 +2,15 @@
 
 import itertools
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import run_deck
 from drape import spectrum
 from drape.spectrum import SpectrumError
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 FREQUENCY = 1e6
 PERIOD = 1 / FREQUENCY
 
@@ -195,22 +190,6 @@ def test_fundamental_against_noise(ratio, accepted):
 
 # ngspice raw files
 
-def run_ngspice(deck, folder):
-    """Log of a deck run in batch mode with the kit's .spiceinit, on one thread."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    print(f"ngspice: {folder / 'deck.sp'}")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=120)
-    log = run.stdout + run.stderr
-    (folder / "deck.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    assert run.returncode == 0 and not errors, f"ngspice exit {run.returncode}: {errors}"
-    return log
-
-
 RAW_DECK = """* raw files of a sine into a resistor
 V1 in 0 SIN(0.2 1 1meg) AC 1
 Vx in out 0
@@ -237,7 +216,7 @@ write two.raw v(in)
 @pytest.fixture(scope="module")
 def raw_files(tmp_path_factory):
     folder = tmp_path_factory.mktemp("raw")
-    run_ngspice(RAW_DECK, folder)
+    run_deck(folder, RAW_DECK)
     return folder
 
 
@@ -470,7 +449,7 @@ def read_fourier(log, vector):
 
 
 def test_against_ngspice_fourier(tmp_path):
-    log = run_ngspice(FOURIER_DECK, tmp_path)
+    log = run_deck(tmp_path, FOURIER_DECK)
     magnitudes = read_fourier(log, "v(out)")
     theirs = {order: 20 * math.log10(magnitudes[order] / magnitudes[1]) for order in (2, 3)}
 
