@@ -5,8 +5,12 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Ein inp 0 vdd 0 0.5
 Xop inp out out vdd 0 opamp_r2r
 
-* the trapezoidal default rings on the start-up edges of the bias core; gear at a tighter reltol does not
-.options method=gear reltol=1e-4
+* the trapezoidal default rings on the start-up edges of the bias core; gear at a tighter reltol does not.
+* With the class-AB drain diode the buffer rings while the supply passes 1.3 V to 1.5 V in the 1 ms ramp at
+* -40 C, where the class-AB references have no headroom yet. At the default abstol, vntol and trtol ngspice
+* stopped there with "timestep too small" at NB (tt, ff_cold, ff_hot and fs at -40 C and 3.0 V, in turns
+* as the sizing moved); the tolerances below ran every case through.
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .control
 set num_threads=1

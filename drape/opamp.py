@@ -64,7 +64,11 @@ ROLES = {
     "cascode_n_right": ("device_array", {"DA": "GN", "GA": "NC", "S": "B2", "B": "VSS"}),
     # floating class-AB control and its two translinear references
     "class_ab_p": ("device_array", {"DA": "GN", "GA": "XP", "S": "GP", "B": "VDD"}),
-    "class_ab_n": ("device_array", {"DA": "GP", "GA": "XN", "S": "GN", "B": "VSS"}),
+    "class_ab_n": ("device_array", {"DA": "DN", "GA": "XN", "S": "GN", "B": "VSS"}),
+    # a diode in series with the floating NMOS takes a gate-source voltage off its drain-source voltage, so
+    # that its impact-ionisation current, which at ff_cold turned the summing node's conductance negative
+    # in the hand-over, stays small
+    "class_ab_n_drain": ("device_array", {"DA": "GP", "GA": "GP", "S": "DN", "B": "VSS"}),
     "class_ab_ref_p_outer": ("device_array", {"DA": "XP1", "GA": "XP1", "S": "VDD", "B": "VDD"}),
     "class_ab_ref_p_inner": ("device_array", {"DA": "XP", "GA": "XP", "S": "XP1", "B": "VDD"}),
     "class_ab_ref_n_outer": ("device_array", {"DA": "XN1", "GA": "XN1", "S": "VSS", "B": "VSS"}),

@@ -22,6 +22,10 @@ IQ_FF_HOT_LIMIT = 360e-6
 RESISTOR_WIDTH_UM = 1.0
 ITERATIONS = 4
 PMOS_PAIR_UNITS = 4
+# The NMOS pair's unit is the library's unit drawn this many times wider, longer and with as many more
+# fingers: the same W/L, so about the same gm at its current, at the square of it in area, for the
+# offset step at the hand-over (finding 4), to which the NMOS pair gave most
+NMOS_PAIR_SCALE = 1.5
 
 # role: device, L (um), fingers, current of one unit in units of the core current, gm/ID at that current
 SIZED = {
@@ -50,6 +54,7 @@ SAME_UNIT = {
     "sources_n": "bias_core_n_ref",
     "class_ab_ref_p_inner": "class_ab_p",
     "class_ab_ref_n_inner": "class_ab_n",
+    "class_ab_n_drain": "class_ab_n",
     "output_p": "class_ab_ref_p_outer",
     "output_n": "class_ab_ref_n_outer",
 }
@@ -72,6 +77,7 @@ ROWS = {
     "cascode_n_right": "A",
     "class_ab_p": "A",
     "class_ab_n": "A",
+    "class_ab_n_drain": "A",
     "class_ab_ref_p_outer": "A",
     "class_ab_ref_p_inner": "A",
     "class_ab_ref_n_outer": "A",
@@ -98,9 +104,11 @@ MILLER_CAPACITANCE_F = 1.8e-12
 DECOUPLING_UNITS = 4
 LOAD_CAPACITANCE_F = 10e-12
 
-# The nulling resistors are three times the value that puts the zero on the output pole,
-# (1 + CL/Cc)/gm2, a factor that the loop-gain runs at ff_cold needed for the summing node's pole.
-NULLING_FACTOR = 3.0
+# The nulling resistors are four times the value that puts the zero on the output pole,
+# (1 + CL/Cc)/gm2, a factor that the loop-gain runs at ff_cold needed for the summing node's pole
+# once the NMOS pair was scaled: three gave 57.1 deg there, four 60.6 deg, five 61.6 deg and six
+# 53.7 deg (loopgain bench at ff_cold, ff_hot, ss_hot and tt on scratch netlists of this sizing)
+NULLING_FACTOR = 4.0
 
 # supply current of each stage at tt, in units of the core current, from the units of the sources
 STAGES = {
@@ -153,12 +161,15 @@ def device_roles(tabs):
     for role, (device, width, length, fingers) in STARTUP.items():
         roles[role] = {"primitive": "device_array", "device": device, "w": width, "l": length, "ng": fingers}
 
-    # the input pairs keep the library's unit; the PMOS pair takes twice the units, so that its gm comes near
-    # the NMOS pair's on the same tail (gm_variation); the switch repeats a PMOS pair unit
-    for role, primitive, units in (("input_n", "pair_abba", 2), ("input_p", "pair_cc2d", PMOS_PAIR_UNITS)):
-        cell = opamp.PRIMITIVES[primitive]()
-        roles[role] = {"primitive": primitive, "device": cell.unit.device, "w": cell.unit.w, "l": cell.unit.l,
-                       "ng": cell.unit.ng, "units_per_side": units}
+    # the PMOS pair keeps the library's unit and the NMOS pair scales it (NMOS_PAIR_SCALE); the PMOS pair takes
+    # twice the units, so that its gm comes near the NMOS pair's on the same tail (gm_variation); the switch
+    # repeats a PMOS pair unit
+    for role, primitive, units, scale in (("input_n", "pair_abba", 2, NMOS_PAIR_SCALE),
+                                          ("input_p", "pair_cc2d", PMOS_PAIR_UNITS, 1)):
+        unit = opamp.PRIMITIVES[primitive]().unit
+        fingers = round(unit.ng * scale)
+        roles[role] = {"primitive": primitive, "device": unit.device, "w": round(unit.w * fingers / unit.ng, 2),
+                       "l": round(unit.l * scale, 2), "ng": fingers, "units_per_side": units}
     pair = roles["input_p"]
     roles["switch"] = {"primitive": "device_array", "device": PMOS, "w": pair["w"], "l": pair["l"], "ng": pair["ng"]}
 
