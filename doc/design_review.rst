@@ -4,7 +4,7 @@ Design review
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the project's own findings (rows P1
-to P6) and the cases of *Cases from a second review of the plan* (rows R2.1
+to P7) and the cases of *Cases from a second review of the plan* (rows R2.1
 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -71,22 +71,25 @@ that holds it, and the row stays open until that key leaves the pending list.
      - Pairs sized for a sigma of VosN - VosP of at most 0.8 mV; stretch row
        hd3_mismatch holds all 30 samples to the limit.
      - The offset bench prints handover_step_v, and the project's own row
-       handover_step_sigma holds its sigma to 0.8 mV: 0.931 mV over 30
-       samples at tt on the schematic (``signoff run signoff/opamp.toml`` on commit 4b84bac), missed. The pairs alone give
-       0.74 mV with the PMOS pair at four units a side; the summing mirror
-       adds the rest. Open under ``opamp:spec:handover_step_sigma*``; the
-       hd3 rows are open under ``opamp:spec:hd3``.
+       handover_step_sigma holds its sigma to 0.8 mV: 0.793 mV over 30
+       samples at tt on the schematic (``signoff run signoff/opamp.toml`` on commit 2991c4f), met by 1 %, with
+       the NMOS pair's unit drawn 1.5 times wider and longer (0.929 mV with
+       the library's unit). tests/test_offset.py puts Pelgrom's expectation
+       at 0.774 mV, of which the summing mirror gives 0.549 mV; the plan's
+       margin of 1.26 for a 30-sample sigma is not kept on this row. The
+       extracted op-amp is open under ``opamp:spec:handover_step_sigma``;
+       the hd3 rows are open under ``opamp:spec:hd3``.
    * - 5 Phase margin at ff_cold in the hand-over (section 5)
      - With both pairs on at ff_cold and low Cc, the crossover nears the
        second pole and the margin falls to about 52 degrees, unmeasured.
      - high
-     - A nulling resistor per Miller capacitor, three times (1 + CL/Cc)/gm2;
-       loopgain reports the least margin over the common-mode sweep.
-     - phase_margin/schematic: least 61.8 deg at ff_hot and 2.0 V over five
-       corners (``signoff run signoff/opamp.toml`` on commit 4b84bac). At ff_cold the open loop has a right-half-plane pole
-       for common modes from 1.9 V to 2.5 V, so that corner is not measured
-       and the row stays open under ``opamp:spec:phase_margin*``; outside
-       those common modes ff_cold reads 63.9 deg or more.
+     - A nulling resistor per Miller capacitor, four times (1 + CL/Cc)/gm2;
+       loopgain reports the least margin over the common-mode sweep; a diode
+       in series with the floating NMOS class-AB device (row P7).
+     - phase_margin/schematic: least 60.6 deg at ff_cold and 2.0 V over the
+       six corners (``signoff run signoff/opamp.toml`` on commit 2991c4f); miller_cap_halved is caught by it at every
+       corner (18.9 deg to 35.5 deg). The extracted op-amp is open under
+       ``opamp:spec:phase_margin``.
    * - 6 Supply current hot with low-sheet rppd (section 6)
      - Hot with low-sheet rppd, the bias draws up to 1.66 times its tt
        current, past 400 uA, and no corner combined the two.
@@ -126,8 +129,8 @@ that holds it, and the row stays open until that key leaves the pending list.
        within the 0.999 band of a 30-sample sigma (ratios 0.817 and 1.016 in
        that run), and tests/test_pelgrom.py puts factors 0.55, 2 and 1.46
        outside it. The op-amp's offset rows are met on the schematic:
-       1.011 mV, 1.020 mV and 0.797 mV at half the supply, 0.2 V and the
-       supply less 0.2 V (``signoff run signoff/opamp.toml`` on commit 4b84bac), and tests/test_offset.py holds them within
+       1.010 mV, 1.019 mV and 0.603 mV at half the supply, 0.2 V and the
+       supply less 0.2 V (``signoff run signoff/opamp.toml`` on commit 2991c4f), and tests/test_offset.py holds them within
        30% of Pelgrom's law for the pairs and the summing mirror referred to
        the input.
    * - 9 Current budget miscounted (section 9)
@@ -151,8 +154,9 @@ that holds it, and the row stays open until that key leaves the pending list.
        row alone on the faulted build.
      - The faults check of ``signoff run signoff/opamp.toml`` on commit b126887: class_ab_bias_shrunk caught by spec:iq,
        startup_removed by spec:startup_cold. The layout is not drawn yet, so
-       LVS has not run on a faulted build (``release2:cell:opamp_r2r``);
-       miller_cap_halved is open (``release2:fault:miller_cap_halved``).
+       LVS has not run on a faulted build (``release2:cell:opamp_r2r``).
+       miller_cap_halved is caught by spec:phase_margin at every corner
+       (``signoff run signoff/opamp.toml`` on commit 2991c4f).
    * - 11 Start-up fault only fails off the CI corners (*Review of the op-amp's sizing file, schematic and floorplan*, section 11)
      - The only dead start-up seen was slow, cold and at 3.0 V, a crossing
        corner, so no CI corner is shown to leave a core without start-up
@@ -184,14 +188,11 @@ that holds it, and the row stays open until that key leaves the pending list.
      - loopgain sweeps the common mode from 0.2 V to the supply less 0.2 V in
        steps of at most 0.1 V, from ports only; gm_cm measures from ports and
        labelled nets. The locked descriptions of ugbw and phase_margin say so.
-     - gm_variation/schematic: 15.4 % to 18.4 % over the six corners
-       (``signoff run signoff/opamp.toml`` on commit 4b84bac), read from the ports. loopgain sweeps 0.2 V to the supply
+     - gm_variation/schematic: 14.9 % to 18.1 % over the six corners
+       (``signoff run signoff/opamp.toml`` on commit 2991c4f), read from the ports. loopgain sweeps 0.2 V to the supply
        less 0.2 V in 0.1 V steps (27, 31 and 33 points) and refuses a list
-       without half the supply; ugbw/schematic least 7.46 MHz at ss_hot over
-       five corners, with ff_cold open as in row 5 (``opamp:spec:ugbw*``).
-       miller_cap_halved reads 26.5 deg to 38.4 deg on its faulted build but
-       is open until phase_margin passes without it
-       (``opamp:faults:miller_cap_halved``).
+       without half the supply; ugbw/schematic least 7.75 MHz at ss_hot over
+       the six corners in the same run.
    * - 14 One default size cannot serve every role (section 14)
      - Mirrors serve the bias, the tail and steering and the summing stage at
        different sizes and ratios, and role cells drawn apart would escape the
@@ -300,6 +301,23 @@ that holds it, and the row stays open until that key leaves the pending list.
      - ``make study`` on commit 348e652 (doc/distortion.rst, "Degeneration")
        and tests/test_study_degeneration.py; the op-amp's sizing:
        ``release2:sizing:gm_id``.
+   * - P7 Impact ionisation reverses the open-loop gain at ff_cold (project's own)
+     - At ff_cold, for common modes from 1.9 V to 2.5 V, the open-loop gain
+       was negative at DC and loopgain refused the corner: the floating NMOS
+       class-AB device runs at 2.3 V drain-source, and its impact-ionisation
+       current, which follows its drain current as the output gates move,
+       gave the output gates a negative conductance of about 8 nS, more than
+       the cascodes' few nS.
+     - high
+     - The role class_ab_n_drain, a diode-connected NMOS of the class_ab_n
+       unit in series with its drain, takes a gate-source voltage off its
+       drain-source voltage. The runs that located it (open-loop AC, current
+       injection at the output gates, and the kit's models copied with
+       swimpact = 0) were scratch runs outside the repository, named in the
+       README.
+     - loopgain at all six corners (``signoff run signoff/opamp.toml`` on commit 2991c4f): ff_cold
+       reads 60.6 deg least and no common mode is refused. The powerup bench
+       needed tighter tolerances after this change (README, "Op-amp").
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
@@ -320,7 +338,7 @@ that holds it, and the row stays open until that key leaves the pending list.
        0.1 V, which holds the gm peak at every corner and reads only ports.
      - The loopgain bench as in row 13. At every corner the least ugbw lies
        at 0.2 V and the least margin between 2.0 V and 2.2 V, in the
-       hand-over (``signoff run signoff/opamp.toml`` on commit 4b84bac).
+       hand-over (``signoff run signoff/opamp.toml`` on commit 2991c4f).
 
 Status of the covers
 --------------------
@@ -331,7 +349,7 @@ that carry them, the distortion rows of the two pairs, the faults pair_aabb
 and ring_opened, ``make checks``, ``make compare`` and the tests in tests/,
 all run by ``make test``, and ``make study``, which runs outside CI. The
 op-amp is held on its schematic by the iq, powerup, offset, gm_cm and
-loopgain benches and by two faults in signoff/opamp.toml. Its layout, its
+loopgain benches and by three faults in signoff/opamp.toml. Its layout, its
 other benches and the layouts of cap_cmim_array and rppd_array are not built
 yet, so their rows are covered only by their pending rows. R2.1 is not
 simulated, because the op-amp's crossing run is not written yet. The

@@ -126,7 +126,7 @@ Two comparisons hold the figures to something else than the bench itself. `make 
 
 ## Op-amp
 
-opamp_r2r is a two-stage, rail-to-rail-input, class-AB-output op-amp at 3.3 V, built only from the primitives above. A beta multiplier with an rppd resistor and a start-up branch biases it. The NMOS pair (pair_abba) and the PMOS pair (pair_cc2d) share one tail current, which a current switch steers from the PMOS pair to the NMOS pair through a 1:1 mirror above a common mode of about 1.9 V. A folded cascode adds the pair currents and drives a floating class-AB control, whose two translinear references set the quiescent current of the common-source output devices. Two Miller capacitors, each with an rppd nulling resistor, compensate it.
+opamp_r2r is a two-stage, rail-to-rail-input, class-AB-output op-amp at 3.3 V, built only from the primitives above. A beta multiplier with an rppd resistor and a start-up branch biases it. The NMOS pair (pair_abba) and the PMOS pair (pair_cc2d) share one tail current, which a current switch steers from the PMOS pair to the NMOS pair through a 1:1 mirror above a common mode of about 1.9 V. A folded cascode adds the pair currents and drives a floating class-AB control, whose two translinear references set the quiescent current of the common-source output devices; a diode in series with its NMOS keeps that device's drain-source voltage, and with it its impact ionisation, low. Two Miller capacitors, each with an rppd nulling resistor, compensate it.
 
 | port | function |
 | --- | --- |
@@ -138,7 +138,7 @@ opamp_r2r is a two-stage, rail-to-rail-input, class-AB-output op-amp at 3.3 V, b
 
 Every device belongs to a primitive that is instanced by its role (input_n, summing_mirror_n, class_ab_ref_n_outer, output_p and so on). The roles and their connections are in drape/opamp.py, and their sizes in sizing/opamp_r2r.toml. A sizing file that lacks a role, names one that the op-amp does not have, or gives a role another primitive stops the build with an error.
 
-`make sizing` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at lengths of 0.5 um to 4 um through the kit's models at the six corners of the specification (build/sizing/tables), and derives every size from them: each unit from its current and the gm/ID that its role needs, the input pairs at the library's sizes, the capacitors from the plan's 5 pF, the nulling resistors at 1/gm of the output devices, and the bias resistor from operating points of the core. It then runs the buffer at every corner and cuts the core current until the supply current at ff_hot is under 330 uA, a margin below the 360 uA of finding 6. It prints each stage's planned current at tt and the bias spread, and writes build/sizing/opamp_r2r.toml. The committed sizing/opamp_r2r.toml is a copy that the build reads and never rewrites, and signoff/opamp.toml holds the two equal, as it holds cells/opamp_r2r.spice equal to the netlist that drape.opamp writes.
+`make sizing` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at lengths of 0.5 um to 4 um through the kit's models at the six corners of the specification (build/sizing/tables), and derives every size from them: each unit from its current and the gm/ID that its role needs, the PMOS pair at the library's unit and the NMOS pair at that unit drawn 1.5 times wider and longer, the Miller capacitors from the plan's 1.8 pF, the nulling resistors at four times (1 + CL/Cc)/gm2, and the bias resistor from operating points of the core. It then runs the buffer at every corner and cuts the core current until the supply current at ff_hot is under 330 uA, a margin below the 360 uA of finding 6. It prints each stage's planned current at tt and the bias spread, and writes build/sizing/opamp_r2r.toml. The committed sizing/opamp_r2r.toml is a copy that the build reads and never rewrites, and signoff/opamp.toml holds the two equal, as it holds cells/opamp_r2r.spice equal to the netlist that drape.opamp writes.
 
 signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, so each row is judged as the item ROW/schematic. Its benches are plain ngspice decks with a title line:
 
@@ -152,33 +152,35 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The benches for hd3, swing, psrr, cmrr, noise, slew and steps are not written yet and are rows of signoff/pending.
 
-These figures come from `signoff run signoff/opamp.toml` on commit 4b84bac, on the schematic:
+These figures come from `signoff run signoff/opamp.toml` on commit 2991c4f, on the schematic:
 
 | row (limit) | value | where |
 | --- | --- | --- |
-| iq (at most 400 uA) | 326.9 uA worst, 208.2 uA at tt | ff_hot |
-| startup (at most 10 mV) | 0.56 mV worst | ff_hot |
-| startup_cold (at most 10 mV) | 0.107 mV worst | ff_cold, -40 C, 3.0 V |
-| offset_sigma, _cm_low, _cm_high (at most 2 mV) | 1.011 mV, 1.020 mV, 0.797 mV | tt, 30 samples |
-| handover_step_sigma (at most 0.8 mV, own row) | 0.931 mV, missed | tt, 30 samples |
-| gm_variation (at most 20 %) | 18.4 % worst, 15.4 % to 18.4 % | ff_hot |
-| ugbw (at least 5 MHz) | 7.46 MHz least of five corners | ss_hot, 0.2 V |
-| phase_margin (at least 55 deg) | 61.8 deg least of five corners | ff_hot, 2.0 V |
-| open_loop_gain (stretch, at least 90 dB) | 75.2 dB at ff_hot, 83.8 dB at ss_hot, about 100 dB at 27 C | half the supply |
+| iq (at most 400 uA) | 323.8 uA worst, 206.6 uA at tt | ff_hot |
+| startup (at most 10 mV) | 0.80 mV worst | ff_hot |
+| startup_cold (at most 10 mV) | 0.110 mV worst | ff_cold and ff_hot, -40 C, 3.0 V |
+| offset_sigma, _cm_low, _cm_high (at most 2 mV) | 1.010 mV, 1.019 mV, 0.603 mV | tt, 30 samples |
+| handover_step_sigma (at most 0.8 mV, own row) | 0.793 mV | tt, 30 samples |
+| gm_variation (at most 20 %) | 18.1 % worst, 14.9 % to 18.1 % | ff_hot |
+| ugbw (at least 5 MHz) | 7.75 MHz least of six corners | ss_hot, 0.2 V |
+| phase_margin (at least 55 deg) | 60.6 deg least of six corners | ff_cold, 2.0 V |
+| open_loop_gain (stretch, at least 90 dB) | 73.8 dB at ff_hot, 82.9 dB at ss_hot, 97.7 dB to 107.7 dB at the other corners | half the supply |
 
-At ff_cold the loop gain is negative at DC for common modes from 1.9 V to 2.5 V: the open loop has a right-half-plane pole in the hand-over, so loopgain refuses that corner and ugbw and phase_margin stay open (signoff/pending). The closed buffer is stable there, and outside those common modes ff_cold reads 63.9 deg or more. The planned supply current at tt is 221.9 uA (`make sizing` on the same commit), against 208.2 uA simulated.
+handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's expectation for it at 0.774 mV on the same netlist: the NMOS pair 0.449 mV, the PMOS pair 0.306 mV and the summing mirror 0.549 mV, the mirror's threshold mismatch seen once through gm ratios of 1.035 (PMOS pair alone) and 0.355 (NMOS pair alone). The plan's margin of 1.26 for a 30-sample sigma is therefore not kept on this own row. The summing mirror at L = 8 um read 0.593 mV but cost 15 deg of margin at ff_cold, the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 225.5 uA (`make sizing` on the same commit), against 206.6 uA simulated.
 
 `make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) and pm within 10 deg of a two-stage estimate at tt, and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input.
 
 | fault | patch | caught by |
 | --- | --- | --- |
-| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot; every other corner stays under 400 uA |
+| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (404.1 uA, commit 2991c4f); every other corner stays under 400 uA |
 | startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes |
-| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | pending: the faulted build reads 26.5 deg to 38.4 deg of phase margin at five corners, but phase_margin is not measured at ff_cold without the fault either, so signoff cannot count the catch |
+| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 18.9 deg to 35.5 deg (commit 2991c4f) |
 
-The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); Miller capacitors of 1.9 pF each with nulling resistors of about 2.7 kohm, three times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; and the floating NMOS class-AB device at gm/ID 10, which keeps the common-mode conductance of the floating pair positive at low common mode at ff_cold.
+The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit); Miller capacitors of 1.9 pF each with nulling resistors of about 3.5 kohm (13.5 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; and the floating NMOS class-AB device at gm/ID 10.
 
-The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default ngspice stopped with "timestep too small" on the start-up edges of the bias core at some cold corners. Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
+At ff_cold the loop gain was negative at DC for common modes from 1.9 V to 2.5 V, and an open-loop AC run there showed the differential gain itself reversed. A current injected at the output gates read a negative conductance of about 8 nS at 2.2 V. With the kit's hv models copied to /tmp and impact ionisation switched off in every hv device (swimpact = 0), the gain's sign came back. The currents at the output gates, read through zero-volt sources, left a residue at the floating pair, and its NMOS runs at 2.3 V drain-source, where the hv NMOS's impact ionisation is largest of the devices at those nodes: its impact-ionisation current follows its drain current, which swings with the output gates, and this outweighed the cascodes' conductance of a few nS. The role class_ab_n_drain, a diode-connected NMOS of the same unit in series with its drain, takes a gate-source voltage off that drain-source voltage, and with it alone added the reversal was gone at every common mode of ff_cold; with the sizing of commit 2991c4f ff_cold reads 60.6 deg at 2.0 V. The earlier reading that the floating pair's gm_p - gm_n caused it was wrong: that term cancels in the output gates' common conductance.
+
+The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default ngspice stopped with "timestep too small" on the start-up edges of the bias core at some cold corners. Since the class-AB drain diode, the buffer rings while the 1 ms ramp passes 1.3 V to 1.5 V at -40 C, where the class-AB references have no headroom yet, and ngspice stopped there at NB until the bench tightened abstol to 1e-13, vntol to 1e-7 and trtol to 1; all twelve cases then run through. Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
 
 ## Distortion study
 
