@@ -43,8 +43,10 @@ SIZED = {
     "cascode_n_right": (NMOS, 1.0, 2, 5.0, 10.8),
     "class_ab_p": (PMOS, 1.0, 8, 2.0, 16.2),
     "class_ab_n": (NMOS, 1.0, 4, 2.0, 10.0),
-    "class_ab_ref_p_outer": (PMOS, 0.5, 8, 2.0, 18.5),
-    "class_ab_ref_n_outer": (NMOS, 0.5, 4, 2.0, 23.1),
+    # the output devices in moderate inversion, so that their gate-source voltages leave the summing branches'
+    # sources and cascodes in saturation at ff_hot (at 18.5 and 23.1 the right-hand cascodes sat at 0.1 V)
+    "class_ab_ref_p_outer": (PMOS, 0.5, 8, 2.0, 13.0),
+    "class_ab_ref_n_outer": (NMOS, 0.5, 4, 2.0, 16.0),
 }
 
 # roles that repeat the unit of another role, so that their current is a count of its units

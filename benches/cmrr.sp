@@ -1,0 +1,31 @@
+* opamp_r2r common-mode rejection of the buffer
+
+* buffer at half the supply into 10 pF, with the common mode in series with both inputs (Vcm at INP,
+* Vfeedback from OUT to INN), so the loop holds the output at its operating point and no servo has to settle
+Vdd vdd 0 {vdd}
+Vin mid 0 dc {vdd/2} ac 0
+Vcm inp mid dc 0 ac 0
+Vfeedback inn out dc 0 ac 0
+Xop inp inn out vdd 0 opamp_r2r
+Cload out 0 10p
+
+.control
+set num_threads=1
+
+* drive the input alone, then the common mode; the ratio of the two output gains is the differential gain
+* over the common-mode gain
+alter Vin ac = 1
+ac dec 10 10 10meg
+write cmrr_signal.raw v(out) v(inp)
+echo "cmrr run signal in cmrr_signal.raw"
+destroy
+alter Vin ac = 0
+
+alter Vcm ac = 1
+alter Vfeedback ac = 1
+ac dec 10 10 10meg
+write cmrr_common.raw v(out) v(inp)
+echo "cmrr run common in cmrr_common.raw"
+.endc
+
+.end

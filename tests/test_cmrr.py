@@ -1,0 +1,155 @@
+"""cmrr bench of opamp_r2r and its post script"""
+
+import re
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, run_deck
+from drape import cmrr
+from ac_case import AGREEMENT_DB, DIFFERENTIAL_RUN, FREQUENCY, bench_deck, open_loop_deck, signal_gain, write_raw
+
+BENCH = ROOT / "benches" / "cmrr.sp"
+
+
+# synthetic runs
+
+def common_gain(rejection_db, frequency=FREQUENCY):
+    """The common mode's gain to the output, rising from 3 kHz, at rejection_db below the signal at 1 kHz."""
+    shape = 1 + 1j * frequency / 3e3
+    return shape / abs(1 + 1j / 3) * abs(signal_gain(1e3)) * 10 ** (-rejection_db / 20)
+
+
+def write_run(folder, rejection_db, drive=1.0):
+    """A run folder with the deck's log lines and the raw files of both runs, each driving v(inp)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    gains = {"signal": signal_gain(), "common": common_gain(rejection_db)}
+    lines = ["Circuit: * opamp_r2r common-mode rejection of the buffer"]
+    for name in cmrr.RUNS:
+        write_raw(folder / f"cmrr_{name}.raw", ["v(out)", "v(inp)"],
+                  [gains[name] * drive, np.full(len(FREQUENCY), drive, dtype=complex)])
+        lines.append(f"cmrr run {name} in cmrr_{name}.raw")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run_post(folder, capsys):
+    code = cmrr.main([str(folder)])
+    out, err = capsys.readouterr()
+    print(f"post: exit {code}, {out.strip() or '(nothing on stdout)'}; {err.strip() or '(nothing on stderr)'}")
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
+    return code, figures, out, err
+
+
+# the figure from both runs
+
+@pytest.mark.parametrize("rejection_db", [45.0, 87.5, 120.0])
+def test_ratio_at_1khz(tmp_path, capsys, rejection_db):
+    code, figures, _, _ = run_post(write_run(tmp_path, rejection_db), capsys)
+    print(f"built {rejection_db} dB, reported {figures.get('cmrr_1khz_db')}")
+    assert code == 0
+    assert figures == {"cmrr_1khz_db": pytest.approx(rejection_db, abs=1e-4)}
+
+
+def test_drive_is_divided_out(tmp_path, capsys):
+    # the common-mode run drives 0.25 V, so its output is a quarter of the gain's
+    folder = write_run(tmp_path, 80.0)
+    write_raw(folder / "cmrr_common.raw", ["v(out)", "v(inp)"],
+              [common_gain(80.0) * 0.25, np.full(len(FREQUENCY), 0.25)])
+    code, figures, _, _ = run_post(folder, capsys)
+    assert code == 0
+    assert figures["cmrr_1khz_db"] == pytest.approx(80.0, abs=1e-4)
+
+
+# runs that give no figures
+
+def fails(folder, capsys, says):
+    code, figures, out, err = run_post(folder, capsys)
+    assert code == 1
+    assert out == "", "a failed post must print no figure"
+    assert err.startswith("error: ") and err.count("\n") == 1, err
+    assert says in err, err
+
+
+@pytest.fixture
+def good_run(tmp_path):
+    return write_run(tmp_path / "run", 90.0)
+
+
+def spoil_raw(path, how):
+    data = path.read_bytes()
+    ones = np.ones(len(FREQUENCY))
+    if how == "missing":
+        path.unlink()
+    elif how == "empty":
+        path.write_bytes(b"")
+    elif how == "garbled":
+        path.write_bytes(b"\x89garbled\x00\x01" * 40)
+    elif how == "truncated":
+        path.write_bytes(data[: len(data) // 2])
+    elif how == "nan":
+        write_raw(path, ["v(out)", "v(inp)"], [np.full(len(FREQUENCY), np.nan), ones])
+    elif how == "lacks_input":
+        write_raw(path, ["v(out)"], [ones * 1e-4])
+    elif how == "no_1khz":
+        frequency = np.logspace(1.02, 7.02, 61)
+        write_raw(path, ["v(out)", "v(inp)"], [ones * 1e-4, ones], frequency)
+    elif how == "falling":
+        write_raw(path, ["v(out)", "v(inp)"], [ones * 1e-4, ones], FREQUENCY[::-1])
+
+
+@pytest.mark.parametrize("raw, how, says", [
+    ("cmrr_common.raw", "missing", "cmrr_common.raw is missing"),
+    ("cmrr_signal.raw", "empty", "cmrr_signal.raw is empty or not a raw file"),
+    ("cmrr_common.raw", "garbled", "cannot read"),
+    ("cmrr_signal.raw", "truncated", "cannot read"),
+    ("cmrr_common.raw", "nan", "not finite"),
+    ("cmrr_signal.raw", "lacks_input", "lacks v(inp)"),
+    ("cmrr_common.raw", "no_1khz", "no point at 1000 Hz"),
+    ("cmrr_signal.raw", "falling", "rising frequency"),
+], ids=["missing", "empty", "garbled", "truncated", "nan", "lacks_input", "no_1khz", "falling"])
+def test_bad_raw_fails(good_run, capsys, raw, how, says):
+    spoil_raw(good_run / raw, how)
+    fails(good_run, capsys, says)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda log: "", "names no cmrr run signal, common"),
+    (lambda log: "\xff\xfe\x00garbled" * 20, "names no cmrr run signal, common"),
+    (lambda log: log.replace("cmrr run common in cmrr_common.raw\n", ""), "names no cmrr run common"),
+    (lambda log: log + "cmrr run signal in cmrr_signal.raw\n", "the signal run twice"),
+    (lambda log: log.replace("cmrr run", "psrr run"), "names no cmrr run"),
+], ids=["empty", "garbled", "lacks_run", "repeated", "other_bench"])
+def test_bad_log_fails(good_run, capsys, change, says):
+    log = good_run / "run.log"
+    log.write_text(change(log.read_text()))
+    fails(good_run, capsys, says)
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    fails(tmp_path, capsys, "cannot read")
+
+
+# the bench at tt against open-loop gains
+
+def test_bench_against_open_loop(tmp_path, capsys):
+    folder = tmp_path / "bench"
+    (folder / "run.log").write_text(run_deck(folder, bench_deck(BENCH)))
+    code, bench, _, err = run_post(folder, capsys)
+    assert code == 0, err
+
+    # move INN with INP through the capacitor, and divide the differential gain by the common-mode gain
+    control = [*DIFFERENTIAL_RUN, "alter Vin ac = 1", "alter Vref ac = 1", "ac lin 1 1k 1k",
+               "let open_inn = mag(v(inn) / v(inp))", "print open_inn",
+               "let open_db = 20 * log10($open_gain / mag(v(out) / v(inp)))", "print open_db"]
+    log = run_deck(tmp_path / "open", open_loop_deck("cmrr from open-loop gains", control))
+    value = {name: [float(number) for number in re.findall(rf"^{name} = (\S+)$", log, re.M)]
+             for name in ("open_gain", "open_inn", "open_db", "loop_dc_error")}
+    print(f"tt, half the supply: open-loop gain {value['open_gain'][0]:.5g} at 1 kHz, INN moves "
+          f"{value['open_inn'][0]:.2e} of INP differentially and {value['open_inn'][1]:.9f} with the common mode")
+    assert value["open_inn"][0] < 1e-9 and abs(value["open_inn"][1] - 1) < 1e-9
+    assert abs(value["loop_dc_error"][0]) < 1e-6
+
+    found, open_db = bench["cmrr_1khz_db"], value["open_db"][0]
+    print(f"tt: bench {found:.4f} dB, open loop {open_db:.4f} dB, difference {found - open_db:+.4f} dB")
+    assert found == pytest.approx(open_db, abs=AGREEMENT_DB)

@@ -149,8 +149,9 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 | offset | the buffer at 0.2 V, half the supply and the supply less 0.2 V | vos_low_v, vos_mid_v, vos_high_v, handover_step_v |
 | gm_cm | the open-loop gain at 50 kHz to 200 kHz times 2 pi f Cc, with the output held at half the supply by a DC-only servo, over common modes from 0 V to the supply in 0.1 V steps; drape.gm_cm picks the greatest and least | gm_dev_pct, gm_max_s, gm_min_s |
 | loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.loopgain picks the least | ugbw_hz, pm_deg, a0_db |
+| hd3 | the buffer with 2 Vpp at 10 kHz about half the supply into 10 kOhm to half the supply, one period to settle and two periods of record at 500 steps a period; drape.hd3 reads the record's coherent FFT (drape.spectrum), and the deck also prints ngspice's fourier of the last period | hd3_dbc, hd2_dbc, fundamental_v |
 
-handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The benches for hd3, swing, psrr, cmrr, noise, slew and steps are not written yet and are rows of signoff/pending.
+handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
 These figures come from `signoff run signoff/opamp.toml` on commit 2991c4f, on the schematic:
 
