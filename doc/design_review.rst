@@ -4,7 +4,7 @@ Design review
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the project's own findings (rows P1
-to P7) and the cases of *Cases from a second review of the plan* (rows R2.1
+to P8) and the cases of *Cases from a second review of the plan* (rows R2.1
 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -77,8 +77,13 @@ that holds it, and the row stays open until that key leaves the pending list.
        the library's unit). tests/test_offset.py puts Pelgrom's expectation
        at 0.774 mV, of which the summing mirror gives 0.549 mV; the plan's
        margin of 1.26 for a 30-sample sigma is not kept on this row. The
-       extracted op-amp is open under ``opamp:spec:handover_step_sigma``;
-       the hd3 rows are open under ``opamp:spec:hd3``.
+       extracted op-amp is open under ``opamp:spec:handover_step_sigma``.
+       The hd3 bench drives the hand-over twice a period: hd3/schematic
+       reads -75.5 dBc at ff_hot, the worst corner, and the stretch row
+       hd3_mismatch -73.1 dBc at the worst of 30 samples at tt
+       (``signoff run signoff/opamp.toml`` on commit c665298, 0.791 mV of
+       step sigma in that run). The extracted op-amp is open under
+       ``opamp:spec:hd3``.
    * - 5 Phase margin at ff_cold in the hand-over (section 5)
      - With both pairs on at ff_cold and low Cc, the crossover nears the
        second pole and the margin falls to about 52 degrees, unmeasured.
@@ -318,6 +323,22 @@ that holds it, and the row stays open until that key leaves the pending list.
      - loopgain at all six corners (``signoff run signoff/opamp.toml`` on commit 2991c4f): ff_cold
        reads 60.6 deg least and no common mode is refused. The powerup bench
        needed tighter tolerances after this change (README, "Op-amp").
+   * - P8 Summing branches out of saturation at ff_hot (project's own)
+     - With the output devices in weak inversion, their gate-source
+       voltages at ff_hot (0.42 V and 0.48 V) left the right-hand cascodes
+       of the summing branches at 0.08 V and 0.10 V: the DC gain fell to
+       66 dB where the PMOS pair works alone, the offset stepped by 2.1 mV
+       across the hand-over, and hd3 read -66.04 dBc at ff_hot.
+     - high
+     - The output references at gm/ID 13 and 16, so both output gates sit
+       about 0.09 V further from the rails. The cascodes still run below
+       their saturation voltage at ff_hot (0.11 V to 0.16 V against 0.25 V
+       to 0.30 V); the two sizings tried against that are in the README
+       and were not kept, so the stretch rows open_loop_gain (81.5 dB) and
+       psrr (52.7 dB) stay missed at ff_hot.
+     - hd3/schematic -75.5 dBc at ff_hot (``signoff run
+       signoff/opamp.toml`` on commit c665298); the misses are printed as
+       notes of the same run.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
@@ -348,10 +369,11 @@ the six primitive cells, the offset and mirror-ratio rows of the four cells
 that carry them, the distortion rows of the two pairs, the faults pair_aabb
 and ring_opened, ``make checks``, ``make compare`` and the tests in tests/,
 all run by ``make test``, and ``make study``, which runs outside CI. The
-op-amp is held on its schematic by the iq, powerup, offset, gm_cm and
-loopgain benches and by three faults in signoff/opamp.toml. Its layout, its
-other benches and the layouts of cap_cmim_array and rppd_array are not built
-yet, so their rows are covered only by their pending rows. R2.1 is not
+op-amp is held on its schematic by the iq, powerup, offset, gm_cm,
+loopgain, hd3, swing, slew, steps, psrr, cmrr and noise benches and by three
+faults in signoff/opamp.toml. Its layout and the layouts of cap_cmim_array
+and rppd_array are not built yet, so their rows are covered only by their
+pending rows. R2.1 is not
 simulated, because the op-amp's crossing run is not written yet. The
 severities of R2.1 and R2.2 are the project's own rating, since the second
 review gave none.

@@ -2,11 +2,10 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from drape import sansen, spectrum
+from drape import post, sansen, spectrum
 from drape.spectrum import SpectrumError
 
 # drive of the benches: the hd benches at 10 kHz, the im3 bench on a 1 kHz base; one period settles
@@ -65,21 +64,13 @@ def im3_figures(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="distortion figures of a pair bench's run folder")
     parser.add_argument("bench", choices=("hd", "im3"))
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="the run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("folder", nargs="?", help="the run folder (default: SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    if not args.folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
+    measure = hd_figures if args.bench == "hd" else im3_figures
 
-    try:
-        figures = hd_figures(args.folder) if args.bench == "hd" else im3_figures(args.folder)
-    except SpectrumError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    # exit 2 without a folder, as argparse does on its own usage errors
+    arguments = [] if args.folder is None else [args.folder]
+    return post.main(measure, SpectrumError, arguments, no_folder_status=2)
 
 
 if __name__ == "__main__":

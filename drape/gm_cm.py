@@ -1,10 +1,10 @@
 """Input-stage gm over the common mode"""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from drape import post
 
 FREQUENCY = 100e3
 FIELDS = ("cm", "out_error", "vid", "gain_50k", "gain_100k", "gain_200k", "cc")
@@ -112,20 +112,13 @@ def figures(points):
     }
 
 
+def measure(folder):
+    """The figures of one run folder."""
+    return figures(read_sweep((folder / "run.log").read_text())[1])
+
+
 def main(argv=None):
-    folder = Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", "")])[0])
-    try:
-        log = (folder / "run.log").read_text()
-        results = figures(read_sweep(log)[1])
-    except OSError as error:
-        print(f"error: cannot read {folder / 'run.log'}: {error.strerror}", file=sys.stderr)
-        return 1
-    except GmCmError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(measure, GmCmError, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """Harmonics of the hd3 bench"""
 
-import os
 import re
 import sys
 from pathlib import Path
 
-from drape import spectrum
+from drape import post, spectrum
 from drape.spectrum import SpectrumError
 
 RECORD = re.compile(r"^hd3 tone (\S+) Hz, record from (\S+) s$", re.M)
@@ -38,19 +37,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        found = figures(folder)
-    except SpectrumError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(figures, SpectrumError, argv)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,15 @@
 """Loop gain of the loopgain bench"""
 
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
+
+from drape import post
+from drape.post import RawError, read_ac as read_raw
 
 A0_FREQUENCY_HZ = 10.0
 LOW_PHASE_DEG = 45.0
@@ -88,33 +89,6 @@ def check_modes(supply, modes):
         raise LoopGainError(f"half the supply ({supply / 2:.6g} V) is not among the common modes")
 
 
-def read_raw(path, names):
-    """Frequency and the named vectors of an AC raw file, read strictly."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopGainError(f"{path} is missing")
-    try:
-        raw = RawRead(str(path), verbose=False)
-        found = {name.lower(): name for name in raw.get_trace_names()}
-        vectors = {name: np.asarray(raw.get_trace(found[name]).get_wave(), dtype=complex)
-                   for name in ("frequency", *names) if name in found}
-    except Exception as error:  # spicelib raises several kinds on a bad file
-        raise LoopGainError(f"cannot read {path}: {error}") from None
-    missing = [name for name in ("frequency", *names) if name not in vectors]
-    if missing:
-        raise LoopGainError(f"{path} lacks {', '.join(missing)}")
-
-    frequency = vectors.pop("frequency")
-    lengths = {len(frequency)} | {len(wave) for wave in vectors.values()}
-    if len(lengths) != 1 or len(frequency) < 2:
-        raise LoopGainError(f"{path} has vectors of lengths {sorted(lengths)}")
-    if not all(np.all(np.isfinite(wave)) for wave in (frequency, *vectors.values())):
-        raise LoopGainError(f"{path} holds values that are not finite")
-    if np.any(frequency.imag != 0) or np.any(frequency.real <= 0) or np.any(np.diff(frequency.real) <= 0):
-        raise LoopGainError(f"{path} is not an AC sweep of rising frequency")
-    return frequency.real, vectors
-
-
 def loop_gain(voltage_run, current_run):
     """T from both injections at INN, so that a stable loop has T large and positive at low frequency.
 
@@ -190,7 +164,7 @@ def margins(points, folder):
             voltage_run = read_raw(folder / point.voltage_raw, ("v(out)", "v(inn)"))
             current_run = read_raw(folder / point.current_raw, ("i(vprobe)",))
             ugbw_hz, pm_deg, a0_db = margin(*loop_gain(voltage_run, current_run))
-        except LoopGainError as error:
+        except (LoopGainError, RawError) as error:
             problems.append(f"common mode {point.mode_v:g} V: {error}")
             print(f"loop gain failed at {problems[-1]}", file=sys.stderr)
             continue
@@ -216,25 +190,15 @@ def figures(supply, found):
     }
 
 
-def main(argv=None):
-    folder = Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", "")])[0])
-    try:
-        log = (folder / "run.log").read_text(errors="replace")
-    except OSError as error:
-        print(f"error: cannot read {folder / 'run.log'}: {error.strerror}", file=sys.stderr)
-        return 1
-    try:
-        supply, points = read_log(log)
-        check_modes(supply, [point.mode_v for point in points])
-        found = margins(points, folder)
-        result = figures(supply, found)
-    except LoopGainError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def measure(folder):
+    """The figures of one run folder."""
+    supply, points = read_log((folder / "run.log").read_text(errors="replace"))
+    check_modes(supply, [point.mode_v for point in points])
+    return figures(supply, margins(points, folder))
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main(argv=None):
+    return post.main(measure, LoopGainError, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 """Start-up error of the powerup bench"""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from drape import post
 
 RAMPS = ("fast_error_mv", "slow_error_mv")
 
@@ -38,19 +38,13 @@ def vout_error_mv(errors):
     return max(errors[name] for name in RAMPS)
 
 
+def measure(folder):
+    """The figure of one run folder."""
+    return {"vout_error_mv": vout_error_mv(read_errors((folder / "run.log").read_text()))}
+
+
 def main(argv=None):
-    folder = Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", "")])[0])
-    try:
-        log = (folder / "run.log").read_text()
-        errors = read_errors(log)
-    except OSError as error:
-        print(f"error: cannot read {folder / 'run.log'}: {error.strerror}", file=sys.stderr)
-        return 1
-    except PowerupError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"vout_error_mv = {vout_error_mv(errors):.6g}")
-    return 0
+    return post.main(measure, PowerupError, argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,14 @@
 """Supply rejection of the psrr bench"""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
+
+from drape import post
+from drape.post import RawError, read_ac
 
 FREQUENCY_HZ = 1e3
 FREQUENCY_TOLERANCE = 1e-6
@@ -35,35 +36,6 @@ def read_runs(log, bench, names):
     if missing:
         raise RejectionError(f"the log names no {bench} run {', '.join(missing)}")
     return found
-
-
-def read_ac(path, names):
-    """Frequency and the named vectors of an AC raw file, read strictly."""
-    path = Path(path)
-    if not path.is_file():
-        raise RejectionError(f"{path} is missing")
-    try:
-        raw = RawRead(str(path), verbose=False)
-        found = {name.lower(): name for name in raw.get_trace_names()}
-        vectors = {name: np.asarray(raw.get_trace(found[name]).get_wave(), dtype=complex)
-                   for name in ("frequency", *names) if name in found}
-    except Exception as error:  # spicelib raises several kinds on a bad file
-        raise RejectionError(f"cannot read {path}: {' '.join(str(error).split())}") from None
-    if not found:
-        raise RejectionError(f"{path} is empty or not a raw file")
-    missing = [name for name in ("frequency", *names) if name not in vectors]
-    if missing:
-        raise RejectionError(f"{path} lacks {', '.join(missing)}")
-
-    frequency = vectors.pop("frequency")
-    lengths = {len(frequency)} | {len(wave) for wave in vectors.values()}
-    if len(lengths) != 1 or len(frequency) == 0:
-        raise RejectionError(f"{path} has vectors of lengths {sorted(lengths)}")
-    if not all(np.all(np.isfinite(wave)) for wave in (frequency, *vectors.values())):
-        raise RejectionError(f"{path} holds values that are not finite")
-    if np.any(frequency.imag != 0) or np.any(frequency.real <= 0) or np.any(np.diff(frequency.real) <= 0):
-        raise RejectionError(f"{path} is not an AC sweep of rising frequency")
-    return frequency.real, vectors
 
 
 def gain_at(path, output, source, at_hz=FREQUENCY_HZ):
@@ -99,22 +71,13 @@ def figures(folder, runs):
     return found
 
 
-def main(argv=None):
-    folder = Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", "")])[0])
-    try:
-        log = (folder / "run.log").read_text(errors="replace")
-    except OSError as error:
-        print(f"error: cannot read {folder / 'run.log'}: {error.strerror}", file=sys.stderr)
-        return 1
-    try:
-        result = figures(folder, read_runs(log, "psrr", tuple(RUNS)))
-    except RejectionError as error:
-        print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+def measure(folder):
+    """The figures of one run folder."""
+    return figures(folder, read_runs((folder / "run.log").read_text(errors="replace"), "psrr", tuple(RUNS)))
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main(argv=None):
+    return post.main(measure, (RejectionError, RawError), argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Slew rates of the slew bench"""
 
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from drape import post
 from drape.spectrum import SpectrumError, read_raw
 
 RAW = "slew.raw"
@@ -169,17 +168,14 @@ def figures(time, inp, out):
     return result
 
 
+def measure(folder):
+    """The figures of one run folder."""
+    time, vectors = read_transient(folder / RAW, ("v(inp)", "v(out)"))
+    return figures(time, vectors["v(inp)"], vectors["v(out)"])
+
+
 def main(argv=None):
-    folder = Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", "")])[0])
-    try:
-        time, vectors = read_transient(folder / RAW, ("v(inp)", "v(out)"))
-        result = figures(time, vectors["v(inp)"], vectors["v(out)"])
-    except TransientError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(measure, TransientError, argv)
 
 
 if __name__ == "__main__":

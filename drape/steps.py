@@ -1,12 +1,12 @@
 """Load and line steps of the steps bench"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from drape import post
 from drape.slew import TransientError, edges, one_each, read_transient
 
 SETTLED_FRACTION = 0.02
@@ -50,18 +50,16 @@ def run_figures(folder, run):
     return result
 
 
+def measure(folder):
+    """The figures of both runs of one run folder."""
+    found = {}
+    for run in RUNS:
+        found.update(run_figures(folder, run))
+    return found
+
+
 def main(argv=None):
-    folder = Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", "")])[0])
-    result = {}
-    try:
-        for run in RUNS:
-            result.update(run_figures(folder, run))
-    except TransientError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(measure, TransientError, argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,16 @@
 """cmrr bench of opamp_r2r and its post script"""
 
+import functools
 import re
 
 import numpy as np
 import pytest
 
+import ac_case
+from ac_case import (AGREEMENT_DB, BAD_LOG, BAD_RAW, DIFFERENTIAL_RUN, FREQUENCY, bench_figures, open_loop_deck,
+                     signal_gain, spoil_log, spoil_raw, write_raw)
 from conftest import ROOT, run_deck
 from drape import cmrr
-from ac_case import AGREEMENT_DB, DIFFERENTIAL_RUN, FREQUENCY, bench_deck, open_loop_deck, signal_gain, write_raw
 
 BENCH = ROOT / "benches" / "cmrr.sp"
 
@@ -33,12 +36,8 @@ def write_run(folder, rejection_db, drive=1.0):
     return folder
 
 
-def run_post(folder, capsys):
-    code = cmrr.main([str(folder)])
-    out, err = capsys.readouterr()
-    print(f"post: exit {code}, {out.strip() or '(nothing on stdout)'}; {err.strip() or '(nothing on stderr)'}")
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
-    return code, figures, out, err
+run_post = functools.partial(ac_case.run_post, cmrr.main)
+fails = functools.partial(ac_case.fails, cmrr.main)
 
 
 # the figure from both runs
@@ -63,67 +62,22 @@ def test_drive_is_divided_out(tmp_path, capsys):
 
 # runs that give no figures
 
-def fails(folder, capsys, says):
-    code, figures, out, err = run_post(folder, capsys)
-    assert code == 1
-    assert out == "", "a failed post must print no figure"
-    assert err.startswith("error: ") and err.count("\n") == 1, err
-    assert says in err, err
-
-
 @pytest.fixture
 def good_run(tmp_path):
     return write_run(tmp_path / "run", 90.0)
 
 
-def spoil_raw(path, how):
-    data = path.read_bytes()
-    ones = np.ones(len(FREQUENCY))
-    if how == "missing":
-        path.unlink()
-    elif how == "empty":
-        path.write_bytes(b"")
-    elif how == "garbled":
-        path.write_bytes(b"\x89garbled\x00\x01" * 40)
-    elif how == "truncated":
-        path.write_bytes(data[: len(data) // 2])
-    elif how == "nan":
-        write_raw(path, ["v(out)", "v(inp)"], [np.full(len(FREQUENCY), np.nan), ones])
-    elif how == "lacks_input":
-        write_raw(path, ["v(out)"], [ones * 1e-4])
-    elif how == "no_1khz":
-        frequency = np.logspace(1.02, 7.02, 61)
-        write_raw(path, ["v(out)", "v(inp)"], [ones * 1e-4, ones], frequency)
-    elif how == "falling":
-        write_raw(path, ["v(out)", "v(inp)"], [ones * 1e-4, ones], FREQUENCY[::-1])
+@pytest.mark.parametrize("run", cmrr.RUNS)
+@pytest.mark.parametrize("how, says", BAD_RAW, ids=[how for how, _ in BAD_RAW])
+def test_bad_raw_fails(good_run, capsys, run, how, says):
+    raw = f"cmrr_{run}.raw"
+    spoil_raw(good_run / raw, how, "v(inp)")
+    fails(good_run, capsys, says.format(raw=raw, source="v(inp)"))
 
 
-@pytest.mark.parametrize("raw, how, says", [
-    ("cmrr_common.raw", "missing", "cmrr_common.raw is missing"),
-    ("cmrr_signal.raw", "empty", "cmrr_signal.raw is empty or not a raw file"),
-    ("cmrr_common.raw", "garbled", "cannot read"),
-    ("cmrr_signal.raw", "truncated", "cannot read"),
-    ("cmrr_common.raw", "nan", "not finite"),
-    ("cmrr_signal.raw", "lacks_input", "lacks v(inp)"),
-    ("cmrr_common.raw", "no_1khz", "no point at 1000 Hz"),
-    ("cmrr_signal.raw", "falling", "rising frequency"),
-], ids=["missing", "empty", "garbled", "truncated", "nan", "lacks_input", "no_1khz", "falling"])
-def test_bad_raw_fails(good_run, capsys, raw, how, says):
-    spoil_raw(good_run / raw, how)
-    fails(good_run, capsys, says)
-
-
-@pytest.mark.parametrize("change, says", [
-    (lambda log: "", "names no cmrr run signal, common"),
-    (lambda log: "\xff\xfe\x00garbled" * 20, "names no cmrr run signal, common"),
-    (lambda log: log.replace("cmrr run common in cmrr_common.raw\n", ""), "names no cmrr run common"),
-    (lambda log: log + "cmrr run signal in cmrr_signal.raw\n", "the signal run twice"),
-    (lambda log: log.replace("cmrr run", "psrr run"), "names no cmrr run"),
-], ids=["empty", "garbled", "lacks_run", "repeated", "other_bench"])
-def test_bad_log_fails(good_run, capsys, change, says):
-    log = good_run / "run.log"
-    log.write_text(change(log.read_text()))
-    fails(good_run, capsys, says)
+@pytest.mark.parametrize("how", BAD_LOG)
+def test_bad_log_fails(good_run, capsys, how):
+    fails(good_run, capsys, spoil_log(good_run, how, "cmrr", cmrr.RUNS))
 
 
 def test_missing_log_fails(tmp_path, capsys):
@@ -133,10 +87,7 @@ def test_missing_log_fails(tmp_path, capsys):
 # the bench at tt against open-loop gains
 
 def test_bench_against_open_loop(tmp_path, capsys):
-    folder = tmp_path / "bench"
-    (folder / "run.log").write_text(run_deck(folder, bench_deck(BENCH)))
-    code, bench, _, err = run_post(folder, capsys)
-    assert code == 0, err
+    bench = bench_figures(cmrr.main, BENCH, tmp_path / "bench", capsys)
 
     # move INN with INP through the capacitor, and divide the differential gain by the common-mode gain
     control = [*DIFFERENTIAL_RUN, "alter Vin ac = 1", "alter Vref ac = 1", "ac lin 1 1k 1k",

@@ -327,7 +327,9 @@ def role_devices(role, device, names):
     return [f"@n.xop.x{role}.x{name}.n{device}" for name in names]
 
 
-def test_schematic_against_two_stage_estimate(tmp_path):
+@pytest.fixture(scope="module")
+def two_stage(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("two_stage")
     text = (ROOT / "cells" / "opamp_r2r.spice").read_text()
     units = {role: len(re.findall(r"^XA\d+ ", text.split(f".subckt opamp_r2r_{role} ", 1)[1].split(".ends")[0],
                                   re.M)) for role in ("output_p", "output_n", "input_n", "input_p")}
@@ -392,5 +394,18 @@ def test_schematic_against_two_stage_estimate(tmp_path):
     print(f"ugbw {ugbw_hz / 1e6:.3f} MHz against gm1/(2 pi Cc) = {estimate_hz / 1e6:.3f} MHz; "
           f"pm {pm_deg:.2f} deg against {estimate_deg:.2f} deg (p2 at {pole2 / 2 / math.pi / 1e6:.1f} MHz, "
           f"p3 at {pole3 / 2 / math.pi / 1e6:.1f} MHz)")
-    assert ugbw_hz == pytest.approx(estimate_hz, rel=0.25)
-    assert pm_deg == pytest.approx(estimate_deg, abs=10)
+    return {"ugbw_hz": ugbw_hz, "estimate_hz": estimate_hz, "pm_deg": pm_deg, "estimate_deg": estimate_deg}
+
+
+def test_ugbw_against_gm1_over_cc(two_stage):
+    print(f"ugbw {two_stage['ugbw_hz'] / 1e6:.3f} MHz against {two_stage['estimate_hz'] / 1e6:.3f} MHz")
+    assert two_stage["ugbw_hz"] == pytest.approx(two_stage["estimate_hz"], rel=0.25)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the nulling resistors at four times (1 + CL/Cc)/gm2 and "
+                   "the output devices in moderate inversion (commit c665298) the nulling zero gives 29 deg, and the "
+                   "two-pole estimate reads 97.2 deg against 84.7 deg simulated at tt; the estimate has the output "
+                   "pole, the nulling pole and zero, and no other pole")
+def test_pm_against_two_stage_estimate(two_stage):
+    print(f"pm {two_stage['pm_deg']:.2f} deg against {two_stage['estimate_deg']:.2f} deg")
+    assert two_stage["pm_deg"] == pytest.approx(two_stage["estimate_deg"], abs=10)

@@ -57,13 +57,16 @@ def test_committed_netlist_is_current(netlist):
 
 
 def spoiled(tmp_path, change):
+    text = SIZING.read_text()
+    changed = change(text)
+    assert changed != text, "the change did not apply to the sizing file"
     path = tmp_path / "opamp_r2r.toml"
-    path.write_text(change(SIZING.read_text()))
+    path.write_text(changed)
     return path
 
 
 def drop_role(text, role):
-    return re.sub(rf"^\[roles\.{role}\]\n(?:[^\[].*\n|\n)*", "", text, flags=re.M)
+    return re.sub(rf"^\[roles\.{role}\]\n(?:[^\[\n].*\n|\n)*", "", text, flags=re.M)
 
 
 @pytest.mark.parametrize("change, says", [
@@ -74,9 +77,8 @@ def drop_role(text, role):
      "role input_n must be a pair_abba"),
     (lambda text: text.replace("[roles.output_n]", "[roles.output_n\n"), "is not TOML"),
     (lambda text: text.replace('rows = "PYY"', 'rows = "PPP"'), "has ports"),
-    (lambda text: text.replace('[roles.output_p]\nprimitive = "device_array"\ndevice = "sg13_hv_pmos"\nw = 80.0',
-                               '[roles.output_p]\nprimitive = "device_array"\ndevice = "sg13_hv_pmos"\nw = -80.0'),
-     "role output_p"),
+    (lambda text: re.sub(r'(\[roles\.output_p\]\nprimitive = "device_array"\ndevice = "sg13_hv_pmos"\nw = )',
+                         r"\1-", text), "role output_p"),
 ], ids=["missing_startup", "missing_output", "unknown_role", "wrong_primitive", "garbled", "wrong_ports",
         "negative_width"])
 def test_bad_sizing_file_stops(tmp_path, change, says):

@@ -1,5 +1,6 @@
 """psrr bench of opamp_r2r and its post script"""
 
+import functools
 import math
 import re
 import tomllib
@@ -7,7 +8,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from ac_case import AGREEMENT_DB, DIFFERENTIAL_RUN, FREQUENCY, bench_deck, open_loop_deck, signal_gain, write_raw
+import ac_case
+from ac_case import (AGREEMENT_DB, BAD_LOG, BAD_RAW, DIFFERENTIAL_RUN, FREQUENCY, bench_figures, open_loop_deck,
+                     signal_gain, spoil_log, spoil_raw, write_raw)
 from conftest import ROOT, run_deck
 from drape import psrr
 
@@ -37,12 +40,8 @@ def write_run(folder, vdd_db, vss_db, drive=1.0):
     return folder
 
 
-def run_post(folder, capsys):
-    code = psrr.main([str(folder)])
-    out, err = capsys.readouterr()
-    print(f"post: exit {code}, {out.strip() or '(nothing on stdout)'}; {err.strip() or '(nothing on stderr)'}")
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
-    return code, figures, out, err
+run_post = functools.partial(ac_case.run_post, psrr.main)
+fails = functools.partial(ac_case.fails, psrr.main)
 
 
 # the worse of the two supplies
@@ -101,14 +100,6 @@ def test_value_just_past_the_limit(tmp_path, capsys, supply, offset):
 
 # runs that give no figures
 
-def fails(folder, capsys, says):
-    code, figures, out, err = run_post(folder, capsys)
-    assert code == 1
-    assert out == "", "a failed post must print no figure"
-    assert err.startswith("error: ") and err.count("\n") == 1, err
-    assert says in err, err
-
-
 @pytest.fixture
 def good_run(tmp_path):
     return write_run(tmp_path / "run", 85.0, 82.0)
@@ -120,64 +111,17 @@ def test_good_run_passes(good_run, capsys):
     assert sorted(figures) == ["psrr_1khz_db", "psrr_vdd_1khz_db", "psrr_vss_1khz_db"]
 
 
-def spoil_raw(path, how):
-    source = psrr.RUNS[re.search(r"psrr_(\w+)\.raw", path.name)[1]]
-    data = path.read_bytes()
-    ones = np.ones(len(FREQUENCY))
-    if how == "missing":
-        path.unlink()
-    elif how == "empty":
-        path.write_bytes(b"")
-    elif how == "garbled":
-        path.write_bytes(b"not a raw file\n\x00\x01\x02")
-    elif how == "truncated":
-        path.write_bytes(data[:-100])
-    elif how == "nan":
-        write_raw(path, ["v(out)", source], [np.where(FREQUENCY > 5e3, np.nan, 1e-4), ones])
-    elif how == "infinite":
-        write_raw(path, ["v(out)", source], [np.full(len(FREQUENCY), np.inf), ones])
-    elif how == "lacks_output":
-        write_raw(path, [source], [ones])
-    elif how == "no_1khz":
-        frequency = np.logspace(1.05, 7.05, 61)
-        write_raw(path, ["v(out)", source], [ones * 1e-4, ones], frequency)
-    elif how == "undriven":
-        write_raw(path, ["v(out)", source], [ones * 1e-4, np.zeros(len(FREQUENCY))])
-    elif how == "zero_gain":
-        write_raw(path, ["v(out)", source], [np.zeros(len(FREQUENCY)), ones])
+@pytest.mark.parametrize("run", psrr.RUNS)
+@pytest.mark.parametrize("how, says", BAD_RAW, ids=[how for how, _ in BAD_RAW])
+def test_bad_raw_fails(good_run, capsys, run, how, says):
+    raw, source = f"psrr_{run}.raw", psrr.RUNS[run]
+    spoil_raw(good_run / raw, how, source)
+    fails(good_run, capsys, says.format(raw=raw, source=source))
 
 
-@pytest.mark.parametrize("raw, how, says", [
-    ("psrr_vss.raw", "missing", "psrr_vss.raw is missing"),
-    ("psrr_signal.raw", "missing", "psrr_signal.raw is missing"),
-    ("psrr_vdd.raw", "empty", "psrr_vdd.raw is empty or not a raw file"),
-    ("psrr_vdd.raw", "garbled", "psrr_vdd.raw is empty or not a raw file"),
-    ("psrr_vss.raw", "truncated", "cannot read"),
-    ("psrr_vdd.raw", "nan", "not finite"),
-    ("psrr_signal.raw", "infinite", "not finite"),
-    ("psrr_vss.raw", "lacks_output", "lacks v(out)"),
-    ("psrr_vdd.raw", "no_1khz", "no point at 1000 Hz"),
-    ("psrr_vss.raw", "undriven", "drove nothing"),
-    ("psrr_vdd.raw", "zero_gain", "gain of exactly 0"),
-], ids=["missing_vss", "missing_signal", "empty", "garbled", "truncated", "nan", "infinite", "lacks_output",
-        "no_1khz", "undriven", "zero_gain"])
-def test_bad_raw_fails(good_run, capsys, raw, how, says):
-    spoil_raw(good_run / raw, how)
-    fails(good_run, capsys, says)
-
-
-@pytest.mark.parametrize("change, says", [
-    (lambda log: "", "names no psrr run signal, vdd, vss"),
-    (lambda log: "\x00\x9f\x12garbled\xff\n" * 3, "names no psrr run"),
-    (lambda log: log.replace("psrr run vss in psrr_vss.raw\n", ""), "names no psrr run vss"),
-    (lambda log: log.split("psrr run vdd")[0], "names no psrr run vdd, vss"),
-    (lambda log: log + "psrr run vdd in psrr_vdd.raw\n", "the vdd run twice"),
-    (lambda log: log + "psrr run vbat in psrr_vbat.raw\n", "a run 'vbat'"),
-], ids=["empty", "garbled", "lacks_run", "truncated", "repeated", "unknown"])
-def test_bad_log_fails(good_run, capsys, change, says):
-    log = good_run / "run.log"
-    log.write_text(change(log.read_text()))
-    fails(good_run, capsys, says)
+@pytest.mark.parametrize("how", BAD_LOG)
+def test_bad_log_fails(good_run, capsys, how):
+    fails(good_run, capsys, spoil_log(good_run, how, "psrr", tuple(psrr.RUNS)))
 
 
 def test_missing_log_fails(tmp_path, capsys):
@@ -187,10 +131,7 @@ def test_missing_log_fails(tmp_path, capsys):
 # the bench at tt against open-loop gains
 
 def test_bench_against_open_loop(tmp_path, capsys):
-    folder = tmp_path / "bench"
-    (folder / "run.log").write_text(run_deck(folder, bench_deck(BENCH)))
-    code, bench, _, err = run_post(folder, capsys)
-    assert code == 0, err
+    bench = bench_figures(psrr.main, BENCH, tmp_path / "bench", capsys)
 
     # divide the open-loop differential gain by each supply's gain
     control = [*DIFFERENTIAL_RUN]

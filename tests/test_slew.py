@@ -1,13 +1,15 @@
 """Slew bench of opamp_r2r and its post script"""
 
+import functools
 import re
 
 import numpy as np
 import pytest
 
+import transient_case
 from conftest import ROOT, run_deck
 from drape import slew
-from transient_case import write_raw
+from transient_case import BAD_RAW, ramp, spoil, write_raw
 
 BENCH = ROOT / "benches" / "slew.sp"
 NETLIST = ROOT / "cells" / "opamp_r2r.spice"
@@ -22,11 +24,6 @@ HIGH_V = 2.65
 
 
 # synthetic runs
-
-def ramp(time, start, old, new, seconds):
-    """A level that leaves `old` at `start` and reaches `new` linearly after `seconds`."""
-    return old + (new - old) * np.clip((time - start) / seconds, 0, 1)
-
 
 def buffer_run(folder, rise_v_us, fall_v_us, rise_first=True, reach=1.0, low=LOW_V, high=HIGH_V):
     """slew.raw of a buffer that slews linearly at the given rates, 5 ns after each input edge.
@@ -48,12 +45,8 @@ def buffer_run(folder, rise_v_us, fall_v_us, rise_first=True, reach=1.0, low=LOW
     return folder
 
 
-def run_post(folder, capsys):
-    written = capsys.readouterr().out
-    code = slew.main([str(folder)])
-    out, err = capsys.readouterr()
-    print(written + out + err)
-    return code, {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}, out, err
+run_post = functools.partial(transient_case.run_post, slew.main)
+fails = functools.partial(transient_case.fails, slew.main)
 
 
 # each edge's own rate, in either order of edges and of rates
@@ -88,36 +81,7 @@ def test_levels_are_the_outputs_own(tmp_path, capsys):
 
 # runs that give no figures
 
-def fails(folder, capsys, says):
-    code, _, out, err = run_post(folder, capsys)
-    assert code == 1
-    assert out == "", "a failed post must print no figure"
-    lines = err.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error: ") and says in lines[0], err
-
-
-def spoil(path, how):
-    data = path.read_bytes()
-    if how == "missing":
-        path.unlink()
-    elif how == "empty":
-        path.write_bytes(b"")
-    elif how == "garbled":
-        path.write_bytes(b"not a raw file\n\x00\x01\x02")
-    elif how == "truncated":
-        path.write_bytes(data[:len(data) // 2])
-    elif how == "number":
-        header, values = data.split(b"Values:\n", 1)
-        path.write_bytes(header + b"Values:\n" + re.sub(rb"\t[-+0-9.e]+", b"\t1.0x", values, count=1))
-
-
-@pytest.mark.parametrize("how, says", [
-    ("missing", "cannot read"),
-    ("empty", "is empty"),
-    ("garbled", "garbled header line"),
-    ("truncated", "truncated"),
-    ("number", "not a real number"),
-])
+@pytest.mark.parametrize("how, says", BAD_RAW, ids=[how for how, _ in BAD_RAW])
 def test_bad_raw_fails(tmp_path, capsys, how, says):
     folder = buffer_run(tmp_path, 6.0, 6.0)
     spoil(folder / "slew.raw", how)

@@ -1,14 +1,16 @@
 """Steps bench of opamp_r2r and its post script"""
 
+import functools
 import re
 
 import numpy as np
 import pytest
 
+import transient_case
 from conftest import ROOT, run_deck
 from drape import steps
 from drape.slew import read_transient
-from transient_case import write_raw
+from transient_case import BAD_RAW, ramp, spoil, write_raw
 
 BENCH = ROOT / "benches" / "steps.sp"
 NETLIST = ROOT / "cells" / "opamp_r2r.spice"
@@ -22,10 +24,6 @@ RUNS = {
 
 
 # synthetic runs
-
-def ramp(time, start, old, new, seconds):
-    return old + (new - old) * np.clip((time - start) / seconds, 0, 1)
-
 
 def bump(time, start, peak, seconds):
     """A deviation that peaks at `peak` a time `seconds` after `start` and then decays: (t/T) e^(1 - t/T)."""
@@ -56,12 +54,8 @@ def write_both(folder, load=(-12.0, 8.0), line=(3.0, -2.0)):
     return folder
 
 
-def run_post(folder, capsys):
-    written = capsys.readouterr().out
-    code = steps.main([str(folder)])
-    out, err = capsys.readouterr()
-    print(written + out + err)
-    return code, {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}, out, err
+run_post = functools.partial(transient_case.run_post, steps.main)
+fails = functools.partial(transient_case.fails, steps.main)
 
 
 # the worse edge of each run, in both orders
@@ -97,37 +91,8 @@ def test_whole_run(tmp_path, capsys):
 
 # runs that give no figures
 
-def fails(folder, capsys, says):
-    code, _, out, err = run_post(folder, capsys)
-    assert code == 1
-    assert out == "", "a failed post must print no figure"
-    lines = err.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error: ") and says in lines[0], err
-
-
-def spoil(path, how):
-    data = path.read_bytes()
-    if how == "missing":
-        path.unlink()
-    elif how == "empty":
-        path.write_bytes(b"")
-    elif how == "garbled":
-        path.write_bytes(b"\x00\x01garbage\nno header\n")
-    elif how == "truncated":
-        path.write_bytes(data[:len(data) * 2 // 3])
-    elif how == "number":
-        header, values = data.split(b"Values:\n", 1)
-        path.write_bytes(header + b"Values:\n" + re.sub(rb"\t[-+0-9.e]+", b"\tnot", values, count=1))
-
-
 @pytest.mark.parametrize("raw", ["load.raw", "line.raw"])
-@pytest.mark.parametrize("how, says", [
-    ("missing", "cannot read"),
-    ("empty", "is empty"),
-    ("garbled", "garbled header line"),
-    ("truncated", "truncated"),
-    ("number", "not a real number"),
-])
+@pytest.mark.parametrize("how, says", BAD_RAW, ids=[how for how, _ in BAD_RAW])
 def test_bad_raw_fails(tmp_path, capsys, raw, how, says):
     folder = write_both(tmp_path)
     spoil(folder / raw, how)

@@ -88,6 +88,8 @@ Note that laygo2 stores a routed wire as its centre line with extensions on both
 
 signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells, asks for RC extraction and holds the committed netlists equal to the built ones. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
 
+`make test` runs both sign-offs and prints how long each took, and after the op-amp's it prints the wall time of each bench summed over its runs (drape.bench_times, from the start and end times of the run folders in build/signoff/opamp/spec).
+
 ## Layout checks
 
 drape.checks reads a primitive's GDS with klayout.db and checks what the generator meant against what was drawn. `make checks` runs every check on every GDS of CELLS, and `make test` calls it, so a violation fails CI. To run them on a GDS of your own:
@@ -150,34 +152,57 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 | gm_cm | the open-loop gain at 50 kHz to 200 kHz times 2 pi f Cc, with the output held at half the supply by a DC-only servo, over common modes from 0 V to the supply in 0.1 V steps; drape.gm_cm picks the greatest and least | gm_dev_pct, gm_max_s, gm_min_s |
 | loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.loopgain picks the least | ugbw_hz, pm_deg, a0_db |
 | hd3 | the buffer with 2 Vpp at 10 kHz about half the supply into 10 kOhm to half the supply, one period to settle and two periods of record at 500 steps a period; drape.hd3 reads the record's coherent FFT (drape.spectrum), and the deck also prints ngspice's fourier of the last period | hd3_dbc, hd2_dbc, fundamental_v |
+| swing | open loop, INN at half the supply and INP 100 mV below and then above it, 10 kOhm to half the supply, so that the output stage and its gate drive alone set the swing | vol_v, vdd_minus_voh_v |
+| slew | the buffer into 10 pF, a 2 V input step in 2 ns about half the supply and back; drape.slew reads each edge from 20 % to 80 % of the output's own levels | sr_rise_v_us, sr_fall_v_us |
+| steps | the buffer at half the supply into 10 pF: a 0 to 100 uA load step and back in 2 ns, then the supply from 3.0 V to 3.6 V in 1 us and back at every corner; drape.steps prints the worse edge of each | load_step_mv, line_step_mv |
+| psrr | the buffer at half the supply into 10 pF, AC on the input, then on VDD, then on VSS; drape.psrr divides the signal gain by each supply's gain at 1 kHz and picks the worse | psrr_1khz_db, psrr_vdd_1khz_db, psrr_vss_1khz_db |
+| cmrr | the buffer with one common-mode source at INP and one between OUT and INN, so that the loop holds the operating point; drape.cmrr divides the input's gain by the common mode's at 1 kHz | cmrr_1khz_db |
+| noise | `.noise` of the buffer at half the supply, at 1 kHz and integrated from 10 Hz to 1 MHz | vn_1khz_nv, vn_rms_uv |
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
-These figures come from `signoff run signoff/opamp.toml` on commit 2991c4f, on the schematic:
+Every row of signoff/opamp.limits.toml and the project's own row, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit c665298:
 
-| row (limit) | value | where |
-| --- | --- | --- |
-| iq (at most 400 uA) | 323.8 uA worst, 206.6 uA at tt | ff_hot |
-| startup (at most 10 mV) | 0.80 mV worst | ff_hot |
-| startup_cold (at most 10 mV) | 0.110 mV worst | ff_cold and ff_hot, -40 C, 3.0 V |
-| offset_sigma, _cm_low, _cm_high (at most 2 mV) | 1.010 mV, 1.019 mV, 0.603 mV | tt, 30 samples |
-| handover_step_sigma (at most 0.8 mV, own row) | 0.793 mV | tt, 30 samples |
-| gm_variation (at most 20 %) | 18.1 % worst, 14.9 % to 18.1 % | ff_hot |
-| ugbw (at least 5 MHz) | 7.75 MHz least of six corners | ss_hot, 0.2 V |
-| phase_margin (at least 55 deg) | 60.6 deg least of six corners | ff_cold, 2.0 V |
-| open_loop_gain (stretch, at least 90 dB) | 73.8 dB at ff_hot, 82.9 dB at ss_hot, 97.7 dB to 107.7 dB at the other corners | half the supply |
+| row | limit | figure | corner |
+| --- | --- | --- | --- |
+| offset_sigma | at most 2 mV | 1.010 mV | tt, 30 samples |
+| offset_sigma_cm_low | at most 2 mV | 1.018 mV | tt, 30 samples |
+| offset_sigma_cm_high | at most 2 mV | 0.603 mV | tt, 30 samples |
+| ugbw | at least 5 MHz | 8.55 MHz | ss_hot, 0.2 V |
+| phase_margin | at least 55 deg | 60.5 deg | ff_cold, 2.0 V |
+| iq | at most 400 uA | 329.9 uA (216.0 uA at tt) | ff_hot |
+| gm_variation | at most 20 % | 17.0 % | ff_hot |
+| hd3 | at most -66 dBc | -75.5 dBc | ff_hot |
+| startup | at most 10 mV | 0.27 mV | ff_hot |
+| startup_cold | at most 10 mV | 0.095 mV | ff_cold and ff_hot, -40 C, 3.0 V |
+| handover_step_sigma (own row) | at most 0.8 mV | 0.791 mV | tt, 30 samples |
+| hd3_mismatch (stretch) | at most -66 dBc | -73.1 dBc | tt, sample 5 of 30 |
+| open_loop_gain (stretch) | at least 90 dB | 81.5 dB, missed | ff_hot, half the supply |
+| swing_low (stretch) | at most 0.2 V | 4.4 mV | ss_hot |
+| swing_high (stretch) | at most 0.2 V | 9.2 mV | ss_hot |
+| psrr (stretch) | at least 70 dB | 52.7 dB, missed (67.1 dB at ff_cold) | ff_hot, negative supply |
+| area (stretch) | at most 40000 um2 | not measured: no layout yet | |
+| cmrr | none | 52.3 dB least, 90.6 dB at tt | ff_hot |
+| noise_1khz | none | 118.5 nV/rtHz most, 92.6 nV/rtHz at tt | ss_hot |
+| noise_rms | none | 27.0 uV most, 21.1 uV at tt | ss_hot |
+| slew_rise | none | 7.08 V/us least, 7.35 V/us at tt | ss_hot |
+| slew_fall | none | 7.29 V/us least, 7.37 V/us at tt | fs |
+| load_step | none | 48.5 mV most, 39.1 mV at tt | ss_hot |
+| line_step | none | 6.12 mV most, 4.71 mV at tt | ss_hot |
 
-handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's expectation for it at 0.774 mV on the same netlist: the NMOS pair 0.449 mV, the PMOS pair 0.306 mV and the summing mirror 0.549 mV, the mirror's threshold mismatch seen once through gm ratios of 1.035 (PMOS pair alone) and 0.355 (NMOS pair alone). The plan's margin of 1.26 for a 30-sample sigma is therefore not kept on this own row. The summing mirror at L = 8 um read 0.593 mV but cost 15 deg of margin at ff_cold, the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 225.5 uA (`make sizing` on the same commit), against 206.6 uA simulated.
+Two stretch rows are missed. open_loop_gain is 81.5 dB at ff_hot and 91.3 dB or more elsewhere. psrr is missed on the negative supply at ff_hot (52.7 dB) and ff_cold (67.1 dB): at 3.6 V, half the supply lies in the hand-over, where the negative supply's rejection follows the common-mode rejection (cmrr reads 52.3 dB there), and a common-mode sweep outside the benches put the dip at 1.75 V at ff_hot. At ff_hot both misses come with the summing branches, whose right-hand cascodes still run below their saturation voltage there (0.11 V to 0.16 V against 0.25 V to 0.30 V in operating points at 0.5 V, 1.8 V and 2.5 V); the cause at ff_cold was not looked into. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
 
-`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) and pm within 10 deg of a two-stage estimate at tt, and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input.
+handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's expectation for it at 0.774 mV on the netlist of commit 2991c4f, whose input stage and summing mirror are those of c665298: the NMOS pair 0.449 mV, the PMOS pair 0.306 mV and the summing mirror 0.549 mV, the mirror's threshold mismatch seen once through gm ratios of 1.035 (PMOS pair alone) and 0.355 (NMOS pair alone). The plan's margin of 1.26 for a 30-sample sigma is therefore not kept on this own row. The summing mirror at L = 8 um read 0.593 mV but cost 15 deg of margin at ff_cold, the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 230.7 uA (`make sizing` on commit c665298), against 216.0 uA simulated.
+
+`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (11.97 MHz against 10.85 MHz); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg, the nulling zero giving 29 deg of the estimate), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (8.85 V/us against 7.35 V/us at tt; the 28.7 uA folding source gives 7.55 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.809 at tt), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.2 nV/rtHz against 18.9 nV/rtHz at tt).
 
 | fault | patch | caught by |
 | --- | --- | --- |
-| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (404.1 uA, commit 2991c4f); every other corner stays under 400 uA |
-| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes |
-| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 18.9 deg to 35.5 deg (commit 2991c4f) |
+| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (475.2 uA, commit c665298); every other corner stays under 400 uA |
+| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes, 209 mV to 301 mV (commit c665298) |
+| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 18.8 deg to 36.7 deg (commit c665298) |
 
-The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit); Miller capacitors of 1.9 pF each with nulling resistors of about 3.5 kohm (13.5 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; and the floating NMOS class-AB device at gm/ID 10.
+The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit); Miller capacitors of 1.9 pF each with nulling resistors of about 5 kohm (19.3 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; the floating NMOS class-AB device at gm/ID 10; and the output devices' references at gm/ID 13 (PMOS) and 16 (NMOS) instead of 18.5 and 23.1. With the output devices in weak inversion their gates sat at 0.42 V from VDD and 0.48 V from VSS at ff_hot, and the right-hand cascodes of the summing branches ran at 0.08 V and 0.10 V, so the DC gain at ff_hot fell to 66 dB where the PMOS pair works alone, and the buffer's offset stepped by 2.1 mV across the hand-over. That step put hd3 at ff_hot at -66.04 dBc. The narrower output devices raise both gate voltages by about 0.09 V, and hd3 at ff_hot reads -75.5 dBc, with the margin at ff_cold unchanged at 60.5 deg; gm/ID 11 and 14 read -79.5 dBc but only 56.7 deg there (loopgain and hd3 benches on scratch netlists).
 
 At ff_cold the loop gain was negative at DC for common modes from 1.9 V to 2.5 V, and an open-loop AC run there showed the differential gain itself reversed. A current injected at the output gates read a negative conductance of about 8 nS at 2.2 V. With the kit's hv models copied to /tmp and impact ionisation switched off in every hv device (swimpact = 0), the gain's sign came back. The currents at the output gates, read through zero-volt sources, left a residue at the floating pair, and its NMOS runs at 2.3 V drain-source, where the hv NMOS's impact ionisation is largest of the devices at those nodes: its impact-ionisation current follows its drain current, which swings with the output gates, and this outweighed the cascodes' conductance of a few nS. The role class_ab_n_drain, a diode-connected NMOS of the same unit in series with its drain, takes a gate-source voltage off that drain-source voltage, and with it alone added the reversal was gone at every common mode of ff_cold; with the sizing of commit 2991c4f ff_cold reads 60.6 deg at 2.0 V. The earlier reading that the floating pair's gm_p - gm_n caused it was wrong: that term cancels in the output gates' common conductance.
 
