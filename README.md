@@ -90,6 +90,8 @@ signoff/primitives.toml includes the locked specification signoff/primitives.lim
 
 `make test` runs both sign-offs and prints how long each took, and after the op-amp's it prints the wall time of each bench summed over its runs (drape.bench_times, from the start and end times of the run folders in build/signoff/opamp/spec).
 
+On two cores (`taskset -c 0,1 signoff run signoff/opamp.toml` on commit c665298) the op-amp's sign-off took 27 min 12 s against the plan's 30 minutes: 20 min for the rows and 7 min for the three faults, which rerun their rows on the faulted builds. Of the 40 min of bench runs, powerup took 15 min (its twelve runs, the six at -40 C and 3.0 V the longest), loopgain 7 min, gm_cm 6 min and hd3 6 min (36 runs, 30 of them mismatch samples).
+
 ## Layout checks
 
 drape.checks reads a primitive's GDS with klayout.db and checks what the generator meant against what was drawn. `make checks` runs every check on every GDS of CELLS, and `make test` calls it, so a violation fails CI. To run them on a GDS of your own:
