@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from drape import post
-from drape.slew import TransientError, edges, one_each, read_transient
+from drape.transient import TransientError, edges, one_each, read_transient
 
 SETTLED_FRACTION = 0.02
 

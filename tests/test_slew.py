@@ -8,7 +8,7 @@ import pytest
 
 import transient_case
 from conftest import ROOT, run_deck
-from drape import slew
+from drape import slew, transient
 from transient_case import BAD_RAW, ramp, spoil, write_raw
 
 BENCH = ROOT / "benches" / "slew.sp"
@@ -70,7 +70,7 @@ def test_each_edge_gives_its_rate(tmp_path, capsys, rise, fall, rise_first):
 def test_levels_are_the_outputs_own(tmp_path, capsys):
     # an output 10 mV short of the input on both levels, within the 2 % that counts as reached
     folder = buffer_run(tmp_path, 6.0, 6.0)
-    time, vectors = slew.read_transient(folder / "slew.raw", ("v(inp)", "v(out)"))
+    time, vectors = transient.read_transient(folder / "slew.raw", ("v(inp)", "v(out)"))
     out = vectors["v(out)"] - 0.01
     write_raw(folder / "slew.raw", time, {"v(inp)": vectors["v(inp)"], "v(out)": out})
     code, figures, _, _ = run_post(folder, capsys)
@@ -89,7 +89,7 @@ def test_bad_raw_fails(tmp_path, capsys, how, says):
 
 
 def rewrite(folder, change):
-    time, vectors = slew.read_transient(folder / "slew.raw", ("v(inp)", "v(out)"))
+    time, vectors = transient.read_transient(folder / "slew.raw", ("v(inp)", "v(out)"))
     time, vectors = change(time, dict(vectors))
     write_raw(folder / "slew.raw", time, vectors)
     return folder
@@ -189,7 +189,7 @@ def test_schematic_against_tail_over_cc(tmp_path):
     folder = tmp_path / "slew"
     log = run_deck(folder, "\n".join(deck) + "\n")
     value = {name: float(number) for name, number in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
-    time, vectors = slew.read_transient(folder / "slew.raw", ("v(inp)", "v(out)"))
+    time, vectors = transient.read_transient(folder / "slew.raw", ("v(inp)", "v(out)"))
     figures = slew.figures(time, vectors["v(inp)"], vectors["v(out)"])
 
     cc = value["miller_p"] + value["miller_n"]

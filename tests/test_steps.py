@@ -9,7 +9,7 @@ import pytest
 import transient_case
 from conftest import ROOT, run_deck
 from drape import steps
-from drape.slew import read_transient
+from drape.transient import read_transient
 from transient_case import BAD_RAW, ramp, spoil, write_raw
 
 BENCH = ROOT / "benches" / "steps.sp"

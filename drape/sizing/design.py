@@ -109,7 +109,8 @@ LOAD_CAPACITANCE_F = 10e-12
 # The nulling resistors are four times the value that puts the zero on the output pole,
 # (1 + CL/Cc)/gm2, a factor that the loop-gain runs at ff_cold needed for the summing node's pole
 # once the NMOS pair was scaled: three gave 57.1 deg there, four 60.6 deg, five 61.6 deg and six
-# 53.7 deg (loopgain bench at ff_cold, ff_hot, ss_hot and tt on scratch netlists of this sizing)
+# 53.7 deg (loopgain bench at ff_cold, ff_hot, ss_hot and tt on scratch netlists of commit 2991c4f's sizing,
+# before the output devices were narrowed; with them, four reads 60.5 deg at ff_cold in the sign-off)
 NULLING_FACTOR = 4.0
 
 # supply current of each stage at tt, in units of the core current, from the units of the sources

@@ -192,9 +192,9 @@ Every row of signoff/opamp.limits.toml and the project's own row, with its figur
 | load_step | none | 48.5 mV most, 39.1 mV at tt | ss_hot |
 | line_step | none | 6.12 mV most, 4.71 mV at tt | ss_hot |
 
-Two stretch rows are missed. open_loop_gain is 81.5 dB at ff_hot and 91.3 dB or more elsewhere. psrr is missed on the negative supply at ff_hot (52.7 dB) and ff_cold (67.1 dB): at 3.6 V, half the supply lies in the hand-over, where the negative supply's rejection follows the common-mode rejection (cmrr reads 52.3 dB there), and a common-mode sweep outside the benches put the dip at 1.75 V at ff_hot. At ff_hot both misses come with the summing branches, whose right-hand cascodes still run below their saturation voltage there (0.11 V to 0.16 V against 0.25 V to 0.30 V in operating points at 0.5 V, 1.8 V and 2.5 V); the cause at ff_cold was not looked into. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
+Two stretch rows are missed. open_loop_gain is 81.5 dB at ff_hot and 91.3 dB or more elsewhere. psrr is missed on the negative supply at ff_hot (52.7 dB) and ff_cold (67.1 dB): at 3.6 V, half the supply lies in the hand-over, where the negative supply's rejection follows the common-mode rejection (cmrr reads 52.3 dB there), and a helper's common-mode sweep outside the benches (a scratch run on commit c665298's netlist) put the dip at 1.75 V at ff_hot. At ff_hot both misses come with the summing branches, whose right-hand cascodes still run below their saturation voltage there (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist); the cause at ff_cold was not looked into. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
 
-handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's expectation for it at 0.774 mV on the netlist of commit 2991c4f, whose input stage and summing mirror are those of c665298: the NMOS pair 0.449 mV, the PMOS pair 0.306 mV and the summing mirror 0.549 mV, the mirror's threshold mismatch seen once through gm ratios of 1.035 (PMOS pair alone) and 0.355 (NMOS pair alone). The plan's margin of 1.26 for a 30-sample sigma is therefore not kept on this own row. The summing mirror at L = 8 um read 0.593 mV but cost 15 deg of margin at ff_cold, the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 230.7 uA (`make sizing` on commit c665298), against 216.0 uA simulated.
+handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's expectation for it at 0.774 mV on the netlist of commit 2991c4f, whose input stage and summing mirror are those of c665298: the NMOS pair 0.449 mV, the PMOS pair 0.306 mV and the summing mirror 0.549 mV, the mirror's threshold mismatch seen once through gm ratios of 1.035 (PMOS pair alone) and 0.355 (NMOS pair alone). The plan's margin of 1.26 for a 30-sample sigma is therefore not kept on this own row. The summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 230.7 uA (`make sizing` on commit c665298), against 216.0 uA simulated.
 
 `make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (11.97 MHz against 10.85 MHz); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg, the nulling zero giving 29 deg of the estimate), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (8.85 V/us against 7.35 V/us at tt; the 28.7 uA folding source gives 7.55 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.809 at tt), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.2 nV/rtHz against 18.9 nV/rtHz at tt).
 
@@ -204,9 +204,9 @@ handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's
 | startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes, 209 mV to 301 mV (commit c665298) |
 | miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 18.8 deg to 36.7 deg (commit c665298) |
 
-The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit); Miller capacitors of 1.9 pF each with nulling resistors of about 5 kohm (19.3 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; the floating NMOS class-AB device at gm/ID 10; and the output devices' references at gm/ID 13 (PMOS) and 16 (NMOS) instead of 18.5 and 23.1. With the output devices in weak inversion their gates sat at 0.42 V from VDD and 0.48 V from VSS at ff_hot, and the right-hand cascodes of the summing branches ran at 0.08 V and 0.10 V, so the DC gain at ff_hot fell to 66 dB where the PMOS pair works alone, and the buffer's offset stepped by 2.1 mV across the hand-over. That step put hd3 at ff_hot at -66.04 dBc. The narrower output devices raise both gate voltages by about 0.09 V, and hd3 at ff_hot reads -75.5 dBc, with the margin at ff_cold unchanged at 60.5 deg; gm/ID 11 and 14 read -79.5 dBc but only 56.7 deg there (loopgain and hd3 benches on scratch netlists).
+The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit); Miller capacitors of 1.9 pF each with nulling resistors of about 5 kohm (19.3 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; the floating NMOS class-AB device at gm/ID 10; and the output devices' references at gm/ID 13 (PMOS) and 16 (NMOS) instead of 18.5 and 23.1. With the output devices in weak inversion their gates sat at 0.42 V from VDD and 0.48 V from VSS at ff_hot, and the right-hand cascodes of the summing branches ran at 0.08 V and 0.10 V (operating points at ff_hot and 0.5 V on the netlist of commit 2991c4f, scratch runs), so the DC gain at ff_hot fell to 66 dB where the PMOS pair works alone (loopgain, same commit), and the buffer's offset stepped by 2.1 mV across the hand-over (`signoff sim signoff/opamp.toml offset --samples 0`, same commit). That step put hd3 at ff_hot at -66.04 dBc (`signoff sim signoff/opamp.toml hd3`, same commit). The narrower output devices raise both gate voltages by about 0.09 V (the same operating points on commit c665298's netlist), and hd3 at ff_hot reads -75.5 dBc, with the margin at ff_cold at 60.5 deg (sign-off on commit c665298); gm/ID 11 and 14 read -79.5 dBc but only 56.7 deg there (loopgain and hd3 benches on a scratch netlist of that sizing).
 
-At ff_cold the loop gain was negative at DC for common modes from 1.9 V to 2.5 V, and an open-loop AC run there showed the differential gain itself reversed. A current injected at the output gates read a negative conductance of about 8 nS at 2.2 V. With the kit's hv models copied to /tmp and impact ionisation switched off in every hv device (swimpact = 0), the gain's sign came back. The currents at the output gates, read through zero-volt sources, left a residue at the floating pair, and its NMOS runs at 2.3 V drain-source, where the hv NMOS's impact ionisation is largest of the devices at those nodes: its impact-ionisation current follows its drain current, which swings with the output gates, and this outweighed the cascodes' conductance of a few nS. The role class_ab_n_drain, a diode-connected NMOS of the same unit in series with its drain, takes a gate-source voltage off that drain-source voltage, and with it alone added the reversal was gone at every common mode of ff_cold; with the sizing of commit 2991c4f ff_cold reads 60.6 deg at 2.0 V. The earlier reading that the floating pair's gm_p - gm_n caused it was wrong: that term cancels in the output gates' common conductance.
+At ff_cold the loop gain was negative at DC for common modes from 1.9 V to 2.5 V, and an open-loop AC run there showed the differential gain itself reversed. A current injected at the output gates read a negative conductance of about 8 nS at 2.2 V (scratch AC runs on the netlist of commit 67ddd04). With the kit's hv models copied to /tmp and impact ionisation switched off in every hv device (swimpact = 0), the gain's sign came back. The currents at the output gates, read through zero-volt sources, left a residue at the floating pair, and its NMOS runs at 2.3 V drain-source, where the hv NMOS's impact ionisation is largest of the devices at those nodes: its impact-ionisation current follows its drain current, which swings with the output gates, and this outweighed the cascodes' conductance of a few nS. The role class_ab_n_drain, a diode-connected NMOS of the same unit in series with its drain, takes a gate-source voltage off that drain-source voltage, and with it alone added the reversal was gone at every common mode of ff_cold; with the sizing of commit 2991c4f ff_cold reads 60.6 deg at 2.0 V. The earlier reading that the floating pair's gm_p - gm_n caused it was wrong: that term cancels in the output gates' common conductance.
 
 The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default ngspice stopped with "timestep too small" on the start-up edges of the bias core at some cold corners. Since the class-AB drain diode, the buffer rings while the 1 ms ramp passes 1.3 V to 1.5 V at -40 C, where the class-AB references have no headroom yet, and ngspice stopped there at NB until the bench tightened abstol to 1e-13, vntol to 1e-7 and trtol to 1; all twelve cases then run through. Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
 
