@@ -106,7 +106,7 @@ test: build sizing
 	echo "signoff primitives: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/opamp.toml; status=$$?; \
 	echo "signoff opamp: $$(($$(date +%s) - start)) s"; \
-	$(VENV)/bin/python -m drape.bench_times build/signoff/opamp || status=1; exit $$status
+	$(VENV)/bin/python -m drape.bench.times build/signoff/opamp || status=1; exit $$status
 	$(MAKE) compare
 
 clean:

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from drape import bench_times
+from drape.bench import times
 
 START = 1_800_000_000
 
@@ -24,7 +24,7 @@ def test_sum_and_longest(tmp_path, first, second):
     make_run(tmp_path, "hd3", "tt", first)
     make_run(tmp_path, "hd3", "ss_hot", second)
     make_run(tmp_path, "iq", "tt", 2.0)
-    found = bench_times.bench_times(tmp_path)
+    found = times.bench_times(tmp_path)
     print(found)
     assert found["hd3"]["runs"] == 2
     assert found["hd3"]["seconds"] == pytest.approx(42.0)
@@ -35,7 +35,7 @@ def test_sum_and_longest(tmp_path, first, second):
 
 def test_post_script_counts(tmp_path):
     make_run(tmp_path, "loopgain", "tt", 10.0, post=14.0)
-    found = bench_times.bench_times(tmp_path)
+    found = times.bench_times(tmp_path)
     print(found)
     assert found["loopgain"]["seconds"] == pytest.approx(14.0)
 
@@ -50,12 +50,12 @@ def test_bad_folder_fails(tmp_path, capsys, damage, says):
     spec = tmp_path / "spec"
     make_run(spec, "iq", "tt", 3.0)
     damage(spec)
-    assert bench_times.main([str(tmp_path)]) == 1
+    assert times.main([str(tmp_path)]) == 1
     error = capsys.readouterr().err
     print(error.strip())
     assert says in error
 
 
 def test_missing_folder_fails(tmp_path, capsys):
-    assert bench_times.main([str(tmp_path / "nothing")]) == 1
+    assert times.main([str(tmp_path / "nothing")]) == 1
     assert "no folder" in capsys.readouterr().err

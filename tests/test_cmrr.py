@@ -10,7 +10,7 @@ import ac_case
 from ac_case import (AGREEMENT_DB, BAD_LOG, BAD_RAW, DIFFERENTIAL_RUN, FREQUENCY, bench_figures, open_loop_deck,
                      signal_gain, spoil_log, spoil_raw, write_raw)
 from conftest import ROOT, run_deck
-from drape import cmrr
+from drape.bench import cmrr
 
 BENCH = ROOT / "benches" / "cmrr.sp"
 

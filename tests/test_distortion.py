@@ -7,7 +7,8 @@ import pytest
 
 from transient_case import simulator_grid, write_raw
 
-from drape import distortion, sansen
+from drape import sansen
+from drape.bench import distortion
 from drape.spectrum import SpectrumError
 
 DRAIN = 15e-6

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from conftest import ROOT, run_deck
-from drape import gm_cm
+from drape.bench import gm_cm
 
 BENCH = ROOT / "benches" / "gm_cm.sp"
 CC = 3.8e-12

@@ -10,7 +10,7 @@ import pytest
 from conftest import ROOT, run_deck
 from transient_case import simulator_grid, write_raw
 
-from drape import hd3
+from drape.bench import hd3
 from drape.spectrum import SpectrumError
 
 TONE = 10e3
@@ -128,7 +128,7 @@ def test_bench_against_fourier(tmp_path, corner):
     rows = {int(words[0]): float(words[4]) for words in (line.split() for line in log.splitlines())
             if len(words) == 6 and words[0].isdigit() and words[1].replace(".", "").isdigit()}
     fourier = {order: 20 * math.log10(rows[order]) for order in (2, 3)}
-    print(f"{corner}: drape.hd3 HD2 {found['hd2_dbc']:.2f} dBc, HD3 {found['hd3_dbc']:.2f} dBc; "
+    print(f"{corner}: drape.bench.hd3 HD2 {found['hd2_dbc']:.2f} dBc, HD3 {found['hd3_dbc']:.2f} dBc; "
           f"fourier HD2 {fourier[2]:.2f} dBc, HD3 {fourier[3]:.2f} dBc")
     assert found["hd3_dbc"] == pytest.approx(fourier[3], abs=1.0)
     assert found["hd2_dbc"] == pytest.approx(fourier[2], abs=1.0)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, run_deck
-from drape import loopgain
+from drape.bench import loopgain
 
 BENCH = ROOT / "benches" / "loopgain.sp"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"

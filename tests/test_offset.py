@@ -7,8 +7,7 @@ import statistics
 import pytest
 
 from conftest import ROOT, read_figures as read_log_figures
-from drape import pelgrom
-from drape.study import runner
+from drape import pelgrom, runner
 
 BENCH = ROOT / "benches" / "offset.sp"
 NETLIST = ROOT / "cells" / "opamp_r2r.spice"

@@ -6,7 +6,8 @@ import re
 import pytest
 
 from conftest import ROOT, run_deck
-from drape import opamp, powerup
+from drape import opamp
+from drape.bench import powerup
 from drape.sizing import check
 
 SIZING = ROOT / "sizing" / "opamp_r2r.toml"

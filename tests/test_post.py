@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from drape import cmrr, distortion, gm_cm, hd3, loopgain, post, powerup, psrr, slew, steps
+from drape.bench import cmrr, distortion, gm_cm, hd3, loopgain, post, powerup, psrr, slew, steps
 
 
 class RunError(ValueError):
@@ -120,5 +120,5 @@ def test_distortion_refuses_no_folder_as_a_usage_error(tmp_path, capsys, monkeyp
     monkeypatch.chdir(tmp_path)
     code = distortion.main(["im3"])
     err = capsys.readouterr().err
-    print(f"drape.distortion: exit {code}, {err.strip()}")
+    print(f"drape.bench.distortion: exit {code}, {err.strip()}")
     assert code == 2 and err == "error: no run folder given and SIGNOFF_DIR is not set\n"

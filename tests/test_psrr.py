@@ -12,7 +12,7 @@ import ac_case
 from ac_case import (AGREEMENT_DB, BAD_LOG, BAD_RAW, DIFFERENTIAL_RUN, FREQUENCY, bench_figures, open_loop_deck,
                      signal_gain, spoil_log, spoil_raw, write_raw)
 from conftest import ROOT, run_deck
-from drape import psrr
+from drape.bench import psrr
 
 BENCH = ROOT / "benches" / "psrr.sp"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"

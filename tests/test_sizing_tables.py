@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
+from drape import runner
 from drape.sizing import tables
 from drape.sizing.tables import SizingError
-from drape.study import runner
 
 CORNERS = tables.read_corners()
 ONE = {"corners": ["tt"], "lengths": [1.0], "devices": ["sg13_hv_nmos"]}

@@ -8,7 +8,7 @@ import pytest
 
 import transient_case
 from conftest import ROOT, run_deck
-from drape import slew, transient
+from drape.bench import slew, transient
 from transient_case import BAD_RAW, ramp, spoil, write_raw
 
 BENCH = ROOT / "benches" / "slew.sp"

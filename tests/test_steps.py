@@ -8,8 +8,8 @@ import pytest
 
 import transient_case
 from conftest import ROOT, run_deck
-from drape import steps
-from drape.transient import read_transient
+from drape.bench import steps
+from drape.bench.transient import read_transient
 from transient_case import BAD_RAW, ramp, spoil, write_raw
 
 BENCH = ROOT / "benches" / "steps.sp"

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from drape import runner
+from drape.runner import StudyError
 from drape.study import degeneration as study
-from drape.study import runner
-from drape.study.runner import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 GM = 0.287e-3

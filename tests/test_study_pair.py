@@ -12,8 +12,8 @@ import pytest
 from transient_case import simulator_grid, write_raw
 
 from drape import sansen
+from drape.runner import StudyError
 from drape.study import pair
-from drape.study.runner import StudyError
 
 DRAIN = 15e-6
 GM = 285e-6
@@ -80,7 +80,7 @@ def test_model_by_hand():
 ])
 def test_deck_timing(tmp_path, monkeypatch, kind, highest, record):
     # the decks include the extracted netlist, which a clean clone has not made, so point them at the schematic
-    from drape.study import runner
+    from drape import runner
     shutil.copy(Path(__file__).resolve().parents[1] / "cells" / "pair_abba.spice", tmp_path / "pair_abba.spice")
     monkeypatch.setattr(runner, "EXTRACTED", tmp_path)
     deck = pair.single_deck(0.02) if kind == "single" else pair.two_tone_deck(0.02)

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from drape import sansen
+from drape.runner import StudyError
 from drape.study import probe
-from drape.study.runner import StudyError
 
 FREQUENCY = 1e3
 DRAIN = 15e-6

@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 from drape import opamp
+from drape.runner import StudyError
 from drape.sizing import design, tables
 from drape.sizing.tables import SizingError
-from drape.study.runner import StudyError
 
 
 def main(argv=None):

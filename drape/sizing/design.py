@@ -4,10 +4,9 @@ import math
 import re
 from pathlib import Path
 
-from drape import opamp
+from drape import opamp, runner
 from drape.sizing import tables
 from drape.sizing.tables import SizingError
-from drape.study import runner
 
 OUT = Path("build/sizing/opamp_r2r.toml")
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"

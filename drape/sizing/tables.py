@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from drape.study import runner
-from drape.study.runner import StudyError
+from drape import runner
+from drape.runner import StudyError
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "opamp.limits.toml"
 TABLES = Path("build/sizing/tables")

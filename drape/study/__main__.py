@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from drape.study.runner import StudyError
+from drape.runner import StudyError
 
 PARTS = ("pair", "degeneration", "probe")
 OUT = Path("build/study")

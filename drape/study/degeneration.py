@@ -7,10 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from drape import sansen, spectrum
+from drape import runner, sansen, spectrum
+from drape.runner import StudyError
 from drape.spectrum import SpectrumError
-from drape.study import runner
-from drape.study.runner import StudyError
 
 # loop gains aimed at, the first with the sources joined
 TARGETS = (0.0, 0.5, 1.0, 2.0, 3.0, 5.0)

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from drape import pelgrom, spectrum
+from drape.runner import StudyError, header, read_sweep, read_transient, run_all
 from drape.spectrum import SpectrumError
-from drape.study.runner import StudyError, header, read_sweep, read_transient, run_all
 
 SAMPLES = 120
 BATCH = 30

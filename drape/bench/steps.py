@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from drape import post
-from drape.transient import TransientError, edges, one_each, read_transient
+from drape.bench import post
+from drape.bench.transient import TransientError, edges, one_each, read_transient
 
 SETTLED_FRACTION = 0.02
 

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from drape import post
-from drape.post import RawError, read_ac as read_raw
+from drape.bench import post
+from drape.bench.post import RawError, read_ac as read_raw
 
 A0_FREQUENCY_HZ = 10.0
 LOW_PHASE_DEG = 45.0

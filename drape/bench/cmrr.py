@@ -3,9 +3,9 @@
 import sys
 from pathlib import Path
 
-from drape import post
-from drape.post import RawError
-from drape.psrr import RejectionError, gain_at, read_runs, rejection_db
+from drape.bench import post
+from drape.bench.post import RawError
+from drape.bench.psrr import RejectionError, gain_at, read_runs, rejection_db
 
 # each run of the bench; both drive v(inp), the input source alone or the common mode
 RUNS = ("signal", "common")

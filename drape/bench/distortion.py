@@ -5,7 +5,8 @@ import math
 import sys
 from pathlib import Path
 
-from drape import post, sansen, spectrum
+from drape import sansen, spectrum
+from drape.bench import post
 from drape.spectrum import SpectrumError
 
 # drive of the benches: the hd benches at 10 kHz, the im3 bench on a 1 kHz base; one period settles

@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from drape import post
+from drape.bench import post
 
 FREQUENCY = 100e3
 FIELDS = ("cm", "out_error", "vid", "gain_50k", "gain_100k", "gain_200k", "cc")

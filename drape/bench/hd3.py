@@ -4,7 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from drape import post, spectrum
+from drape import spectrum
+from drape.bench import post
 from drape.spectrum import SpectrumError
 
 RECORD = re.compile(r"^hd3 tone (\S+) Hz, record from (\S+) s$", re.M)

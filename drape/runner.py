@@ -1,4 +1,4 @@
-"""ngspice runs of the study through spicelib"""
+"""ngspice runs through spicelib, for the study and the sizing"""
 
 import os
 import re

@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from drape import post
-from drape.transient import TransientError, crossing_time, edges, one_each, read_transient
+from drape.bench import post
+from drape.bench.transient import TransientError, crossing_time, edges, one_each, read_transient
 
 RAW = "slew.raw"
 STEP_V = 2.0

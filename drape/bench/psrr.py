@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from drape import post
-from drape.post import RawError, read_ac
+from drape.bench import post
+from drape.bench.post import RawError, read_ac
 
 FREQUENCY_HZ = 1e3
 FREQUENCY_TOLERANCE = 1e-6

@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from drape import post
+from drape.bench import post
 
 RAMPS = ("fast_error_mv", "slow_error_mv")
 

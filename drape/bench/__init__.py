@@ -1,0 +1,1 @@
+"""Post scripts of the op-amp and primitive benches"""

@@ -88,7 +88,7 @@ Note that laygo2 stores a routed wire as its centre line with extensions on both
 
 signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells, asks for RC extraction and holds the committed netlists equal to the built ones. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
 
-`make test` runs both sign-offs and prints how long each took, and after the op-amp's it prints the wall time of each bench summed over its runs (drape.bench_times, from the start and end times of the run folders in build/signoff/opamp/spec).
+`make test` runs both sign-offs and prints how long each took, and after the op-amp's it prints the wall time of each bench summed over its runs (drape.bench.times, from the start and end times of the run folders in build/signoff/opamp/spec).
 
 On two cores (`taskset -c 0,1 signoff run signoff/opamp.toml` on commit c665298) the op-amp's sign-off took 27 min 12 s against the plan's 30 minutes: 20 min for the rows and 7 min for the three faults, which rerun their rows on the faulted builds. Of the 40 min of bench runs, powerup took 15 min (its twelve runs, the six at -40 C and 3.0 V the longest), loopgain 7 min, gm_cm 6 min and hd3 6 min (36 runs, 30 of them mismatch samples).
 
@@ -124,7 +124,7 @@ Each bench in benches/ is a plain ngspice deck with a title line. signoff/primit
 | pair_abba_hd, pair_cc2d_hd | pair_abba, pair_cc2d | gm_s, id_a, vpeak_v, swing_x, hd2_dbc, hd3_dbc, hd3_model_dbc, hd3_error_db | as the offset benches; a DC step of the input measures gm and the drain current, the control block sets the 10 kHz drive to x = gm V / (2 ID) = 0.2, and the transient runs one period to settle and five of record at 2000 steps a period; the post script reads the differential drain current |
 | pair_abba_im3 | pair_abba | hd3_single_dbc, im3_dbc, im3_over_hd3_db | one tone at 7 kHz, then tones at 7 kHz and 8 kHz of the same amplitude (x = 0.2 each), on a 1 kHz base with one base period to settle and one of record |
 
-The distortion benches write raw files that their post script, `.venv/bin/python -m drape.distortion hd` or `im3`, reads in the run folder. It takes a whole number of periods after settling, resamples them on a uniform grid and reads the harmonics by an FFT without a window (drape.spectrum). hd3_error_db is the measured HD3 less the square-law pair's x^2/32 at the measured swing (drape.sansen, derived with sympy after Sansen, "Distortion in Elementary Transistor Circuits"). The two tones sit on bins 7 and 8 of the record, where no product up to the fifth order lands on the IM3 bins 6 and 9.
+The distortion benches write raw files that their post script, `.venv/bin/python -m drape.bench.distortion hd` or `im3`, reads in the run folder. It takes a whole number of periods after settling, resamples them on a uniform grid and reads the harmonics by an FFT without a window (drape.spectrum). hd3_error_db is the measured HD3 less the square-law pair's x^2/32 at the measured swing (drape.sansen, derived with sympy after Sansen, "Distortion in Elementary Transistor Circuits"). The two tones sit on bins 7 and 8 of the record, where no product up to the fifth order lands on the IM3 bins 6 and 9.
 
 Two comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails. The distortion figures are compared in tests: drape.spectrum against ngspice's `fourier` on the same transient (a weakly nonlinear source in tests/test_spectrum.py, and pair_abba_hd on the schematic in tests/test_distortion.py, within 0.5 dB), and the post script against synthetic drain currents with known harmonics.
 
@@ -149,16 +149,16 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 | bench | set-up | figures |
 | --- | --- | --- |
 | iq | the buffer at half the supply, no load | iq_a |
-| powerup | the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp; drape.powerup prints the larger error | vout_error_mv |
+| powerup | the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp; drape.bench.powerup prints the larger error | vout_error_mv |
 | offset | the buffer at 0.2 V, half the supply and the supply less 0.2 V | vos_low_v, vos_mid_v, vos_high_v, handover_step_v |
-| gm_cm | the open-loop gain at 50 kHz to 200 kHz times 2 pi f Cc, with the output held at half the supply by a DC-only servo, over common modes from 0 V to the supply in 0.1 V steps; drape.gm_cm picks the greatest and least | gm_dev_pct, gm_max_s, gm_min_s |
-| loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.loopgain picks the least | ugbw_hz, pm_deg, a0_db |
-| hd3 | the buffer with 2 Vpp at 10 kHz about half the supply into 10 kOhm to half the supply, one period to settle and two periods of record at 500 steps a period; drape.hd3 reads the record's coherent FFT (drape.spectrum), and the deck also prints ngspice's fourier of the last period | hd3_dbc, hd2_dbc, fundamental_v |
+| gm_cm | the open-loop gain at 50 kHz to 200 kHz times 2 pi f Cc, with the output held at half the supply by a DC-only servo, over common modes from 0 V to the supply in 0.1 V steps; drape.bench.gm_cm picks the greatest and least | gm_dev_pct, gm_max_s, gm_min_s |
+| loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.bench.loopgain picks the least | ugbw_hz, pm_deg, a0_db |
+| hd3 | the buffer with 2 Vpp at 10 kHz about half the supply into 10 kOhm to half the supply, one period to settle and two periods of record at 500 steps a period; drape.bench.hd3 reads the record's coherent FFT (drape.spectrum), and the deck also prints ngspice's fourier of the last period | hd3_dbc, hd2_dbc, fundamental_v |
 | swing | open loop, INN at half the supply and INP 100 mV below and then above it, 10 kOhm to half the supply, so that the output stage and its gate drive alone set the swing | vol_v, vdd_minus_voh_v |
-| slew | the buffer into 10 pF, a 2 V input step in 2 ns about half the supply and back; drape.slew reads each edge from 20 % to 80 % of the output's own levels | sr_rise_v_us, sr_fall_v_us |
-| steps | the buffer at half the supply into 10 pF: a 0 to 100 uA load step and back in 2 ns, then the supply from 3.0 V to 3.6 V in 1 us and back at every corner; drape.steps prints the worse edge of each | load_step_mv, line_step_mv |
-| psrr | the buffer at half the supply into 10 pF, AC on the input, then on VDD, then on VSS; drape.psrr divides the signal gain by each supply's gain at 1 kHz and picks the worse | psrr_1khz_db, psrr_vdd_1khz_db, psrr_vss_1khz_db |
-| cmrr | the buffer with one common-mode source at INP and one between OUT and INN, so that the loop holds the operating point; drape.cmrr divides the input's gain by the common mode's at 1 kHz | cmrr_1khz_db |
+| slew | the buffer into 10 pF, a 2 V input step in 2 ns about half the supply and back; drape.bench.slew reads each edge from 20 % to 80 % of the output's own levels | sr_rise_v_us, sr_fall_v_us |
+| steps | the buffer at half the supply into 10 pF: a 0 to 100 uA load step and back in 2 ns, then the supply from 3.0 V to 3.6 V in 1 us and back at every corner; drape.bench.steps prints the worse edge of each | load_step_mv, line_step_mv |
+| psrr | the buffer at half the supply into 10 pF, AC on the input, then on VDD, then on VSS; drape.bench.psrr divides the signal gain by each supply's gain at 1 kHz and picks the worse | psrr_1khz_db, psrr_vdd_1khz_db, psrr_vss_1khz_db |
+| cmrr | the buffer with one common-mode source at INP and one between OUT and INN, so that the loop holds the operating point; drape.bench.cmrr divides the input's gain by the common mode's at 1 kHz | cmrr_1khz_db |
 | noise | `.noise` of the buffer at half the supply, at 1 kHz and integrated from 10 Hz to 1 MHz | vn_1khz_nv, vn_rms_uv |
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
@@ -196,7 +196,7 @@ Two stretch rows are missed. open_loop_gain is 81.5 dB at ff_hot and 91.3 dB or 
 
 handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's expectation for it at 0.774 mV on the netlist of commit 2991c4f, whose input stage and summing mirror are those of c665298: the NMOS pair 0.449 mV, the PMOS pair 0.306 mV and the summing mirror 0.549 mV, the mirror's threshold mismatch seen once through gm ratios of 1.035 (PMOS pair alone) and 0.355 (NMOS pair alone). The plan's margin of 1.26 for a 30-sample sigma is therefore not kept on this own row. The summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 230.7 uA (`make sizing` on commit c665298), against 216.0 uA simulated.
 
-`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (11.97 MHz against 10.85 MHz); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg, the nulling zero giving 29 deg of the estimate), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (8.85 V/us against 7.35 V/us at tt; the 28.7 uA folding source gives 7.55 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.809 at tt), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.2 nV/rtHz against 18.9 nV/rtHz at tt).
+`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (11.97 MHz against 10.85 MHz); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg, the nulling zero giving 29 deg of the estimate), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.bench.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (8.85 V/us against 7.35 V/us at tt; the 28.7 uA folding source gives 7.55 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.809 at tt), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.2 nV/rtHz against 18.9 nV/rtHz at tt).
 
 | fault | patch | caught by |
 | --- | --- | --- |
