@@ -1,21 +1,22 @@
 * opamp_r2r input-stage gm over the common mode
 
 * sweep the inverting input, and hold the output at half the supply with a DC servo into the non-inverting input
+.csparam supply_v = {vdd}
 Vdd vdd 0 {vdd}
 Vcm inn 0 0
 Xop inp inn out vdd 0 opamp_r2r
 
 * the servo's low-pass closes the loop only below a few nanohertz, so the op-amp runs open loop at 50 kHz to 200 kHz
 Emid mid 0 vdd 0 0.5
-Eservo hold 0 mid out 1000
-Rservo hold trim 1e9
+Eservo servo 0 mid out 1000
+Rservo servo trim 1e9
 Cservo trim 0 1
 Vin in_ac 0 dc 0 ac 1
 Etrim inp sum trim 0 1
 Eac sum inn in_ac 0 1
 
 * start every operating point at the held output, because without it the servo found a 1.8 kV input at ff
-.nodeset v(out)={vdd/2} v(hold)=0 v(trim)=0
+.nodeset v(out)={vdd/2} v(servo)=0 v(trim)=0
 
 * drive both Miller capacitor arrays of the op-amp on their own, to read Cc at the corner
 Vcc cc 0 dc 0 ac 1
@@ -25,9 +26,14 @@ Xmiller_n cc 0 opamp_r2r_miller_cap_n
 .control
 set num_threads=1
 
+* print no table of the initial transient solution, which every hold would repeat
+option noinit
+
+* a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
+optran 1 1 1 100n 100u 0
+
 * find the supply and the number of common-mode steps of at most 0.1 V
-op
-let supply = v(vdd)
+let supply = supply_v
 let steps = ceil(supply / 0.1 - 1e-6)
 set supply = $&supply
 set steps = $&steps
@@ -39,11 +45,22 @@ while $index <= $steps
   let cm = $supply * $index / $steps
   set cm = $&cm
   alter Vcm dc = $cm
-  op
-  let out_error = v(out) - v(mid)
-  let vid = v(inp) - v(inn)
+
+  * hold the operating point for 10 us, the servo frozen by its 1 F; drape.bench.state rejects a state
+  * that moves
+  tran 1u 10u 0 1u
+  let current = -i(Vdd)
+  let last = length(current) - 1
+  let supply_start = current[0]
+  let supply_end = current[last]
+  let output_start = v(out)[0]
+  let output_end = v(out)[last]
+  echo "hold gm_cm at $cm V: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
+  let out_error = output_start - v(mid)[0]
+  let vid = v(inp)[0] - v(inn)[0]
   set out_error = $&out_error
   set vid = $&vid
+  destroy
   ac oct 1 50k 200k
   let gain = mag(v(out)) / mag(v(in_ac))
   let gain_50k = gain[0]

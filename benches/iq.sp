@@ -7,9 +7,26 @@ Xop inp out out vdd 0 opamp_r2r
 
 .control
 set num_threads=1
-op
-let iq_a = -i(Vdd)
-print iq_a
+
+* print no table of the initial transient solution, which every hold would repeat
+option noinit
+
+* ngspice falls back to a transient from zero when every stepping method fails; its default 10 us
+* left the buffer at 791 uA at ss, -40 C and 3.0 V, so the fallback runs 100 us
+optran 1 1 1 100n 100u 0
+
+* hold the operating point for 10 us; drape.bench.state rejects a state that moves
+tran 1u 10u 0 1u
+let current = -i(Vdd)
+let last = length(current) - 1
+let supply_start = current[0]
+let supply_end = current[last]
+let output_start = v(out)[0]
+let output_end = v(out)[last]
+echo "hold iq: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
+
+* supply current at the operating point
+echo "value iq_a $&supply_start"
 .endc
 
 .end

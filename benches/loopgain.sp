@@ -1,6 +1,7 @@
 * opamp_r2r loop gain of the unity-gain buffer
 
 * drive the buffer at the common mode into 10 pF
+.csparam supply_v = {vdd}
 Vdd vdd 0 {vdd}
 Vcm inp 0 {vdd/2}
 Xop inp inn out vdd 0 opamp_r2r
@@ -15,9 +16,14 @@ Iprobe 0 inn dc 0 ac 0
 .control
 set num_threads=1
 
+* print no table of the initial transient solution, which every hold would repeat
+option noinit
+
+* a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
+optran 1 1 1 100n 100u 0
+
 * read the supply
-op
-let supply = v(vdd)
+let supply = supply_v
 let half = supply / 2
 let top = supply - 0.2
 let count = floor((top - 0.2) / 0.1 + 1e-6)
@@ -48,6 +54,18 @@ end
 set index = 0
 foreach mode $modes
   alter @Vcm[dc] = $mode
+
+  * hold the operating point for 10 us; drape.bench.state rejects a state that moves
+  tran 1u 10u 0 1u
+  let current = -i(Vdd)
+  let last = length(current) - 1
+  let supply_start = current[0]
+  let supply_end = current[last]
+  let output_start = v(out)[0]
+  let output_end = v(out)[last]
+  echo "hold loopgain at $mode V: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
+  destroy
+
   alter Vprobe ac = 1
   alter Iprobe ac = 0
   ac dec 50 1m 1g

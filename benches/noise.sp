@@ -9,16 +9,34 @@ Cload out 0 10p
 .control
 set num_threads=1
 
+* print no table of the initial transient solution, which every hold would repeat
+option noinit
+
+* a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
+optran 1 1 1 100n 100u 0
+
+* hold the operating point for 10 us; drape.bench.state rejects a state that moves
+tran 1u 10u 0 1u
+let current = -i(Vdd)
+let last = length(current) - 1
+let supply_start = current[0]
+let supply_end = current[last]
+let output_start = v(out)[0]
+let output_end = v(out)[last]
+echo "hold noise: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
+destroy
+
 * read the density at exactly 1 kHz from a run of that one point, which makes no integrated plot
 noise v(out) Vin lin 1 1k 1k
-let vn_1khz_nv = inoise_spectrum * 1e9
-let vn_1khz_hz = frequency
-print vn_1khz_nv vn_1khz_hz
+let density = inoise_spectrum * 1e9
+let density_at = frequency
+echo "value vn_1khz_nv $&density"
+echo "value vn_1khz_hz $&density_at"
 
 * integrate from 10 Hz to 1 MHz, which leaves the integrated plot current
 noise v(out) Vin dec 20 10 1meg
-let vn_rms_uv = inoise_total * 1e6
-print vn_rms_uv
+let total = inoise_total * 1e6
+echo "value vn_rms_uv $&total"
 .endc
 
 .end

@@ -1,6 +1,7 @@
 * opamp_r2r input offset at three common modes
 
 * buffer with its input at 0.2 V; the control block moves the input to the other two points
+.csparam supply_v = {vdd}
 Vdd vdd 0 {vdd}
 Vin inp 0 0.2
 Xop inp out out vdd 0 opamp_r2r
@@ -8,31 +9,41 @@ Xop inp out out vdd 0 opamp_r2r
 .control
 set num_threads=1
 
-* common mode 0.2 V above the negative rail, PMOS pair alone
-op
-let vos_low_v = v(out) - v(inp)
-print vos_low_v
-set vos_low = $&vos_low_v
-let cm_mid = v(vdd) / 2
-let cm_high = v(vdd) - 0.2
-set cm_mid = $&cm_mid
-set cm_high = $&cm_high
+* print no table of the initial transient solution, which every hold would repeat
+option noinit
 
-* half the supply
-alter @Vin[dc] = $cm_mid
-op
-let vos_mid_v = v(out) - v(inp)
-print vos_mid_v
+* a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
+optran 1 1 1 100n 100u 0
 
-* 0.2 V below the positive rail, NMOS pair alone
-alter @Vin[dc] = $cm_high
-op
-let vos_high_v = v(out) - v(inp)
-print vos_high_v
+* common modes: 0.2 V above the negative rail (PMOS pair alone), half the supply, 0.2 V below the
+* positive rail (NMOS pair alone)
+let half = supply_v / 2
+let top = supply_v - 0.2
+compose modes values 0.2 $&half $&top
+let index = 0
+foreach point low mid high
+  let mode = modes[index]
+  alter @Vin[dc] = $&mode
+
+  * hold the operating point for 10 us; drape.bench.state rejects a state that moves
+  tran 1u 10u 0 1u
+  let current = -i(Vdd)
+  let last = length(current) - 1
+  let supply_start = current[0]
+  let supply_end = current[last]
+  let output_start = v(out)[0]
+  let output_end = v(out)[last]
+  let vos = output_start - v(inp)[0]
+  echo "hold offset at $&mode V: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
+  echo "value vos_{$point}_v $&vos"
+  set vos_$point = $&vos
+  destroy
+  let index = index + 1
+end
 
 * step of the offset across the hand-over
-let handover_step_v = vos_high_v - $vos_low
-print handover_step_v
+let handover_step_v = $vos_high - $vos_low
+echo "value handover_step_v $&handover_step_v"
 .endc
 
 .end

@@ -10,6 +10,23 @@ Cload out 0 10p
 .control
 set num_threads=1
 
+* print no table of the initial transient solution, which every hold would repeat
+option noinit
+
+* a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
+optran 1 1 1 100n 100u 0
+
+* hold the operating point for 10 us; drape.bench.state rejects a state that moves
+tran 1u 10u 0 1u
+let current = -i(Vdd)
+let last = length(current) - 1
+let supply_start = current[0]
+let supply_end = current[last]
+let output_start = v(out)[0]
+let output_end = v(out)[last]
+echo "hold psrr: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
+destroy
+
 * drive the input, then each supply in turn, with the other sources at zero
 alter Vin ac = 1
 ac dec 10 10 10meg

@@ -4,6 +4,7 @@
 * The overdrive saturates the output, so the output stage and its gate drive alone set the swing, as a
 * swing from the rail is usually specified; a buffer driven to a rail would also depend on its input
 * stage working at that rail.
+.csparam supply_v = {vdd}
 Vdd vdd 0 {vdd}
 Emid mid 0 vdd 0 0.5
 Vinn inn 0 {vdd/2}
@@ -14,23 +15,49 @@ Rload out mid 10k
 .control
 set num_threads=1
 
-* output driven low, the load sourcing into it
-op
-let vol_v = v(out)
-let load_low_a = (v(mid) - v(out)) / 10k
-let gate_n_low_v = v(xop.gn)
-let gate_p_low_v = v(xop.gp)
-print vol_v load_low_a gate_n_low_v gate_p_low_v
+* print no table of the initial transient solution, which every hold would repeat
+option noinit
 
-* output driven high, the load sinking from it
-let high_input = v(vdd) / 2 + 0.1
-alter @Vinp[dc] = $&high_input
-op
-let vdd_minus_voh_v = v(vdd) - v(out)
-let load_high_a = (v(out) - v(mid)) / 10k
-let gate_n_high_v = v(xop.gn)
-let gate_p_high_v = v(xop.gp)
-print vdd_minus_voh_v load_high_a gate_n_high_v gate_p_high_v
+* a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
+optran 1 1 1 100n 100u 0
+
+* output driven low, the load sourcing into it, then driven high, the load sinking from it
+let low_input = supply_v / 2 - 0.1
+let high_input = supply_v / 2 + 0.1
+compose inputs values $&low_input $&high_input
+let index = 0
+foreach side low high
+  let input = inputs[index]
+  alter @Vinp[dc] = $&input
+
+  * hold the operating point for 10 us; drape.bench.state rejects a state that moves
+  tran 1u 10u 0 1u
+  let current = -i(Vdd)
+  let last = length(current) - 1
+  let supply_start = current[0]
+  let supply_end = current[last]
+  let output_start = v(out)[0]
+  let output_end = v(out)[last]
+  echo "hold swing $side: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
+
+  * the output, the load current and both output gates at the operating point
+  let load = abs(v(mid)[0] - output_start) / 10k
+  let gate_n = v(xop.gn)[0]
+  let gate_p = v(xop.gp)[0]
+  echo "value load_{$side}_a $&load"
+  echo "value gate_n_{$side}_v $&gate_n"
+  echo "value gate_p_{$side}_v $&gate_p"
+
+  * the swing from the rail that the output is driven to
+  if index = 0
+    echo "value vol_v $&output_start"
+  else
+    let headroom = supply_v - output_start
+    echo "value vdd_minus_voh_v $&headroom"
+  end
+  destroy
+  let index = index + 1
+end
 .endc
 
 .end

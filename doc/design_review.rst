@@ -3,8 +3,9 @@ Design review
 
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
-schematic and floorplan* (rows 11 to 15), the project's own findings (rows P1
-to P8) and the cases of *Cases from a second review of the plan* (rows R2.1
+schematic and floorplan* (rows 11 to 15), the finding of *Review of the
+op-amp's layout plan* that a crossing run made (row 21), the project's own
+findings (rows P1 to P8) and the cases of *Cases from a second review of the plan* (rows R2.1
 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -232,6 +233,26 @@ that holds it, and the row stays open until that key leaves the pending list.
        failed with "cells/pair_abba.spice: differs from
        build/netlist/pair_abba.spice". The op-amp's netlist is not built yet:
        ``release2:cell:opamp_r2r``.
+   * - 21 A bench reads a false operating point (*Review of the op-amp's
+       layout plan*, section 21)
+     - At ss_cold on the schematic, every stepping method of ``op`` failed
+       and ngspice's 10 us transient fallback left the buffer far from the
+       state that a supply ramp reaches (780.7 uA and an output 31 mV low in
+       scratch runs on commit 208c2e5, against 183.6 uA), and the iq and
+       loopgain benches read their figures from it unnoticed.
+     - high
+     - Every bench that starts from an operating point holds it for 10 us
+       before its analysis, and drape.bench.state gives no figure when the
+       supply current moved by more than 1 % or the output by more than
+       0.5 mV, or when a hold is missing. ngspice's fallback runs 100 us in
+       every deck. A hold proves that a state is kept, not that it is the
+       only one; the powerup bench covers the start from zero supply.
+     - tests/test_operating_point.py: iq and loopgain (at 1.5 V) at ss_cold
+       within 5 % of the supply current after a 100 us ramp, and both
+       benches forced onto a state on the way up (the fallback cut to 3 us)
+       fail with the bench, the corner and what moved. tests/test_state.py
+       for the limits and the lines, and a case for each post with its hold
+       lines missing or moved.
    * - P1 The kit's LU.b rule is weaker than the rule (project's own)
      - The kit's KLayout deck (ihp-sg13g2.drc, which signoff's drc runs)
        flags an N+ area only when the whole shape lies beyond 20 um of a

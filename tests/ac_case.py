@@ -118,14 +118,19 @@ BAD_LOG = ["empty", "garbled", "lacks_run", "truncated", "repeated", "unknown", 
 
 
 def spoil_log(folder, how, bench, runs):
-    """Spoil the run.log of a rejection bench with runs "BENCH run NAME in FILE"; what the error must say."""
+    """Spoil the run.log of a rejection bench with runs "BENCH run NAME in FILE"; what the error must say.
+
+    The hold lines stay in the log, so that the runs are what the post refuses.
+    """
     path = folder / "run.log"
     log = path.read_text()
+    holds = "".join(line for line in log.splitlines(keepends=True) if line.startswith("hold "))
+    assert holds, f"{path} has no hold line"
     first, second, last = runs[0], runs[1], runs[-1]
     if how == "empty":
-        log, says = "", f"names no {bench} run {', '.join(runs)}"
+        log, says = holds, f"names no {bench} run {', '.join(runs)}"
     elif how == "garbled":
-        log, says = "\x00\x9f\x12garbled\xff\n" * 3, f"names no {bench} run {', '.join(runs)}"
+        log, says = holds + "\x00\x9f\x12garbled\xff\n" * 3, f"names no {bench} run {', '.join(runs)}"
     elif how == "lacks_run":
         log, says = log.replace(f"{bench} run {last} in {bench}_{last}.raw\n", ""), f"names no {bench} run {last}"
     elif how == "truncated":

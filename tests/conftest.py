@@ -19,6 +19,15 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 sys.path.insert(0, str(ROOT))
 
+from drape.bench import state  # noqa: E402
+
+# a held operating point of the buffer at tt, as the decks echo it
+HELD_SUPPLY_A = 0.000215984
+HELD_OUTPUT_V = 1.64989
+
+# each way unhold spoils the holds of a run
+UNHELD = ["no_hold", "supply_moved"]
+
 
 @pytest.fixture(scope="session")
 def kit_library():
@@ -99,3 +108,50 @@ def read_figures(log, names, error=ValueError):
     if missing:
         raise error(f"no figure {', '.join(missing)}")
     return found
+
+
+def read_held_values(log, names, holds, error=ValueError):
+    """The named values that a bench's log prints as "value NAME NUMBER", once its holds are confirmed."""
+    state.confirm(log, holds)
+    values = state.read_values(log)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise error(f"no figure {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+# held operating points of synthetic runs
+
+def hold_line(label, supply_move=0.0):
+    """A hold line as a bench deck echoes it, its supply current moved by supply_move (a fraction)."""
+    supply_end = HELD_SUPPLY_A * (1 + supply_move)
+    return (f"hold {label}: window_s 10e-6 supply_a {HELD_SUPPLY_A:g} {supply_end:g} "
+            f"output_v {HELD_OUTPUT_V:g} {HELD_OUTPUT_V:g}")
+
+
+def unhold(path, how, label):
+    """Drop every hold line of a run.log, or move the supply current of the hold of label by 5 %.
+
+    Returns the phrases that the post's error must hold.
+    """
+    log = path.read_text()
+    if how == "no_hold":
+        path.write_text("".join(line for line in log.splitlines(keepends=True) if not line.startswith("hold ")))
+        return (f"{label.split()[0]} at ", "0 hold lines", "not confirmed")
+    if how == "supply_moved":
+        assert log.count(hold_line(label)) == 1, f"no hold {label!r} in {path}"
+        path.write_text(log.replace(hold_line(label), hold_line(label, 0.05)))
+        return (f"{label} at ", "not held", "supply current")
+    raise ValueError(f"no way to unhold a run called {how!r}")
+
+
+def check_unheld(main, folder, capsys, how, label):
+    """Check that a post passes a good run, and fails it with no figure once unhold has spoiled its holds."""
+    assert main([str(folder)]) == 0, capsys.readouterr().err
+    capsys.readouterr()
+    says = unhold(folder / "run.log", how, label)
+    code = main([str(folder)])
+    out, err = capsys.readouterr()
+    print(f"{how} ({label}): exit {code}, {err.strip()}")
+    assert code == 1 and out == "", out
+    assert all(phrase in err for phrase in says), err

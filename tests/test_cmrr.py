@@ -9,7 +9,7 @@ import pytest
 import ac_case
 from ac_case import (AGREEMENT_DB, BAD_LOG, BAD_RAW, DIFFERENTIAL_RUN, FREQUENCY, bench_figures, open_loop_deck,
                      signal_gain, spoil_log, spoil_raw, write_raw)
-from conftest import ROOT, run_deck
+from conftest import ROOT, UNHELD, check_unheld, hold_line, run_deck
 from drape.bench import cmrr
 
 BENCH = ROOT / "benches" / "cmrr.sp"
@@ -27,7 +27,7 @@ def write_run(folder, rejection_db, drive=1.0):
     """A run folder with the deck's log lines and the raw files of both runs, each driving v(inp)."""
     folder.mkdir(parents=True, exist_ok=True)
     gains = {"signal": signal_gain(), "common": common_gain(rejection_db)}
-    lines = ["Circuit: * opamp_r2r common-mode rejection of the buffer"]
+    lines = ["Circuit: * opamp_r2r common-mode rejection of the buffer", hold_line("cmrr")]
     for name in cmrr.RUNS:
         write_raw(folder / f"cmrr_{name}.raw", ["v(out)", "v(inp)"],
                   [gains[name] * drive, np.full(len(FREQUENCY), drive, dtype=complex)])
@@ -82,6 +82,11 @@ def test_bad_log_fails(good_run, capsys, how):
 
 def test_missing_log_fails(tmp_path, capsys):
     fails(tmp_path, capsys, "cannot read")
+
+
+@pytest.mark.parametrize("how", UNHELD)
+def test_unheld_state_fails(good_run, capsys, how):
+    check_unheld(cmrr.main, good_run, capsys, how, "cmrr")
 
 
 # the bench at tt against open-loop gains

@@ -5,8 +5,8 @@ import re
 
 import pytest
 
-from conftest import ROOT, run_deck
-from drape.bench import gm_cm
+from conftest import ROOT, UNHELD, check_unheld, hold_line, run_deck
+from drape.bench import gm_cm, state
 
 BENCH = ROOT / "benches" / "gm_cm.sp"
 CC = 3.8e-12
@@ -19,13 +19,14 @@ def point_line(cm, gain, out_error=1e-7, bend=0.0):
 
 
 def sweep_log(gains, step=0.1, changes=None):
-    """A log of a whole sweep from 0 V in equal steps, with one gain at each common mode."""
+    """A log of a whole sweep from 0 V in equal steps, with one gain at each common mode, each held."""
     changes = changes or {}
     steps = len(gains) - 1
     supply = round(step * steps, 6)
     lines = [f"gm_cm_supply {supply:g} steps {steps}"]
     for index, gain in enumerate(gains):
-        lines.append(point_line(round(supply * index / steps, 6), gain, **changes.get(index, {})))
+        cm = round(supply * index / steps, 6)
+        lines += [hold_line(f"gm_cm at {cm:g} V"), point_line(cm, gain, **changes.get(index, {}))]
     return "\n".join(["Circuit: * opamp_r2r input-stage gm over the common mode", *lines, ""])
 
 
@@ -107,6 +108,12 @@ def test_post_missing_log(tmp_path, capsys):
     assert "cannot read" in error
 
 
+@pytest.mark.parametrize("how", UNHELD)
+def test_unheld_state_fails(tmp_path, capsys, how):
+    (tmp_path / "run.log").write_text(sweep_log([60.0, 70.0, 80.0]))
+    check_unheld(gm_cm.main, tmp_path, capsys, how, "gm_cm at 0.1 V")
+
+
 # the output held at half the supply and the 1/f region, each on both sides of its limit
 
 @pytest.mark.parametrize("out_error, code", [(0.99e-3, 0), (-0.99e-3, 0), (1.01e-3, 1), (-1.01e-3, 1)],
@@ -157,6 +164,7 @@ def test_bench_against_operating_points(tmp_path):
                "alter Vcm dc = 1.65", "ac oct 1 5k 320k", "let product = mag(v(out)) * real(frequency)",
                "print product", ".endc", ".end"]
     log = run_deck(tmp_path / "gm", "\n".join([lines[0], *header, circuit, *control]) + "\n")
+    state.confirm(log, 3)
 
     # each bench gm against the sum of the devices' gm on the non-inverting side
     points = [gm_cm.read_point(line) for line in log.splitlines() if line.startswith("gm_cm_point")]

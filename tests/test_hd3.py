@@ -7,14 +7,15 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_deck
+from conftest import ROOT, UNHELD, check_unheld, hold_line, run_deck
 from transient_case import simulator_grid, write_raw
 
-from drape.bench import hd3
+from drape.bench import hd3, state
 from drape.spectrum import SpectrumError
 
 TONE = 10e3
 RECORD_LINE = "hd3 tone 10000 Hz, record from 0.0001 s\n"
+HOLD_LINE = hold_line("hd3") + "\n"
 CORNERS = {
     "tt": (".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27",
            ".param vdd=3.3"),
@@ -31,7 +32,7 @@ def output(time, hd2, hd3_level, offset=1.65, amplitude=1.0, phase3=0.0):
 def run_folder(tmp_path, hd2_db, hd3_db, periods=3, log=RECORD_LINE):
     time = simulator_grid(TONE, periods, 500)
     write_raw(tmp_path / "hd3.raw", time, {"v(out)": output(time, 10 ** (hd2_db / 20), 10 ** (hd3_db / 20))})
-    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "run.log").write_text(log + HOLD_LINE)
     return tmp_path
 
 
@@ -112,6 +113,11 @@ def test_no_run_folder_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("how", UNHELD)
+def test_unheld_state_fails(tmp_path, capsys, how):
+    check_unheld(hd3.main, run_folder(tmp_path, -80.0, -70.0), capsys, how, "hd3")
+
+
 # the bench against ngspice's own fourier on the same run
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
@@ -122,6 +128,7 @@ def test_bench_against_fourier(tmp_path, corner):
     log = run_deck(folder, "\n".join(deck) + "\n")
     shutil.copy(folder / "deck.sp", folder / "run.sp")
     (folder / "run.log").write_text(log)
+    state.confirm(log, 1)
     found = hd3.figures(folder)
 
     # fourier's table: harmonic, frequency, magnitude, phase, normalised magnitude, normalised phase

@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_deck
+from conftest import ROOT, UNHELD, check_unheld, hold_line, run_deck
 from drape.bench import loopgain
 
 BENCH = ROOT / "benches" / "loopgain.sp"
@@ -60,6 +60,7 @@ def write_run(folder, supply, gains, modes=None):
         output, inverting_input, probe_current = injections(gains[mode])
         write_raw(folder / f"lg_{index}_v.raw", ["v(out)", "v(inn)"], [output, inverting_input])
         write_raw(folder / f"lg_{index}_i.raw", ["i(Vprobe)"], [probe_current])
+        lines.append(hold_line(f"loopgain at {mode:g} V"))
         lines.append(f"loop gain point {index}: common mode {mode:g} V in lg_{index}_v.raw and lg_{index}_i.raw")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     return folder
@@ -302,14 +303,21 @@ def test_missing_log_fails(tmp_path, capsys):
     fails(tmp_path, capsys, "cannot read")
 
 
+@pytest.mark.parametrize("how", UNHELD)
+def test_unheld_state_fails(good_run, capsys, how):
+    check_unheld(loopgain.main, good_run, capsys, how, "loopgain at 0.5 V")
+
+
 # the deck's list of common modes at each supply
 
 @pytest.mark.parametrize("supply", [3.0, 3.3, 3.6, 3.25])
 def test_deck_lists_the_common_modes(tmp_path, supply):
-    # the deck's control block up to its sweep, on a bare supply
-    control = BENCH.read_text().split(".control\n", 1)[1].split("foreach mode $modes", 1)[0]
-    deck = "\n".join(["* common modes of the loopgain bench", f".param vdd={supply}", "Vdd vdd 0 {vdd}",
-                      "Rload vdd 0 1k", ".control", control, "echo modes: $modes", ".endc", ".end"])
+    # the deck's control block up to its sweep and its parameters, on a bare supply; batch mode wants one analysis
+    bench = BENCH.read_text()
+    control = bench.split(".control\n", 1)[1].split("foreach mode $modes", 1)[0]
+    parameters = [line for line in bench.splitlines() if line.startswith(".csparam ")]
+    deck = "\n".join(["* common modes of the loopgain bench", f".param vdd={supply}", *parameters, "Vdd vdd 0 {vdd}",
+                      "Rload vdd 0 1k", ".control", control, "echo modes: $modes", "op", ".endc", ".end"])
     log = run_deck(tmp_path, deck)
     modes = [float(word) for word in re.search(r"^modes: (.*)$", log, re.M)[1].split()]
     print(f"{supply} V: {len(modes)} common modes, {modes[0]} V to {modes[-1]} V")

@@ -6,7 +6,7 @@ from collections import defaultdict
 
 import pytest
 
-from conftest import ROOT, read_figures, run_deck
+from conftest import ROOT, read_figures, read_held_values, run_deck
 from ac_case import NETLIST, bench_deck
 
 BENCH = ROOT / "benches" / "noise.sp"
@@ -71,7 +71,7 @@ def breakdown(path):
 @pytest.fixture(scope="module")
 def bench_figures(tmp_path_factory):
     log = run_deck(tmp_path_factory.mktemp("noise_bench"), bench_deck(BENCH))
-    figures = read_figures(log, ("vn_1khz_nv", "vn_1khz_hz", "vn_rms_uv"))
+    figures = read_held_values(log, ("vn_1khz_nv", "vn_1khz_hz", "vn_rms_uv"), 1)
     print(f"bench at tt: {figures}")
     return figures
 

@@ -6,8 +6,9 @@ import statistics
 
 import pytest
 
-from conftest import ROOT, read_figures as read_log_figures
+from conftest import ROOT, hold_line, read_held_values
 from drape import pelgrom, runner
+from drape.bench.state import StateError
 
 BENCH = ROOT / "benches" / "offset.sp"
 NETLIST = ROOT / "cells" / "opamp_r2r.spice"
@@ -34,8 +35,8 @@ class OffsetError(ValueError):
 
 
 def read_figures(log):
-    """The figures of the bench, each printed once as a finite number."""
-    return read_log_figures(log, FIGURES, OffsetError)
+    """The figures of the bench, each printed once as a finite number, once its three holds are confirmed."""
+    return read_held_values(log, FIGURES, 3, OffsetError)
 
 
 def within(simulated, expected, tolerance=TOLERANCE):
@@ -73,11 +74,13 @@ def header(seed=None):
 
 
 def bench_deck(name, seed=None, start=None):
-    """The bench under a header; start replaces the first common mode."""
+    """The bench under a header; start, a control-block value, replaces the first common mode."""
     bench = BENCH.read_text().splitlines()
     body = bench[1:]
     if start is not None:
-        body = [f"Vin inp 0 {start}" if line.startswith("Vin ") else line for line in body]
+        modes = "compose modes values 0.2 "
+        assert sum(line.startswith(modes) for line in body) == 1, f"{BENCH.name} lacks {modes!r}"
+        body = [line.replace(modes, f"compose modes values {start} ") for line in body]
 
     # run_all wants NAME.raw, and ngspice's batch pass after the control block deletes it unless the block quits
     end = body.index(".endc")
@@ -183,8 +186,8 @@ def test_nominal_figures(tmp_path):
 def test_alter_keeps_the_sample(tmp_path):
     # a deck that starts at the mid or high point reads the same offset as the alter does
     seed = 7
-    decks = {"altered": bench_deck("altered", seed), "mid": bench_deck("mid", seed, "{vdd/2}"),
-             "high": bench_deck("high", seed, "{vdd-0.2}")}
+    decks = {"altered": bench_deck("altered", seed), "mid": bench_deck("mid", seed, "$&half"),
+             "high": bench_deck("high", seed, "$&top")}
     runs = run_bench(decks, tmp_path)
     for point in ("mid", "high"):
         altered, started = runs["altered"][f"vos_{point}_v"], runs[point]["vos_low_v"]
@@ -237,7 +240,9 @@ def test_tolerance_edges(ratio, agrees):
     assert within(ratio * 1e-3, 1e-3) is agrees
 
 
-LOG = "vos_low_v = 1.0e-03\nvos_mid_v = 9.0e-04\nvos_high_v = -2.0e-04\nhandover_step_v = -1.2e-03\n"
+HOLDS = "".join(hold_line(f"offset at {mode:g} V") + "\n" for mode in (0.2, VDD / 2, VDD - 0.2))
+VALUES = "value vos_low_v 1.0e-03\nvalue vos_mid_v 9.0e-04\nvalue vos_high_v -2.0e-04\nvalue handover_step_v -1.2e-03\n"
+LOG = HOLDS + VALUES
 
 
 def test_read_figures():
@@ -247,14 +252,17 @@ def test_read_figures():
 
 
 @pytest.mark.parametrize("log, says", [
-    ("", "no figure vos_low_v, vos_mid_v, vos_high_v, handover_step_v"),
-    (LOG.replace("vos_high_v = -2.0e-04\n", ""), "no figure vos_high_v"),
-    (LOG.replace("9.0e-04", "9.0e-0x4"), "is not a number"),
-    (LOG.replace("9.0e-04", "nan"), "not finite"),
-    (LOG + "vos_mid_v = 9.0e-04\n", "repeated"),
-], ids=["empty", "missing", "garbled", "not_finite", "repeated"])
+    (HOLDS, "no value line"),
+    (HOLDS + "value other_v 1.0e-03\n", "no figure vos_low_v, vos_mid_v, vos_high_v, handover_step_v"),
+    (LOG.replace("value vos_high_v -2.0e-04\n", ""), "no figure vos_high_v"),
+    (LOG.replace("9.0e-04", "9.0e-0x4"), "garbled value line"),
+    (LOG.replace("9.0e-04", "nan"), "garbled value line"),
+    (LOG.replace("9.0e-04", "1e999"), "not finite"),
+    (LOG + "value vos_mid_v 9.0e-04\n", "repeated"),
+    (VALUES, "0 hold lines"),
+], ids=["empty", "other_value", "missing", "garbled", "nan", "not_finite", "repeated", "no_hold"])
 def test_bad_log_fails(log, says):
-    with pytest.raises(OffsetError, match=says) as error:
+    with pytest.raises((OffsetError, StateError), match=says) as error:
         read_figures(log)
     print(f"refused: {error.value}")
 

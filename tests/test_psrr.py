@@ -11,7 +11,7 @@ import pytest
 import ac_case
 from ac_case import (AGREEMENT_DB, BAD_LOG, BAD_RAW, DIFFERENTIAL_RUN, FREQUENCY, bench_figures, open_loop_deck,
                      signal_gain, spoil_log, spoil_raw, write_raw)
-from conftest import ROOT, run_deck
+from conftest import ROOT, UNHELD, check_unheld, hold_line, run_deck
 from drape.bench import psrr
 
 BENCH = ROOT / "benches" / "psrr.sp"
@@ -31,7 +31,7 @@ def write_run(folder, vdd_db, vss_db, drive=1.0):
     """A run folder with the deck's log lines and the raw files of its three runs."""
     folder.mkdir(parents=True, exist_ok=True)
     gains = {"signal": signal_gain(), "vdd": supply_gain(vdd_db), "vss": supply_gain(vss_db)}
-    lines = ["Circuit: * opamp_r2r power-supply rejection of the buffer"]
+    lines = ["Circuit: * opamp_r2r power-supply rejection of the buffer", hold_line("psrr")]
     for name, source in psrr.RUNS.items():
         write_raw(folder / f"psrr_{name}.raw", ["v(out)", source],
                   [gains[name] * drive, np.full(len(FREQUENCY), drive, dtype=complex)])
@@ -126,6 +126,11 @@ def test_bad_log_fails(good_run, capsys, how):
 
 def test_missing_log_fails(tmp_path, capsys):
     fails(tmp_path, capsys, "cannot read")
+
+
+@pytest.mark.parametrize("how", UNHELD)
+def test_unheld_state_fails(good_run, capsys, how):
+    check_unheld(psrr.main, good_run, capsys, how, "psrr")
 
 
 # the bench at tt against open-loop gains

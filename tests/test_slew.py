@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 import transient_case
-from conftest import ROOT, run_deck
-from drape.bench import slew, transient
+from conftest import ROOT, UNHELD, check_unheld, hold_line, run_deck
+from drape.bench import slew, state, transient
 from transient_case import BAD_RAW, ramp, spoil, write_raw
 
 BENCH = ROOT / "benches" / "slew.sp"
@@ -26,7 +26,7 @@ HIGH_V = 2.65
 # synthetic runs
 
 def buffer_run(folder, rise_v_us, fall_v_us, rise_first=True, reach=1.0, low=LOW_V, high=HIGH_V):
-    """slew.raw of a buffer that slews linearly at the given rates, 5 ns after each input edge.
+    """slew.raw and the log of a buffer that slews linearly at the given rates, 5 ns after each input edge.
 
     reach is the fraction of each step that the output covers.
     """
@@ -42,6 +42,8 @@ def buffer_run(folder, rise_v_us, fall_v_us, rise_first=True, reach=1.0, low=LOW
     out = np.where(later, ramp(time, SECOND_EDGE_S + 5e-9, top, first, seconds[1]),
                    ramp(time, FIRST_EDGE_S + 5e-9, first, top, seconds[0]))
     write_raw(folder / "slew.raw", time, {"v(inp)": inp, "v(out)": out})
+    (folder / "run.log").write_text("slew input: 2 V steps at 0.2 us and 1.702 us, 2 ns edges, raw file slew.raw\n"
+                                    + hold_line("slew") + "\n")
     return folder
 
 
@@ -152,6 +154,11 @@ def test_missing_folder_fails(tmp_path, capsys):
     fails(tmp_path / "none", capsys, "cannot read")
 
 
+@pytest.mark.parametrize("how", UNHELD)
+def test_unheld_state_fails(tmp_path, capsys, how):
+    check_unheld(slew.main, buffer_run(tmp_path, 6.0, 6.0), capsys, how, "slew")
+
+
 # the schematic at tt against the tail current over the compensation capacitance
 
 def units(text, role, letter):
@@ -188,6 +195,7 @@ def test_schematic_against_tail_over_cc(tmp_path):
             *[line for line in control if line.strip() != "set num_threads=1"], ".endc", ".end"]
     folder = tmp_path / "slew"
     log = run_deck(folder, "\n".join(deck) + "\n")
+    state.confirm(log, 1)
     value = {name: float(number) for name, number in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
     time, vectors = transient.read_transient(folder / "slew.raw", ("v(inp)", "v(out)"))
     figures = slew.figures(time, vectors["v(inp)"], vectors["v(out)"])

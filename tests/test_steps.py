@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 import transient_case
-from conftest import ROOT, run_deck
-from drape.bench import steps
+from conftest import ROOT, check_unheld, hold_line, run_deck
+from drape.bench import state, steps
 from drape.bench.transient import read_transient
 from transient_case import BAD_RAW, ramp, spoil, write_raw
 
@@ -49,8 +49,14 @@ def write_run(folder, run, first_mv, second_mv, reach=1.0, drift_v_s=0.0):
 
 
 def write_both(folder, load=(-12.0, 8.0), line=(3.0, -2.0)):
+    """Both runs and the log, whose holds the deck echoes after each run's own line."""
     write_run(folder, "load", *load)
     write_run(folder, "line", *line)
+    (folder / "run.log").write_text("\n".join([
+        "load step: 0 to 100 uA at 0.2 us and back at 1.702 us, 2 ns edges, raw file load.raw",
+        hold_line("steps load"),
+        "line step: supply 3.0 V to 3.6 V from 0.2 us to 1.2 us and back from 3.2 us to 4.2 us, raw file line.raw",
+        hold_line("steps line"), ""]))
     return folder
 
 
@@ -152,6 +158,12 @@ def test_missing_folder_fails(tmp_path, capsys):
     fails(tmp_path / "none", capsys, "cannot read")
 
 
+# no_hold drops the holds of both runs
+@pytest.mark.parametrize("how, run", [("no_hold", "load"), ("supply_moved", "load"), ("supply_moved", "line")])
+def test_unheld_state_fails(tmp_path, capsys, how, run):
+    check_unheld(steps.main, write_both(tmp_path), capsys, how, f"steps {run}")
+
+
 # the schematic at tt: the load step against 100 uA times the closed-loop output impedance
 
 def test_schematic_against_output_impedance(tmp_path):
@@ -159,7 +171,9 @@ def test_schematic_against_output_impedance(tmp_path):
     # R at its resonance. A current step into R s / (R C s^2 + s + wu) peaks at I R 2 z exp(-z acos(z) /
     # sqrt(1 - z^2)) for a damping z below 1, 0.40 I R at z = 0.3, 0.74 I R at z = 1, and towards I R
     # when overdamped, so the load step must lie between 0.4 and 1.0 times 100 uA by the peak impedance.
-    # The first edge draws 100 uA from the output, so it must pull the output down first.
+    # The first edge draws 100 uA from the output, so it must pull the output down first. The bench's
+    # control block keeps its counter in the plot that is current when it starts, so the const plot is made
+    # current again after the impedance run, as it is when the bench runs alone.
     bench = BENCH.read_text()
     circuit = bench.split(".control", 1)[0].splitlines()[1:]
     control = bench.split(".control", 1)[1].split(".endc", 1)[0].splitlines()
@@ -168,10 +182,11 @@ def test_schematic_against_output_impedance(tmp_path):
             ".param vdd=3.3", *circuit, "Iprobe 0 out dc 0 ac 1",
             ".control", "set num_threads=1",
             "ac dec 100 1k 1g", "let impedance = mag(v(out))", "let zout_peak = vecmax(impedance)",
-            "let zout_low = impedance[0]", "print zout_peak zout_low",
+            "let zout_low = impedance[0]", "print zout_peak zout_low", "setplot const",
             *[line for line in control if line.strip() != "set num_threads=1"], ".endc", ".end"]
     folder = tmp_path / "steps"
     log = run_deck(folder, "\n".join(deck) + "\n")
+    state.confirm(log, 2)
     value = {name: float(number) for name, number in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
     found = steps.run_figures(folder, "load")
 

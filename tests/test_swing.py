@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, read_figures, run_deck
+from conftest import ROOT, read_figures, read_held_values, run_deck
 
 BENCH = ROOT / "benches" / "swing.sp"
 NETLIST = ROOT / "cells" / "opamp_r2r.spice"
@@ -27,10 +27,13 @@ def bench_parts():
 # the deck's arithmetic on an ideal output stage that stops short of each rail
 
 def stub(low_v, high_drop_v):
-    """An opamp_r2r whose output sits at low_v or at the supply less high_drop_v, whatever its load."""
+    """An opamp_r2r whose output sits at low_v or at the supply less high_drop_v, whatever its load.
+
+    Rquiescent draws a supply current, which the bench's holds need.
+    """
     return [".subckt opamp_r2r INP INN OUT VDD VSS",
             f"Bout OUT VSS V = v(INP) > v(INN) ? v(VDD, VSS) - {high_drop_v!r} : {low_v!r}",
-            "Rgn GN VSS 1k", "Rgp GP VSS 1k", ".ends opamp_r2r"]
+            "Rgn GN VSS 1k", "Rgp GP VSS 1k", "Rquiescent VDD VSS 15k", ".ends opamp_r2r"]
 
 
 @pytest.mark.parametrize("supply", [3.0, 3.6])
@@ -39,7 +42,7 @@ def test_deck_reads_each_side(tmp_path, supply, low_v, high_drop_v):
     circuit, control = bench_parts()
     deck = ["* swing bench on an ideal output stage", f".param vdd={supply}", *stub(low_v, high_drop_v), *circuit,
             ".control", *control, ".endc", ".end"]
-    figures = read_figures(run_deck(tmp_path, "\n".join(deck) + "\n"), FIGURES)
+    figures = read_held_values(run_deck(tmp_path, "\n".join(deck) + "\n"), FIGURES, 2)
     print(f"{supply} V, output {low_v} V above ground and {high_drop_v} V below the supply: {figures}")
     assert figures["vol_v"] == pytest.approx(low_v, abs=1e-9)
     assert figures["vdd_minus_voh_v"] == pytest.approx(high_drop_v, abs=1e-9)
@@ -64,7 +67,7 @@ def test_schematic_against_output_devices(tmp_path):
     circuit, control = bench_parts()
     deck = ["* swing bench at tt", *header, *circuit, ".control", *control, ".endc", ".end"]
     names = FIGURES + ("gate_n_low_v", "gate_p_high_v")
-    bench = read_figures(run_deck(tmp_path / "bench", "\n".join(deck) + "\n"), names)
+    bench = read_held_values(run_deck(tmp_path / "bench", "\n".join(deck) + "\n"), names, 2)
 
     # drive the copies as the bench drives the output devices, then with their gates at the rails
     deck = ["* output devices at tt at the swing bench's load current", *header, "Vdd vdd 0 {vdd}",

@@ -3,9 +3,10 @@
 import sys
 from pathlib import Path
 
-from drape.bench import post
+from drape.bench import post, state
 from drape.bench.post import RawError
 from drape.bench.psrr import RejectionError, gain_at, read_runs, rejection_db
+from drape.bench.state import StateError
 
 # each run of the bench; both drive v(inp), the input source alone or the common mode
 RUNS = ("signal", "common")
@@ -24,7 +25,7 @@ def measure(folder):
 
 
 def main(argv=None):
-    return post.main(measure, (RejectionError, RawError), argv)
+    return post.main(state.confirmed(measure, 1, "cmrr"), (RejectionError, RawError, StateError), argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ import math
 import re
 import sys
 
-from drape.bench import post
+from drape.bench import post, state
+from drape.bench.state import StateError
 
 FREQUENCY = 100e3
 FIELDS = ("cm", "out_error", "vid", "gain_50k", "gain_100k", "gain_200k", "cc")
@@ -112,13 +113,18 @@ def figures(points):
     }
 
 
+def point_count(log):
+    """How many common modes the log reports, each of which holds its operating point."""
+    return sum(1 for line in log.splitlines() if line.split()[:1] == ["gm_cm_point"])
+
+
 def measure(folder):
     """The figures of one run folder."""
     return figures(read_sweep((folder / "run.log").read_text())[1])
 
 
 def main(argv=None):
-    return post.main(measure, GmCmError, argv)
+    return post.main(state.confirmed(measure, point_count, "gm_cm"), (GmCmError, StateError), argv)
 
 
 if __name__ == "__main__":

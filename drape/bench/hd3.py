@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from drape import spectrum
-from drape.bench import post
+from drape.bench import post, state
+from drape.bench.state import StateError
 from drape.spectrum import SpectrumError
 
 RECORD = re.compile(r"^hd3 tone (\S+) Hz, record from (\S+) s$", re.M)
@@ -38,7 +39,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    return post.main(figures, SpectrumError, argv)
+    return post.main(state.confirmed(figures, 1, "hd3"), (SpectrumError, StateError), argv)
 
 
 if __name__ == "__main__":

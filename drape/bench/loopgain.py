@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from drape.bench import post
+from drape.bench import post, state
 from drape.bench.post import RawError, read_ac as read_raw
+from drape.bench.state import StateError
 
 A0_FREQUENCY_HZ = 10.0
 LOW_PHASE_DEG = 45.0
@@ -198,7 +199,8 @@ def measure(folder):
 
 
 def main(argv=None):
-    return post.main(measure, LoopGainError, argv)
+    holds = state.confirmed(measure, lambda log: len(POINT.findall(log)), "loopgain")
+    return post.main(holds, (LoopGainError, StateError), argv)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from drape.bench import post
+from drape.bench import post, state
 from drape.bench.post import RawError, read_ac
+from drape.bench.state import StateError
 
 FREQUENCY_HZ = 1e3
 FREQUENCY_TOLERANCE = 1e-6
@@ -77,7 +78,7 @@ def measure(folder):
 
 
 def main(argv=None):
-    return post.main(measure, (RejectionError, RawError), argv)
+    return post.main(state.confirmed(measure, 1, "psrr"), (RejectionError, RawError, StateError), argv)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from drape.bench import post
+from drape.bench import post, state
+from drape.bench.state import StateError
 from drape.bench.transient import TransientError, crossing_time, edges, one_each, read_transient
 
 RAW = "slew.raw"
@@ -68,7 +69,7 @@ def measure(folder):
 
 
 def main(argv=None):
-    return post.main(measure, TransientError, argv)
+    return post.main(state.confirmed(measure, 1, "slew"), (TransientError, StateError), argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from drape.bench import post
+from drape.bench import post, state
+from drape.bench.state import StateError
 from drape.bench.transient import TransientError, edges, one_each, read_transient
 
 SETTLED_FRACTION = 0.02
@@ -59,7 +60,7 @@ def measure(folder):
 
 
 def main(argv=None):
-    return post.main(measure, TransientError, argv)
+    return post.main(state.confirmed(measure, len(RUNS), "steps"), (TransientError, StateError), argv)
 
 
 if __name__ == "__main__":

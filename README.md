@@ -161,6 +161,18 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 | cmrr | the buffer with one common-mode source at INP and one between OUT and INN, so that the loop holds the operating point; drape.bench.cmrr divides the input's gain by the common mode's at 1 kHz | cmrr_1khz_db |
 | noise | `.noise` of the buffer at half the supply, at 1 kHz and integrated from 10 Hz to 1 MHz | vn_1khz_nv, vn_rms_uv |
 
+### Operating points
+
+Every bench above except powerup starts from an operating point, and it gives a figure only from a state that the circuit holds. Before its analysis the deck runs a 10 us transient from the operating point with every stimulus still, and echoes one line for each state that it uses (each common mode of a sweep), as iq does at tt:
+
+```
+hold iq: window_s 10e-6 supply_a 0.000215984 0.000215984 output_v 1.64989 1.64989
+```
+
+The line gives the supply current and the output at the start and at the end of the hold. drape.bench.state fails the run when the supply current moved by more than 1 %, the output by more than 0.5 mV, or when a hold line is missing, extra or garbled. Its message names the bench, the corner (and the mismatch seed) and what moved, and the run gives no figure. The decks of iq, offset, swing and noise echo their measurements as `value NAME NUMBER`, and their post, `drape.bench.state --bench NAME --holds N`, prints them as figures only after the check. The other posts run the same check before their own. iq, offset, swing and gm_cm read their operating point from the first point of the hold itself. hd3, slew and steps hold the state with the stimulus off, and their hold line compares the start of the real run with the end of the hold, so it also shows that the run started where the hold did. The AC analyses of psrr, cmrr, noise, loopgain and gm_cm compute their operating point again, by the same method from the same circuit as the hold that comes just before them.
+
+A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 1 1 1 100n 100u 0`), and the hold refuses whatever is still moving. A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for.
+
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
 Every row of signoff/opamp.limits.toml and the project's own row, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit c665298:
