@@ -32,6 +32,11 @@ option noinit
 * a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
 optran 1 1 1 100n 100u 0
 
+* The fallback cannot balance the servo, whose 1 F holds its trim in any transient: at ss, -40 C, 3.0 V
+* and 1.5 V every stepping method failed and the fallback left the output on the rail. A 1 Tohm shunt
+* from every node to ground lets Newton converge there; at tt it moves the gm figures in the fifth digit.
+option rshunt=1e12
+
 * find the supply and the number of common-mode steps of at most 0.1 V
 let supply = supply_v
 let steps = ceil(supply / 0.1 - 1e-6)

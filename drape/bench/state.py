@@ -134,9 +134,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="confirm a bench's held operating points, then print its values")
     parser.add_argument("--bench", required=True, help="the bench's name, for messages")
     parser.add_argument("--holds", type=int, required=True, help="operating points that the deck holds")
-    parser.add_argument("folder", nargs="*", help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("folder", nargs="?", help="run folder (default: SIGNOFF_DIR)")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    return post.main(confirmed(values, arguments.holds, arguments.bench), StateError, arguments.folder)
+    folder = [arguments.folder] if arguments.folder else []
+    return post.main(confirmed(values, arguments.holds, arguments.bench), StateError, folder)
 
 
 if __name__ == "__main__":
