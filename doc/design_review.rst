@@ -368,7 +368,11 @@ that holds it, and the row stays open until that key leaves the pending list.
      - The op-amp's crossing run includes powerup, gm_cm and loopgain at the
        crossing corners, ss at 3.0 V and -40 C among them, against their
        existing limits, repeated before each op-amp release.
-     - Not built yet: ``release2:crossings:opamp``.
+     - signoff/opamp_crossings.toml, run with ``signoff sim`` outside CI. On
+       the schematic iq, powerup (startup and startup_cold), gm_cm and
+       loopgain meet their rows at all four crossing corners (commits
+       f421115 and c6352e5; the README's table). The run on the extracted
+       netlist is open under ``release2:crossings:opamp``.
    * - R2.2 The loop-gain bench can miss the hand-over (second review, case 2)
      - The hand-over voltage is not tied to the three loopgain points, so at a
        fast corner all three can see one pair while the gm peak between them
@@ -394,7 +398,7 @@ op-amp is held on its schematic by the iq, powerup, offset, gm_cm,
 loopgain, hd3, swing, slew, steps, psrr, cmrr and noise benches and by three
 faults in signoff/opamp.toml. Its layout and the layouts of cap_cmim_array
 and rppd_array are not built yet, so their rows are covered only by their
-pending rows. R2.1 is not
-simulated, because the op-amp's crossing run is not written yet. The
+pending rows. R2.1 is
+simulated on the schematic only, outside CI. The
 severities of R2.1 and R2.2 are the project's own rating, since the second
 review gave none.

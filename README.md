@@ -173,6 +173,22 @@ The line gives the supply current and the output at the start and at the end of 
 
 A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 1 1 1 100n 100u 0`), and the hold refuses whatever is still moving. A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for.
 
+### Crossing corners
+
+signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corners.toml to signoff/opamp.toml, and each bench runs there outside CI with `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER`. On the schematic every binding row that these benches carry holds at all four corners:
+
+| row | limit | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+| --- | --- | --- | --- | --- | --- |
+| iq | at most 400 uA | 183.3 uA | 259.2 uA | 251.8 uA | 192.2 uA |
+| startup | at most 10 mV | 0.076 mV | 0.553 mV | 0.095 mV | 0.085 mV |
+| startup_cold (-40 C, 3.0 V) | at most 10 mV | 0.076 mV | 0.095 mV | 0.076 mV | 0.095 mV |
+| gm_variation | at most 20 % | 14.66 % | 15.71 % | 16.18 % | 14.86 % |
+| ugbw (least of the sweep) | at least 5 MHz | 10.97 MHz | 10.27 MHz | 13.79 MHz | 9.68 MHz |
+| phase_margin (least of the sweep) | at least 55 deg | 74.0 deg | 68.0 deg | 62.5 deg | 75.9 deg |
+| open_loop_gain (stretch) | at least 90 dB | 104.2 dB | 77.4 dB, missed | 101.9 dB | 101.7 dB |
+
+gm_variation comes from commit c6352e5 and the other rows from commit f421115, whose benches are the same. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The open-loop gain at ff_hot_low_supply misses like that at ff_hot (see below), with the summing cascodes hot and at low headroom. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
+
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
 Every row of signoff/opamp.limits.toml and the project's own row, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit c665298:
