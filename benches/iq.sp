@@ -11,9 +11,10 @@ set num_threads=1
 * print no table of the initial transient solution, which every hold would repeat
 option noinit
 
-* ngspice falls back to a transient from zero when every stepping method fails; its default 10 us
-* left the buffer at 791 uA at ss, -40 C and 3.0 V, so the fallback runs 100 us
-optran 1 1 1 100n 100u 0
+* Newton from the initial guess failed at every operating point of the six corners and gmin stepping
+* found each one, so it is skipped. Where every stepping method fails, ngspice falls back to a transient
+* from zero; its default 10 us left the buffer at 780 uA at ss, -40 C and 3.0 V, so it runs 100 us.
+optran 0 1 1 100n 100u 0
 
 * hold the operating point for 10 us; drape.bench.state rejects a state that moves
 tran 1u 10u 0 1u

@@ -12,8 +12,10 @@ set num_threads=1
 * print no table of the initial transient solution, which every hold would repeat
 option noinit
 
-* a transient fallback of 100 us, because the default 10 us can end away from the powered-up state
-optran 1 1 1 100n 100u 0
+* Newton from the initial guess failed at every operating point of the six corners and gmin stepping
+* found each one, so it is skipped. Where every stepping method fails, ngspice falls back to a transient
+* from zero; its default 10 us left the buffer at 780 uA at ss, -40 C and 3.0 V, so it runs 100 us.
+optran 0 1 1 100n 100u 0
 
 * common modes: 0.2 V above the negative rail (PMOS pair alone), half the supply, 0.2 V below the
 * positive rail (NMOS pair alone)

@@ -11,7 +11,7 @@ TT = ("mos_tt", 27, 3.3)
 
 # ngspice's transient fallback forced and cut to 3 us, so the operating point is a state on the way up
 CUT_SHORT = "optran 0 0 0 100n 3u 0"
-FALLBACK = "optran 1 1 1 100n 100u 0"
+FALLBACK = "optran 0 1 1 100n 100u 0"
 
 
 def header(corner):
