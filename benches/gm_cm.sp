@@ -29,10 +29,11 @@ set num_threads=1
 * print no table of the initial transient solution, which every hold would repeat
 option noinit
 
-* Newton from the initial guess failed at every operating point of the six corners and gmin stepping
-* found each one, so it is skipped. Where every stepping method fails, ngspice falls back to a transient
-* from zero; its default 10 us left the buffer at 780 uA at ss, -40 C and 3.0 V, so it runs 100 us.
-optran 0 1 1 100n 100u 0
+* Newton starts from the nodesets above. Without that first attempt, gmin stepping put the servo's input
+* at 1.8 kV at ff_cold and 1.7 V, so it is kept here. Where every stepping method fails, ngspice falls
+* back to a transient from zero; its default 10 us left the buffer at 780 uA at ss, -40 C and 3.0 V, so
+* it runs 100 us.
+optran 1 1 1 100n 100u 0
 
 * The fallback cannot balance the servo, whose 1 F holds its trim in any transient: at ss, -40 C, 3.0 V
 * and 1.5 V every stepping method failed and the fallback left the output on the rail. A 1 Tohm shunt

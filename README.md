@@ -171,7 +171,7 @@ hold iq: window_s 10e-6 supply_a 0.000215984 0.000215984 output_v 1.64989 1.6498
 
 The line gives the supply current and the output at the start and at the end of the hold. drape.bench.state fails the run when the supply current moved by more than 1 %, the output by more than 0.5 mV, or when a hold line is missing, extra or garbled. Its message names the bench, the corner (and the mismatch seed) and what moved, and the run gives no figure. The decks of iq, offset, swing and noise echo their measurements as `value NAME NUMBER`, and their post, `drape.bench.state --bench NAME --holds N`, prints them as figures only after the check. The other posts run the same check before their own. iq, offset, swing and gm_cm read their operating point from the first point of the hold itself. hd3, slew and steps hold the state with the stimulus off, and their hold line compares the start of the real run with the end of the hold, so it also shows that the run started where the hold did. The AC analyses of psrr, cmrr, noise, loopgain and gm_cm compute their operating point again, by the same method from the same circuit as the hold that comes just before them.
 
-A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for.
+A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line (`optran 0 ...`) skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). gm_cm keeps that attempt (`optran 1 ...`), because it starts from the deck's nodesets: without it, gmin stepping put the servo's input at 1.8 kV at ff_cold and 1.7 V, which the post's own check of the output refused (`signoff run signoff/opamp.toml` on commit bcee935). A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for.
 
 ### Crossing corners
 
@@ -187,7 +187,7 @@ signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corn
 | phase_margin (least of the sweep) | at least 55 deg | 74.0 deg | 68.0 deg | 62.5 deg | 75.9 deg |
 | open_loop_gain (stretch) | at least 90 dB | 104.2 dB | 77.4 dB, missed | 101.9 dB | 101.7 dB |
 
-gm_variation comes from commit c6352e5 and the other rows from commit f421115, whose benches are the same. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The open-loop gain at ff_hot_low_supply misses like that at ff_hot (see below), with the summing cascodes hot and at low headroom. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
+iq, gm_variation, ugbw, phase_margin and open_loop_gain come from commit bcee935, startup and startup_cold from commit f421115, whose powerup deck is the same. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
