@@ -29,6 +29,11 @@ set num_threads=1
 * print no table of the initial transient solution, which every hold would repeat
 option noinit
 
+* gmin stepping divides gmin by 30 a step instead of 10: an operating point of the iq deck then took 192
+* iterations instead of 344 at tt, 405 instead of 495 at ff_cold and 147 instead of 258 at ss_hot, to
+* the same state
+option gminfactor=30
+
 * Newton starts from the nodesets above. Without that first attempt, gmin stepping put the servo's input
 * at 1.8 kV at ff_cold and 1.7 V, so it is kept here. Where every stepping method fails, ngspice falls
 * back to a transient from zero; its default 10 us left the buffer at 780 uA at ss, -40 C and 3.0 V, so
