@@ -371,7 +371,7 @@ that holds it, and the row stays open until that key leaves the pending list.
      - signoff/opamp_crossings.toml, run with ``signoff sim`` outside CI. On
        the schematic iq, powerup (startup and startup_cold), gm_cm and
        loopgain meet their rows at all four crossing corners (commits
-       f421115 and bcee935; the README's table). The run on the extracted
+       f421115 and f199867; the README's table). The run on the extracted
        netlist is open under ``release2:crossings:opamp``.
    * - R2.2 The loop-gain bench can miss the hand-over (second review, case 2)
      - The hand-over voltage is not tied to the three loopgain points, so at a

@@ -92,6 +92,28 @@ signoff/primitives.toml includes the locked specification signoff/primitives.lim
 
 On two cores (`taskset -c 0,1 signoff run signoff/opamp.toml` on commit c665298) the op-amp's sign-off took 27 min 12 s against the plan's 30 minutes: 20 min for the rows and 7 min for the three faults, which rerun their rows on the faulted builds. Of the 40 min of bench runs, powerup took 15 min (its twelve runs, the six at -40 C and 3.0 V the longest), loopgain 7 min, gm_cm 6 min and hd3 6 min (36 runs, 30 of them mismatch samples).
 
+The holds of the operating points (see Op-amp, Operating points) were timed the same way on three commits whose figures agree: commit 1235de1 before the holds, commit f421115 with them, and commit f199867, whose decks also skip ngspice's first Newton attempt (gm_cm excepted) and step gmin by 30, so that each operating point takes fewer iterations. Each figure is a bench's wall time summed over its runs (drape.bench.times), on two cores of `taskset -c 0,1` or `2,3`:
+
+| bench | runs | 1235de1 | f421115 | f199867 |
+| --- | --- | --- | --- | --- |
+| iq | 6 | 10 s | 13 s | 10 s |
+| offset | 30 | 104 s | 125 s | 83 s |
+| gm_cm | 6 | 373 s | 338 s | 319 s |
+| loopgain | 6 | 449 s | 641 s | 456 s |
+| hd3 | 36 | 347 s | 400 s | 345 s |
+| swing | 6 | 12 s | 16 s | 14 s |
+| slew | 6 | 35 s | 43 s | 40 s |
+| steps | 6 | 77 s | 101 s | 76 s |
+| psrr | 6 | 24 s | 38 s | 28 s |
+| cmrr | 6 | 20 s | 26 s | 20 s |
+| noise | 6 | 16 s | 27 s | 18 s |
+| powerup | 12 | 912 s | 926 s | 1087 s |
+| rows, whole | | 1197 s | 1353 s | 1252 s |
+| faults, whole | | 491 s | 631 s | 553 s |
+| sign-off, whole | | 28 min 8 s | 33 min 5 s | 30 min 5 s |
+
+Other simulations shared the machine during all three runs (the runs of 1235de1 and f421115 side by side on cores 0-1 and 2-3), so a figure moves by some 10 % between runs: powerup, whose deck none of these commits changes, read 912 s to 1087 s. The hold adds one operating point to each common mode of loopgain, which cost 43 % on f421115; with the lighter operating points loopgain is back within 2 % of its time before the holds, and the benches other than powerup take 1409 s against 1467 s. The whole sign-off on f199867 took 30 min 5 s against the plan's 30 minutes, of which powerup's 1087 s is the largest part, as before. The op-amp's figures of f421115 and f199867 agree with those of commit 208c2e5 to six significant digits at every corner and sample, the precision to which the decks now echo them, except gm_variation on f199867, which the shunt of gm_cm moves by at most 0.0005 percentage points. Those of 1235de1, the commit that moved the post scripts into drape.bench, agree with 208c2e5's to the last digit.
+
 ## Layout checks
 
 drape.checks reads a primitive's GDS with klayout.db and checks what the generator meant against what was drawn. `make checks` runs every check on every GDS of CELLS, and `make test` calls it, so a violation fails CI. To run them on a GDS of your own:
@@ -187,7 +209,7 @@ signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corn
 | phase_margin (least of the sweep) | at least 55 deg | 74.0 deg | 68.0 deg | 62.5 deg | 75.9 deg |
 | open_loop_gain (stretch) | at least 90 dB | 104.2 dB | 77.4 dB, missed | 101.9 dB | 101.7 dB |
 
-iq, gm_variation, ugbw, phase_margin and open_loop_gain come from commit bcee935, startup and startup_cold from commit f421115, whose powerup deck is the same. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
+iq, gm_variation, ugbw, phase_margin and open_loop_gain come from commit f199867, and startup and startup_cold from commit f421115, whose powerup deck is the same. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
