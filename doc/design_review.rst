@@ -5,8 +5,8 @@ This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the finding of *Review of the
 op-amp's layout plan* that a crossing run made (row 21), the project's own
-findings (rows P1 to P8) and the cases of *Cases from a second review of the plan* (rows R2.1
-and R2.2), each with the test or run that covers it.
+findings (rows P1 to P8) and the cases of *Cases from a second review of the
+plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
 

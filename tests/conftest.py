@@ -122,11 +122,10 @@ def read_held_values(log, names, holds, error=ValueError):
 
 # held operating points of synthetic runs
 
-def hold_line(label, supply_move=0.0):
-    """A hold line as a bench deck echoes it, its supply current moved by supply_move (a fraction)."""
-    supply_end = HELD_SUPPLY_A * (1 + supply_move)
-    return (f"hold {label}: window_s 10e-6 supply_a {HELD_SUPPLY_A:g} {supply_end:g} "
-            f"output_v {HELD_OUTPUT_V:g} {HELD_OUTPUT_V:g}")
+def hold_line(label, supply=(HELD_SUPPLY_A, HELD_SUPPLY_A), output=(HELD_OUTPUT_V, HELD_OUTPUT_V), window="10e-6"):
+    """A hold line as a bench deck echoes it: the supply current and the output at the start and end of the hold."""
+    return (f"hold {label}: window_s {window} supply_a {supply[0]:.9g} {supply[1]:.9g} "
+            f"output_v {output[0]:.9g} {output[1]:.9g}")
 
 
 def unhold(path, how, label):
@@ -140,7 +139,7 @@ def unhold(path, how, label):
         return (f"{label.split()[0]} at ", "0 hold lines", "not confirmed")
     if how == "supply_moved":
         assert log.count(hold_line(label)) == 1, f"no hold {label!r} in {path}"
-        path.write_text(log.replace(hold_line(label), hold_line(label, 0.05)))
+        path.write_text(log.replace(hold_line(label), hold_line(label, supply=(HELD_SUPPLY_A, HELD_SUPPLY_A * 1.05))))
         return (f"{label} at ", "not held", "supply current")
     raise ValueError(f"no way to unhold a run called {how!r}")
 

@@ -2,17 +2,9 @@
 
 import pytest
 
+from conftest import HELD_OUTPUT_V as OUTPUT_V, HELD_SUPPLY_A as SUPPLY_A, hold_line
 from drape.bench import state
 from drape.bench.state import StateError
-
-SUPPLY_A = 2.16e-4
-OUTPUT_V = 1.65
-
-
-def hold_line(label="iq", supply=(SUPPLY_A, SUPPLY_A), output=(OUTPUT_V, OUTPUT_V), window="10e-6"):
-    return (f"hold {label}: window_s {window} supply_a {supply[0]!r} {supply[1]!r} "
-            f"output_v {output[0]!r} {output[1]!r}")
-
 
 def write_log(folder, lines):
     folder.mkdir(parents=True, exist_ok=True)
@@ -30,7 +22,7 @@ def corner(monkeypatch):
 
 @pytest.mark.parametrize("ratio", [1.0099, 0.9901, 1.0])
 def test_supply_inside_the_limit_holds(ratio):
-    holds = state.confirm(hold_line(supply=(SUPPLY_A, SUPPLY_A * ratio)), 1)
+    holds = state.confirm(hold_line("iq", supply=(SUPPLY_A, SUPPLY_A * ratio)), 1)
     print(f"supply moved by {abs(ratio - 1) * 100:.2f} %: held")
     assert holds[0].label == "iq"
 
@@ -38,25 +30,25 @@ def test_supply_inside_the_limit_holds(ratio):
 @pytest.mark.parametrize("ratio", [1.0101, 0.9899, 2.0, 0.5])
 def test_supply_past_the_limit_fails(ratio):
     with pytest.raises(StateError, match=r"iq at ss_cold: the operating point is not held .* supply current") as error:
-        state.confirm(hold_line(supply=(SUPPLY_A, SUPPLY_A * ratio)), 1)
+        state.confirm(hold_line("iq", supply=(SUPPLY_A, SUPPLY_A * ratio)), 1)
     print(f"refused: {error.value}")
 
 
 @pytest.mark.parametrize("move", [0.49e-3, -0.49e-3])
 def test_output_inside_the_limit_holds(move):
-    state.confirm(hold_line(output=(OUTPUT_V, OUTPUT_V + move)), 1)
+    state.confirm(hold_line("iq", output=(OUTPUT_V, OUTPUT_V + move)), 1)
 
 
 @pytest.mark.parametrize("move", [0.51e-3, -0.51e-3, 0.039])
 def test_output_past_the_limit_fails(move):
-    with pytest.raises(StateError, match=r"the output went from 1\.65 V") as error:
-        state.confirm(hold_line(output=(OUTPUT_V, OUTPUT_V + move)), 1)
+    with pytest.raises(StateError, match=rf"the output went from {OUTPUT_V:.6g} V") as error:
+        state.confirm(hold_line("iq", output=(OUTPUT_V, OUTPUT_V + move)), 1)
     print(f"refused: {error.value}")
 
 
 def test_both_movements_are_named():
     with pytest.raises(StateError) as error:
-        state.confirm(hold_line(supply=(7.807e-4, 1.834e-4), output=(1.4686, 1.4999)), 1)
+        state.confirm(hold_line("iq", supply=(7.807e-4, 1.834e-4), output=(1.4686, 1.4999)), 1)
     print(f"refused: {error.value}")
     assert "780.7 uA to 183.4 uA" in str(error.value)
     assert "1.4686 V to 1.4999 V" in str(error.value)
@@ -75,22 +67,22 @@ def test_seed_is_named(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_SEED", "17")
     with pytest.raises(StateError, match="iq at tt, seed 17:"):
-        state.confirm(hold_line(supply=(SUPPLY_A, 2 * SUPPLY_A)), 1)
+        state.confirm(hold_line("iq", supply=(SUPPLY_A, 2 * SUPPLY_A)), 1)
 
 
 def test_unnamed_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(StateError, match="iq at an unnamed corner:"):
-        state.confirm(hold_line(supply=(SUPPLY_A, 2 * SUPPLY_A)), 1)
+        state.confirm(hold_line("iq", supply=(SUPPLY_A, 2 * SUPPLY_A)), 1)
 
 
 # missing, extra and garbled lines
 
 @pytest.mark.parametrize("lines, count, says", [
     ([], 1, "iq at ss_cold: 0 hold lines, not 1, so an operating point is not confirmed"),
-    ([hold_line()], 2, "iq at ss_cold: 1 hold lines, not 2"),
-    ([hold_line(), hold_line()], 1, "iq at ss_cold: 2 hold lines, not 1"),
-    ([hold_line()], 0, "iq at ss_cold: no operating point to confirm"),
+    ([hold_line("iq")], 2, "iq at ss_cold: 1 hold lines, not 2"),
+    ([hold_line("iq"), hold_line("iq")], 1, "iq at ss_cold: 2 hold lines, not 1"),
+    ([hold_line("iq")], 0, "iq at ss_cold: no operating point to confirm"),
 ], ids=["none", "one_missing", "one_extra", "count_zero"])
 def test_wrong_number_of_holds_fails(lines, count, says):
     with pytest.raises(StateError, match=says):
@@ -142,15 +134,15 @@ def test_log_without_points_is_left_to_the_post(tmp_path):
         raise ValueError("the log names no gm_cm point")
 
     with pytest.raises(ValueError, match="names no gm_cm point"):
-        state.confirmed(measure, lambda log: 0, "gm_cm")(write_log(tmp_path, [hold_line()]))
+        state.confirmed(measure, lambda log: 0, "gm_cm")(write_log(tmp_path, [hold_line("iq")]))
     with pytest.raises(StateError, match="gm_cm at ss_cold: no operating point to confirm"):
-        state.confirmed(lambda folder: {}, lambda log: 0, "gm_cm")(write_log(tmp_path, [hold_line()]))
+        state.confirmed(lambda folder: {}, lambda log: 0, "gm_cm")(write_log(tmp_path, [hold_line("iq")]))
 
 
 # the generic post: figures only from a held state
 
 def test_post_prints_the_values_of_a_held_run(tmp_path, capsys):
-    folder = write_log(tmp_path, [hold_line(), "value iq_a 0.000215984"])
+    folder = write_log(tmp_path, [hold_line("iq"), "value iq_a 0.000215984"])
     assert state.main(["--bench", "iq", "--holds", "1", str(folder)]) == 0
     out = capsys.readouterr().out
     print(out)
@@ -158,7 +150,7 @@ def test_post_prints_the_values_of_a_held_run(tmp_path, capsys):
 
 
 def test_post_prints_nothing_from_a_moved_run(tmp_path, capsys):
-    folder = write_log(tmp_path, [hold_line(supply=(6.25e-3, 2.12e-4), output=(1.41, 1.6496)),
+    folder = write_log(tmp_path, [hold_line("iq", supply=(6.25e-3, 2.12e-4), output=(1.41, 1.6496)),
                                   "value iq_a 0.00625"])
     assert state.main(["--bench", "iq", "--holds", "1", str(folder)]) == 1
     captured = capsys.readouterr()

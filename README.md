@@ -185,7 +185,7 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 
 ### Operating points
 
-Every bench above except powerup starts from an operating point, and it gives a figure only from a state that the circuit holds. Before its analysis the deck runs a 10 us transient from the operating point with every stimulus still, and echoes one line for each state that it uses (each common mode of a sweep), as iq does at tt:
+Every bench above except powerup starts from an operating point, and it gives a figure only from a state that the circuit holds. Before its analysis the deck runs a 10 us transient from the operating point with every stimulus still, and echoes one line for each state that it uses (each common mode of a sweep), as iq did at tt in `signoff run signoff/opamp.toml` on commit f421115:
 
 ```
 hold iq: window_s 10e-6 supply_a 0.000215984 0.000215984 output_v 1.64989 1.64989
