@@ -7,8 +7,10 @@ import statistics
 import pytest
 
 from conftest import ROOT, hold_line, read_held_values
-from drape import pelgrom, runner
+from drape import runner
 from drape.bench.state import StateError
+from drape.sizing import step
+from drape.sizing.tables import SizingError
 
 BENCH = ROOT / "benches" / "offset.sp"
 NETLIST = ROOT / "cells" / "opamp_r2r.spice"
@@ -16,15 +18,6 @@ FIGURES = ("vos_low_v", "vos_mid_v", "vos_high_v", "handover_step_v")
 SEEDS = range(1, 31)
 TOLERANCE = 0.3
 VDD = 3.3
-
-# roles whose threshold mismatch reaches the input, each by the drain port of its two sides
-SIDES = {
-    "input_p": ("D1", "D2"),
-    "input_n": ("D1", "D2"),
-    "sources_p": ("DL", "DR"),
-    "summing_mirror_n": ("DA", "DB"),
-}
-REFERRED = ("sources_p", "summing_mirror_n")
 
 # common mode of each comparison and the pair that works alone there
 POINTS = {"low": (0.2, "input_p"), "high": (VDD - 0.2, "input_n")}
@@ -43,36 +36,6 @@ def within(simulated, expected, tolerance=TOLERANCE):
     return abs(simulated / expected - 1) <= tolerance
 
 
-def role_sides(netlist, role):
-    """Devices of each side of a role: instance, device, w and l in um."""
-    match = re.search(rf"^\.subckt opamp_r2r_{role} (.*?)^\.ends", netlist, re.M | re.S)
-    if not match:
-        raise OffsetError(f"the netlist has no subcircuit opamp_r2r_{role}")
-    sides = {port: [] for port in SIDES[role]}
-    for line in match[1].splitlines()[1:]:
-        words = line.split()
-        if len(words) < 8 or words[1] not in sides:
-            continue
-        sizes = dict(word.split("=", 1) for word in words[6:])
-        if not all(sizes.get(key, "").endswith("u") for key in ("w", "l")):
-            raise OffsetError(f"opamp_r2r_{role}: no w and l in um on {line.strip()!r}")
-        sides[words[1]].append((words[0].lower(), words[5], float(sizes["w"][:-1]), float(sizes["l"][:-1])))
-    shapes = {port: sorted((device, w, l) for _, device, w, l in found) for port, found in sides.items()}
-    first, second = shapes.values()
-    if not first or first != second:
-        raise OffsetError(f"opamp_r2r_{role}: the sides {' and '.join(sides)} are not equal: {shapes}")
-    return sides
-
-
-def header(seed=None):
-    mismatch = "_mismatch" if seed is not None else ""
-    lines = [f".lib cornerMOShv.lib mos_tt{mismatch}", f".lib cornerRES.lib res_typ{mismatch}",
-             f".lib cornerCAP.lib cap_typ{mismatch}", f".include {NETLIST}", ".temp 27", f".param vdd={VDD}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    return lines
-
-
 def bench_deck(name, seed=None, start=None):
     """The bench under a header; start, a control-block value, replaces the first common mode."""
     bench = BENCH.read_text().splitlines()
@@ -85,7 +48,7 @@ def bench_deck(name, seed=None, start=None):
     # run_all wants NAME.raw, and ngspice's batch pass after the control block deletes it unless the block quits
     end = body.index(".endc")
     body[end:end] = [f"write {name}.raw", "quit"]
-    return "\n".join([bench[0], *header(seed), *body]) + "\n"
+    return "\n".join([bench[0], *step.header(NETLIST, VDD, seed), *body]) + "\n"
 
 
 def run_bench(decks, folder):
@@ -93,43 +56,15 @@ def run_bench(decks, folder):
     return {name: read_figures(raw.with_suffix(".log").read_text()) for name, raw in raws.items()}
 
 
-def probe_name(role, instance, device):
-    return f"@n.xop.x{role}.{instance}.n{device}[gm]"
-
-
-def gm_deck(common_mode, sides):
-    probes = [probe_name(role, instance, device) for role, found in sides.items()
-              for devices in found.values() for instance, device, _, _ in devices]
-    lines = ["* opamp_r2r gm of the offset roles", *header(), "Vdd vdd 0 {vdd}", f"Vin inp 0 {common_mode}",
-             "Xop inp out out vdd 0 opamp_r2r", ".control", "set num_threads=1", "op"]
-    lines += [f"print {probe}" for probe in probes] + ["write gm.raw", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 @pytest.fixture(scope="module")
 def sides():
-    netlist = NETLIST.read_text()
-    return {role: role_sides(netlist, role) for role in SIDES}
+    return step.all_sides(NETLIST.read_text())
 
 
 @pytest.fixture(scope="module")
 def gm(sides, tmp_path_factory):
-    """gm of every side at each common mode, tt nominal."""
-    folder = tmp_path_factory.mktemp("gm")
-    found = {}
-    for point, (common_mode, _) in POINTS.items():
-        raw = runner.run_all({"gm": gm_deck(common_mode, sides)}, folder / point)["gm"]
-        log = raw.with_suffix(".log").read_text()
-        values = {name.lower(): float(value) for name, value in re.findall(r"^(@\S+)\s*=\s*(\S+)", log, re.M)}
-        found[point] = {}
-        for role, by_side in sides.items():
-            for port, devices in by_side.items():
-                names = [probe_name(role, instance, device) for instance, device, _, _ in devices]
-                missing = [name for name in names if name not in values]
-                if missing:
-                    raise OffsetError(f"{point}: no gm printed for {missing[0]}")
-                found[point][role, port] = sum(values[name] for name in names)
-    return found
+    """gm of every side at both ends of the step, tt nominal."""
+    return step.operating_points(NETLIST, VDD, sides, tmp_path_factory.mktemp("gm"))
 
 
 @pytest.fixture(scope="module")
@@ -142,29 +77,6 @@ def samples(tmp_path_factory):
         print(f"{name}: sigma {statistics.stdev(values[name]) * 1e3:.4f} mV, "
               f"mean {statistics.mean(values[name]) * 1e3:+.4f} mV over {len(SEEDS)} seeds")
     return values
-
-
-def side_gm(gm, point, role):
-    return statistics.mean(gm[point][role, port] for port in SIDES[role])
-
-
-def threshold_term(sides, role):
-    """Pelgrom sigma of the threshold difference between the two sides of a role."""
-    devices = next(iter(sides[role].values()))
-    _, device, w, l = devices[0]
-    if any((other, width, length) != (device, w, l) for _, other, width, length in devices):
-        raise OffsetError(f"{role}: units of unequal size")
-    return pelgrom.sigma_vt(pelgrom.mismatch(device).avt, w, l, len(devices))
-
-
-def referred_terms(sides, gm, point):
-    """Each role's threshold term referred to the input by its gm over the working pair's."""
-    _, pair = POINTS[point]
-    reference = side_gm(gm, point, pair)
-    terms = {pair: (threshold_term(sides, pair), 1.0)}
-    for role in REFERRED:
-        terms[role] = (threshold_term(sides, role), side_gm(gm, point, role) / reference)
-    return terms
 
 
 # deck and figures
@@ -203,10 +115,10 @@ def test_offset_sigma_against_pelgrom(sides, gm, samples, point):
     common_mode, pair = POINTS[point]
     other = "input_n" if pair == "input_p" else "input_p"
     print(f"{point} common mode {common_mode:g} V: {pair} alone, other pair at "
-          f"{side_gm(gm, point, other) / side_gm(gm, point, pair):.2e} of its gm")
-    assert side_gm(gm, point, other) < 0.01 * side_gm(gm, point, pair)
+          f"{step.side_gm(gm, point, other) / step.side_gm(gm, point, pair):.2e} of its gm")
+    assert step.side_gm(gm, point, other) < 0.01 * step.side_gm(gm, point, pair)
 
-    terms = referred_terms(sides, gm, point)
+    terms = step.referred_terms(sides, gm, point)
     for role, (sigma, ratio) in terms.items():
         print(f"  {role}: threshold {sigma * 1e3:.4f} mV x gm ratio {ratio:.3f} = {sigma * ratio * 1e3:.4f} mV")
     expected = math.sqrt(sum((sigma * ratio) ** 2 for sigma, ratio in terms.values()))
@@ -217,14 +129,10 @@ def test_offset_sigma_against_pelgrom(sides, gm, samples, point):
 
 
 def test_handover_step_against_pelgrom(sides, gm, samples):
-    # both pairs' terms are independent; a referred role's term is one draw seen through two gm ratios
-    low, high = referred_terms(sides, gm, "low"), referred_terms(sides, gm, "high")
-    parts = {"input_p": low["input_p"][0], "input_n": high["input_n"][0]}
-    for role in REFERRED:
-        parts[role] = low[role][0] * (high[role][1] - low[role][1])
+    parts = step.step_parts(sides, gm)
     for role, part in parts.items():
-        print(f"  {role}: {abs(part) * 1e3:.4f} mV")
-    expected = math.sqrt(sum(part**2 for part in parts.values()))
+        print(f"  {role}: {part * 1e3:.4f} mV")
+    expected = step.expected_sigma(parts)
     simulated = statistics.stdev(samples["handover_step_v"])
     print(f"handover step: expected {expected * 1e3:.4f} mV, simulated {simulated * 1e3:.4f} mV, "
           f"ratio {simulated / expected:.3f}")
@@ -279,7 +187,6 @@ def test_bad_netlist_fails(change, says):
     original = NETLIST.read_text()
     netlist = change(original)
     assert netlist != original, "the change missed the netlist"
-    with pytest.raises(OffsetError, match=says) as error:
-        for role in SIDES:
-            role_sides(netlist, role)
+    with pytest.raises(SizingError, match=says) as error:
+        step.all_sides(netlist)
     print(f"refused: {error.value}")

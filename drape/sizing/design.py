@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from drape import opamp, runner
-from drape.sizing import tables
+from drape.sizing import step, tables
 from drape.sizing.tables import SizingError
 
 OUT = Path("build/sizing/opamp_r2r.toml")
@@ -20,11 +20,15 @@ CORE_TOLERANCE = 0.01
 IQ_FF_HOT_LIMIT = 360e-6
 RESISTOR_WIDTH_UM = 1.0
 ITERATIONS = 4
-PMOS_PAIR_UNITS = 4
-# The NMOS pair's unit is the library's unit drawn this many times wider, longer and with as many more
-# fingers: the same W/L, so about the same gm at its current, at the square of it in area, for the
-# offset step at the hand-over (finding 4), to which the NMOS pair gave most
-NMOS_PAIR_SCALE = 1.5
+# Each input pair scales the library's unit: (units a side, width scale with the fingers, finger count scale,
+# length scale). The hand-over step sizes both (finding 22). The NMOS pair is drawn longer than its width
+# scale, which lowers its gm towards the PMOS pair's and makes it larger, and the PMOS pair twice as wide,
+# which raises its gm. The summing mirror's threshold mismatch reaches the step through the difference of
+# its gm over the PMOS pair's at the low end and over the NMOS pair's at the high end, so both moves shrink it.
+PAIRS = {
+    "input_n": ("pair_abba", 2, 1.5, 1.5, 2.0),
+    "input_p": ("pair_cc2d", 4, 2.0, 1.0, 1.0),
+}
 
 # role: device, L (um), fingers, current of one unit in units of the core current, gm/ID at that current
 SIZED = {
@@ -101,7 +105,9 @@ STARTUP = {
 # unit MIM capacitor, the plan's density and capacitances
 CAP_UNIT_UM = (20.0, 21.0)
 CAP_DENSITY_F_PER_UM2 = 1.5e-15
-MILLER_CAPACITANCE_F = 1.8e-12
+# Four units a Miller capacitor: three left 60.5 deg at ff_cold and four 75.6 deg, which pays for the
+# wider PMOS pair of PAIRS (loopgain bench at ff_cold on scratch netlists of commit 8e886ea's sizing)
+MILLER_CAPACITANCE_F = 2.4e-12
 DECOUPLING_UNITS = 4
 LOAD_CAPACITANCE_F = 10e-12
 
@@ -163,15 +169,11 @@ def device_roles(tabs):
     for role, (device, width, length, fingers) in STARTUP.items():
         roles[role] = {"primitive": "device_array", "device": device, "w": width, "l": length, "ng": fingers}
 
-    # the PMOS pair keeps the library's unit and the NMOS pair scales it (NMOS_PAIR_SCALE); the PMOS pair takes
-    # twice the units, so that its gm comes near the NMOS pair's on the same tail (gm_variation); the switch
-    # repeats a PMOS pair unit
-    for role, primitive, units, scale in (("input_n", "pair_abba", 2, NMOS_PAIR_SCALE),
-                                          ("input_p", "pair_cc2d", PMOS_PAIR_UNITS, 1)):
+    # each pair scales the library's unit (PAIRS); the switch repeats a PMOS pair unit
+    for role, (primitive, units, width, fingers, length) in PAIRS.items():
         unit = opamp.PRIMITIVES[primitive]().unit
-        fingers = round(unit.ng * scale)
-        roles[role] = {"primitive": primitive, "device": unit.device, "w": round(unit.w * fingers / unit.ng, 2),
-                       "l": round(unit.l * scale, 2), "ng": fingers, "units_per_side": units}
+        roles[role] = {"primitive": primitive, "device": unit.device, "w": round(unit.w * width, 2),
+                       "l": round(unit.l * length, 2), "ng": round(unit.ng * fingers), "units_per_side": units}
     pair = roles["input_p"]
     roles["switch"] = {"primitive": "device_array", "device": PMOS, "w": pair["w"], "l": pair["l"], "ng": pair["ng"]}
 
@@ -290,6 +292,25 @@ def supply_currents(roles, folder, workers):
     return {name: -float(runner.read_sweep(raw)["i(vvdd)"][0]) for name, raw in raws.items()}
 
 
+def handover_step(roles, folder, workers=None):
+    """Pelgrom's expectation of the step's sigma at tt, refused above the row's limit over the sample factor."""
+    cells = {role: opamp.role_cell(role, roles[role]) for role in opamp.ROLES}
+    path = Path(folder) / "step" / "opamp_r2r.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = "\n".join(opamp.netlist_lines(cells)) + "\n"
+    path.write_text(text)
+    sides = step.all_sides(text)
+    ends = step.operating_points(path, corners()["tt"]["vdd"], sides, path.parent / "runs", workers)
+    parts = step.step_parts(sides, ends)
+    sigma = step.expected_sigma(parts)
+    goal = step.step_goal()
+    print(f"sizing: hand-over step sigma {sigma * 1e3:.3f} mV expected at tt, goal {goal * 1e3:.3f} mV "
+          f"({step.step_limit() * 1e3:.2f} mV / {step.SAMPLE_FACTOR})")
+    for role, part in parts.items():
+        print(f"sizing:   {role}: {part * 1e3:.3f} mV")
+    return step.check_step(sigma, goal)
+
+
 def size(folder, workers=None, table_folder=tables.TABLES):
     """Every role of the op-amp; the core current is cut until the supply current at ff_hot meets its goal."""
     tabs = tables.load(table_folder)
@@ -331,7 +352,8 @@ def size(folder, workers=None, table_folder=tables.TABLES):
     if supply["ff_hot"] >= IQ_FF_HOT_LIMIT:
         raise SizingError(f"the supply current at ff_hot is {supply['ff_hot'] * 1e6:.1f} uA, "
                           f"not under {IQ_FF_HOT_LIMIT * 1e6:.0f} uA")
-    return roles, {"core_a": core, "planned_iq_a": planned, "supply_a": supply}
+    sigma = handover_step(roles, folder, workers)
+    return roles, {"core_a": core, "planned_iq_a": planned, "supply_a": supply, "step_sigma_v": sigma}
 
 
 def toml_text(roles, summary):
@@ -339,7 +361,8 @@ def toml_text(roles, summary):
     lines = ["# Generated by python -m drape.sizing (make sizing) from the gm/ID tables of build/sizing/tables;",
              "# do not edit. sizing/opamp_r2r.toml is a copy of build/sizing/opamp_r2r.toml.",
              f"# planned supply current at tt: {summary['planned_iq_a'] * 1e6:.1f} uA, "
-             f"core current {summary['core_a'] * 1e6:.3f} uA a branch", "",
+             f"core current {summary['core_a'] * 1e6:.3f} uA a branch",
+             f"# expected sigma of the hand-over step at tt: {summary['step_sigma_v'] * 1e3:.3f} mV", "",
              "[plan]", f"core_current_a = {summary['core_a']:.4g}", f"iq_a = {summary['planned_iq_a']:.4g}", ""]
     for role in opamp.ROLES:
         lines.append(f"[roles.{role}]")
