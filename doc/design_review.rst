@@ -3,8 +3,9 @@ Design review
 
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
-schematic and floorplan* (rows 11 to 15), the finding of *Review of the
-op-amp's layout plan* that a crossing run made (row 21), the project's own
+schematic and floorplan* (rows 11 to 15), the findings of *Review of the
+op-amp's layout plan* that a crossing run and a fresh draw made (rows 21 and
+22), the project's own
 findings (rows P1 to P8) and the cases of *Cases from a second review of the
 plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
@@ -72,19 +73,16 @@ that holds it, and the row stays open until that key leaves the pending list.
      - Pairs sized for a sigma of VosN - VosP of at most 0.8 mV; stretch row
        hd3_mismatch holds all 30 samples to the limit.
      - The offset bench prints handover_step_v, and the project's own row
-       handover_step_sigma holds its sigma to 0.8 mV: 0.793 mV over 30
-       samples at tt on the schematic (``signoff run signoff/opamp.toml`` on commit 2991c4f), met by 1 %, with
-       the NMOS pair's unit drawn 1.5 times wider and longer (0.929 mV with
-       the library's unit). tests/test_offset.py puts Pelgrom's expectation
-       at 0.774 mV, of which the summing mirror gives 0.549 mV; the plan's
-       margin of 1.26 for a 30-sample sigma is not kept on this row. The
-       extracted op-amp is open under ``opamp:spec:handover_step_sigma``.
-       The hd3 bench drives the hand-over twice a period: hd3/schematic
-       reads -75.5 dBc at ff_hot, the worst corner, and the stretch row
-       hd3_mismatch -73.1 dBc at the worst of 30 samples at tt
-       (``signoff run signoff/opamp.toml`` on commit c665298, 0.791 mV of
-       step sigma in that run). The extracted op-amp is open under
-       ``opamp:spec:hd3``.
+       handover_step_sigma holds its sigma to 0.8 mV. The pairs were first
+       sized with the NMOS pair's unit 1.5 times wider and longer (0.929 mV
+       with the library's unit, 0.793 mV after it on commit 2991c4f); row 22
+       gives the sizing for a fresh draw. handover_step_sigma/schematic reads
+       0.581 mV over 30 samples at tt (``signoff run signoff/opamp.toml`` on
+       commit e4d76ca). The hd3 bench drives the hand-over twice a period:
+       hd3/schematic reads -77.2 dBc at ff_hot, the worst corner, and the
+       stretch row hd3_mismatch -75.3 dBc at the worst of 30 samples at tt
+       (same run). The extracted op-amp is open under
+       ``opamp:spec:handover_step_sigma`` and ``opamp:spec:hd3``.
    * - 5 Phase margin at ff_cold in the hand-over (section 5)
      - With both pairs on at ff_cold and low Cc, the crossover nears the
        second pole and the margin falls to about 52 degrees, unmeasured.
@@ -93,8 +91,11 @@ that holds it, and the row stays open until that key leaves the pending list.
        loopgain reports the least margin over the common-mode sweep; a diode
        in series with the floating NMOS class-AB device (row P7).
      - phase_margin/schematic: least 60.6 deg at ff_cold and 2.0 V over the
-       six corners (``signoff run signoff/opamp.toml`` on commit 2991c4f); miller_cap_halved is caught by it at every
-       corner (18.9 deg to 35.5 deg). The extracted op-amp is open under
+       six corners (``signoff run signoff/opamp.toml`` on commit 2991c4f),
+       and with four Miller units a side since row 22, least 69.2 deg at
+       ff_hot and 1.9 V, 70.4 deg at ff_cold (the same on commit e4d76ca);
+       miller_cap_halved is caught by it at every corner (26.5 deg to 45.9 deg,
+       commit e4d76ca). The extracted op-amp is open under
        ``opamp:spec:phase_margin``.
    * - 6 Supply current hot with low-sheet rppd (section 6)
      - Hot with low-sheet rppd, the bias draws up to 1.66 times its tt
@@ -253,6 +254,35 @@ that holds it, and the row stays open until that key leaves the pending list.
        fail with the bench, the corner and what moved. tests/test_state.py
        for the limits and the lines, and a case for each post with its hold
        lines missing or moved.
+   * - 22 The hand-over step sized without margin for a fresh draw (*Review
+       of the op-amp's layout plan*, section 22)
+     - The row allows 0.8 mV and Pelgrom's expectation of the step was
+       0.774 mV, so CI's 30 samples read 0.791 mV and a draw of 200 samples
+       with seed 20261226 read 0.8035 mV, a miss (commit 8e886ea). A netlist
+       whose samples are drawn anew, such as the extracted one, could fail
+       the row by chance.
+     - high
+     - The step is sized for an expectation of at most 0.8 mV / 1.26 =
+       0.635 mV. drape.sizing.step computes it from operating points at tt
+       at both ends of the step, with the threshold and current-factor
+       mismatch of both pairs, the summing mirror and the folding sources,
+       and ``make sizing`` stops with an error above 0.635 mV. The PMOS pair
+       is drawn twice as wide and the NMOS pair twice as long as the
+       library's unit, which brings the summing mirror's gm ratios at the
+       two ends closer, and a fourth Miller unit a side keeps the margin at
+       ff_cold. The expectation is now 0.591 mV. Degeneration of the summing
+       mirror and a mirror at lower gm/ID were tried and not kept, because
+       both take headroom that the summing branches lack at ff_hot (README,
+       "Sizing for the hand-over step").
+     - tests/test_sizing_step.py (the goal's edges either way, the parts by
+       hand, the committed sizing, and the pairs of commit 8e886ea refused at
+       0.774 mV); tests/test_offset.py compares CI's 30 samples with the
+       expectation (0.5805 mV against 0.5905 mV). handover_step_sigma/schematic
+       reads 0.5805 mV (``signoff run signoff/opamp.toml`` on commit
+       e4d76ca). Outside CI, ``signoff sim signoff/opamp.toml offset
+       --samples 300 --seed 20261226`` read 0.637 mV on the same netlist, a
+       score and not a gate. The extracted op-amp is open under
+       ``opamp:spec:handover_step_sigma``.
    * - P1 The kit's LU.b rule is weaker than the rule (project's own)
      - The kit's KLayout deck (ihp-sg13g2.drc, which signoff's drc runs)
        flags an N+ area only when the whole shape lies beyond 20 um of a
@@ -371,7 +401,8 @@ that holds it, and the row stays open until that key leaves the pending list.
      - signoff/opamp_crossings.toml, run with ``signoff sim`` outside CI. On
        the schematic iq, powerup (startup and startup_cold), gm_cm and
        loopgain meet their rows at all four crossing corners (commits
-       f421115 and f199867; the README's table). The run on the extracted
+       f421115 and f199867, and again on commit e4d76ca after the sizing of
+       row 22; the README's table). The run on the extracted
        netlist is open under ``release2:crossings:opamp``.
    * - R2.2 The loop-gain bench can miss the hand-over (second review, case 2)
      - The hand-over voltage is not tied to the three loopgain points, so at a

@@ -16,7 +16,7 @@ ROW = "handover_step_sigma"
 # expectation must stay under the row's limit divided by it.
 SAMPLE_FACTOR = 1.26
 
-# roles whose threshold mismatch reaches the input, each by the drain ports of its two sides
+# roles whose mismatch reaches the input, each by the drain ports of its two sides
 SIDES = {
     "input_p": ("D1", "D2"),
     "input_n": ("D1", "D2"),

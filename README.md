@@ -24,7 +24,7 @@ NMOS cells sit in a closed ptap ring and PMOS cells in a closed ntap ring inside
 | mirror | device, w, l, ng, ratio, reference_units | A is the diode-connected reference (drain and gate on IN), B the outputs (drain OUT, gate IN); the row is symmetric about its middle, so the reference and output counts cannot both be odd (1:1 takes `reference_units=2`, `D B A A B D`) |
 | device_array | device, w, l, ng, rows | rows such as `AB/BA`, capital letters other than D; a full row of dummies is added above and below; device L has ports DL and GL |
 
-The defaults are the sizes that the op-amp is planned to use. The input pairs are 216 um2 of gate area per side, which puts the sigma of the hand-over offset step near the plan's 0.8 mV with the kit's mismatch coefficients. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
+The defaults are the units that the op-amp's sizing starts from. Its input pairs scale them for the hand-over offset step (see Op-amp): the NMOS pair 1.5 times wider and twice as long, the PMOS pair twice as wide. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
 
 cap_cmim_array (unit cap_cmim capacitors in parallel, ports PLUS MINUS) and rppd_array (unit rppd resistors in series, ports P N B) have netlist writers in drape/passives.py, which the op-amp uses; their layout generators are not written yet and are rows of signoff/pending.
 
@@ -164,7 +164,7 @@ opamp_r2r is a two-stage, rail-to-rail-input, class-AB-output op-amp at 3.3 V, b
 
 Every device belongs to a primitive that is instanced by its role (input_n, summing_mirror_n, class_ab_ref_n_outer, output_p and so on). The roles and their connections are in drape/opamp.py, and their sizes in sizing/opamp_r2r.toml. A sizing file that lacks a role, names one that the op-amp does not have, or gives a role another primitive stops the build with an error.
 
-`make sizing` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at lengths of 0.5 um to 4 um through the kit's models at the six corners of the specification (build/sizing/tables), and derives every size from them: each unit from its current and the gm/ID that its role needs, the PMOS pair at the library's unit and the NMOS pair at that unit drawn 1.5 times wider and longer, the Miller capacitors from the plan's 1.8 pF, the nulling resistors at four times (1 + CL/Cc)/gm2, and the bias resistor from operating points of the core. It then runs the buffer at every corner and cuts the core current until the supply current at ff_hot is under 330 uA, a margin below the 360 uA of finding 6. It prints each stage's planned current at tt and the bias spread, and writes build/sizing/opamp_r2r.toml. The committed sizing/opamp_r2r.toml is a copy that the build reads and never rewrites, and signoff/opamp.toml holds the two equal, as it holds cells/opamp_r2r.spice equal to the netlist that drape.opamp writes.
+`make sizing` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at lengths of 0.5 um to 4 um through the kit's models at the six corners of the specification (build/sizing/tables), and derives every size from them: each unit from its current and the gm/ID that its role needs, each input pair from the library's unit scaled as the table Sizing for the hand-over step gives, the Miller capacitors from 2.4 pF (four units each), the nulling resistors at four times (1 + CL/Cc)/gm2, and the bias resistor from operating points of the core. It then runs the buffer at every corner and cuts the core current until the supply current at ff_hot is under 330 uA, a margin below the 360 uA of finding 6. It prints each stage's planned current at tt and the bias spread, then Pelgrom's expectation of the hand-over step with its parts, and stops with an error when the expectation is above 0.635 mV. Otherwise it writes build/sizing/opamp_r2r.toml. The committed sizing/opamp_r2r.toml is a copy that the build reads and never rewrites, and signoff/opamp.toml holds the two equal, as it holds cells/opamp_r2r.spice equal to the netlist that drape.opamp writes.
 
 signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, so each row is judged as the item ROW/schematic. Its benches are plain ngspice decks with a title line:
 
@@ -193,7 +193,7 @@ hold iq: window_s 10e-6 supply_a 0.000215984 0.000215984 output_v 1.64989 1.6498
 
 The line gives the supply current and the output at the start and at the end of the hold. drape.bench.state fails the run when the supply current moved by more than 1 %, the output by more than 0.5 mV, or when a hold line is missing, extra or garbled. Its message names the bench, the corner (and the mismatch seed) and what moved, and the run gives no figure. The decks of iq, offset, swing and noise echo their measurements as `value NAME NUMBER`, and their post, `drape.bench.state --bench NAME --holds N`, prints them as figures only after the check. The other posts run the same check before their own. iq, offset, swing and gm_cm read their operating point from the first point of the hold itself. hd3, slew and steps hold the state with the stimulus off, and their hold line compares the start of the real run with the end of the hold, so it also shows that the run started where the hold did. The AC analyses of psrr, cmrr, noise, loopgain and gm_cm compute their operating point again, by the same method from the same circuit as the hold that comes just before them.
 
-A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line (`optran 0 ...`) skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). gm_cm keeps that attempt (`optran 1 ...`), because it starts from the deck's nodesets: without it, gmin stepping put the servo's input at 1.8 kV at ff_cold and 1.7 V, which the post's own check of the output refused (`signoff run signoff/opamp.toml` on commit bcee935). A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for.
+A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line (`optran 0 ...`) skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). gm_cm keeps that attempt (`optran 1 ...`), because it starts from the deck's nodesets: without it, gmin stepping put the servo's input at 1.8 kV at ff_cold and 1.7 V, which the post's own check of the output refused (`signoff run signoff/opamp.toml` on commit bcee935). A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for. tests/test_operating_point.py forces a state on the way up, by cutting ngspice's transient fallback to 3 us, and the iq post must refuse it. The same case of loopgain is a listed miss since commit e4d76ca: the hold's transient from that state stops once with "timestep too small" at NB before ngspice completes it, and the test's runner refuses any such line before the post runs, although the hold in that log moved (7.08 mA to 6.94 mA) and signoff voids a run with an ngspice error.
 
 ### Crossing corners
 
@@ -201,64 +201,112 @@ signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corn
 
 | row | limit | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
 | --- | --- | --- | --- | --- | --- |
-| iq | at most 400 uA | 183.3 uA | 259.2 uA | 251.8 uA | 192.2 uA |
-| startup | at most 10 mV | 0.076 mV | 0.553 mV | 0.095 mV | 0.085 mV |
-| startup_cold (-40 C, 3.0 V) | at most 10 mV | 0.076 mV | 0.095 mV | 0.076 mV | 0.095 mV |
-| gm_variation | at most 20 % | 14.66 % | 15.71 % | 16.18 % | 14.86 % |
-| ugbw (least of the sweep) | at least 5 MHz | 10.97 MHz | 10.27 MHz | 13.79 MHz | 9.68 MHz |
-| phase_margin (least of the sweep) | at least 55 deg | 74.0 deg | 68.0 deg | 62.5 deg | 75.9 deg |
-| open_loop_gain (stretch) | at least 90 dB | 104.2 dB | 77.4 dB, missed | 101.9 dB | 101.7 dB |
+| iq | at most 400 uA | 179.1 uA | 253.5 uA | 246.2 uA | 188.4 uA |
+| startup | at most 10 mV | 0.062 mV | 0.446 mV | 0.077 mV | 0.071 mV |
+| startup_cold (-40 C, 3.0 V) | at most 10 mV | 0.062 mV | 0.078 mV | 0.062 mV | 0.079 mV |
+| gm_variation | at most 20 % | 16.44 % | 9.66 % | 12.27 % | 9.44 % |
+| ugbw (least of the sweep) | at least 5 MHz | 8.57 MHz | 8.44 MHz | 10.97 MHz | 7.94 MHz |
+| phase_margin (least of the sweep) | at least 55 deg | 77.8 deg | 75.2 deg | 71.2 deg | 82.4 deg |
+| open_loop_gain (stretch) | at least 90 dB | 105.8 dB | 79.3 dB, missed | 103.7 dB | 103.2 dB |
 
-iq, gm_variation, ugbw, phase_margin and open_loop_gain come from commit f199867, and startup and startup_cold from commit f421115, whose powerup deck is the same. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
+Every figure comes from commit e4d76ca (`signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER` for iq, gm_cm, loopgain and powerup). On the sizing before it (commits f199867 and f421115) the same rows held as well, with a least margin of 62.5 deg at ss_low_passives and open_loop_gain at 77.4 dB at ff_hot_low_supply. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
-Every row of signoff/opamp.limits.toml and the project's own row, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit c665298:
+Every row of signoff/opamp.limits.toml and the project's own row, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit e4d76ca:
 
 | row | limit | figure | corner |
 | --- | --- | --- | --- |
-| offset_sigma | at most 2 mV | 1.010 mV | tt, 30 samples |
-| offset_sigma_cm_low | at most 2 mV | 1.018 mV | tt, 30 samples |
-| offset_sigma_cm_high | at most 2 mV | 0.603 mV | tt, 30 samples |
-| ugbw | at least 5 MHz | 8.55 MHz | ss_hot, 0.2 V |
-| phase_margin | at least 55 deg | 60.5 deg | ff_cold, 2.0 V |
-| iq | at most 400 uA | 329.9 uA (216.0 uA at tt) | ff_hot |
-| gm_variation | at most 20 % | 17.0 % | ff_hot |
-| hd3 | at most -66 dBc | -75.5 dBc | ff_hot |
-| startup | at most 10 mV | 0.27 mV | ff_hot |
-| startup_cold | at most 10 mV | 0.095 mV | ff_cold and ff_hot, -40 C, 3.0 V |
-| handover_step_sigma (own row) | at most 0.8 mV | 0.791 mV | tt, 30 samples |
-| hd3_mismatch (stretch) | at most -66 dBc | -73.1 dBc | tt, sample 5 of 30 |
-| open_loop_gain (stretch) | at least 90 dB | 81.5 dB, missed | ff_hot, half the supply |
-| swing_low (stretch) | at most 0.2 V | 4.4 mV | ss_hot |
-| swing_high (stretch) | at most 0.2 V | 9.2 mV | ss_hot |
-| psrr (stretch) | at least 70 dB | 52.7 dB, missed (67.1 dB at ff_cold) | ff_hot, negative supply |
+| offset_sigma | at most 2 mV | 0.827 mV | tt, 30 samples |
+| offset_sigma_cm_low | at most 2 mV | 0.823 mV | tt, 30 samples |
+| offset_sigma_cm_high | at most 2 mV | 0.580 mV | tt, 30 samples |
+| ugbw | at least 5 MHz | 6.91 MHz | ss_hot, 2.8 V |
+| phase_margin | at least 55 deg | 69.2 deg (70.4 deg at ff_cold) | ff_hot, 1.9 V |
+| iq | at most 400 uA | 327.3 uA (211.3 uA at tt) | ff_hot |
+| gm_variation | at most 20 % | 12.9 % | ff_cold |
+| hd3 | at most -66 dBc | -77.2 dBc | ff_hot |
+| startup | at most 10 mV | 0.18 mV | ff_hot |
+| startup_cold | at most 10 mV | 0.078 mV | ff_cold, -40 C, 3.0 V |
+| handover_step_sigma (own row) | at most 0.8 mV | 0.581 mV | tt, 30 samples |
+| hd3_mismatch (stretch) | at most -66 dBc | -75.3 dBc | tt, sample 5 of 30 |
+| open_loop_gain (stretch) | at least 90 dB | 84.3 dB, missed | ff_hot |
+| swing_low (stretch) | at most 0.2 V | 4.3 mV | ss_hot |
+| swing_high (stretch) | at most 0.2 V | 9.0 mV | ss_hot |
+| psrr (stretch) | at least 70 dB | 53.7 dB, missed (67.5 dB at ff_cold) | ff_hot, negative supply |
 | area (stretch) | at most 40000 um2 | not measured: no layout yet | |
-| cmrr | none | 52.3 dB least, 90.6 dB at tt | ff_hot |
-| noise_1khz | none | 118.5 nV/rtHz most, 92.6 nV/rtHz at tt | ss_hot |
-| noise_rms | none | 27.0 uV most, 21.1 uV at tt | ss_hot |
-| slew_rise | none | 7.08 V/us least, 7.35 V/us at tt | ss_hot |
-| slew_fall | none | 7.29 V/us least, 7.37 V/us at tt | fs |
-| load_step | none | 48.5 mV most, 39.1 mV at tt | ss_hot |
-| line_step | none | 6.12 mV most, 4.71 mV at tt | ss_hot |
+| cmrr | none | 53.3 dB least, 95.7 dB at tt | ff_hot |
+| noise_1khz | none | 97.3 nV/rtHz most, 75.3 nV/rtHz at tt | ss_hot |
+| noise_rms | none | 23.0 uV most, 17.8 uV at tt | ss_hot |
+| slew_rise | none | 5.19 V/us least, 5.31 V/us at tt | ss_hot |
+| slew_fall | none | 5.37 V/us least, 5.43 V/us at tt | fs |
+| load_step | none | 46.8 mV most, 38.3 mV at tt | ss_hot |
+| line_step | none | 6.92 mV most, 5.30 mV at tt | ss_hot |
 
-Two stretch rows are missed. open_loop_gain is 81.5 dB at ff_hot and 91.3 dB or more elsewhere. psrr is missed on the negative supply at ff_hot (52.7 dB) and ff_cold (67.1 dB): at 3.6 V, half the supply lies in the hand-over, where the negative supply's rejection follows the common-mode rejection (cmrr reads 52.3 dB there), and a helper's common-mode sweep outside the benches (a scratch run on commit c665298's netlist) put the dip at 1.75 V at ff_hot. At ff_hot both misses come with the summing branches, whose right-hand cascodes still run below their saturation voltage there (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist); the cause at ff_cold was not looked into. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
+The sizing for the hand-over step (commit e4d76ca) moved these figures from those of commit c665298: the margin rose from 60.5 deg to 69.2 deg and ugbw fell from 8.55 MHz to 6.91 MHz with the fourth Miller unit, gm_variation fell from 17.0 % to 12.9 % with the pairs' gm closer together, and the slew rates fell by 28 % at tt with the larger Miller capacitors.
 
-handover_step_sigma meets its 0.8 mV by 1 %. tests/test_offset.py puts Pelgrom's expectation for it at 0.774 mV on the netlist of commit 2991c4f, whose input stage and summing mirror are those of c665298: the NMOS pair 0.449 mV, the PMOS pair 0.306 mV and the summing mirror 0.549 mV, the mirror's threshold mismatch seen once through gm ratios of 1.035 (PMOS pair alone) and 0.355 (NMOS pair alone). The plan's margin of 1.26 for a 30-sample sigma is therefore not kept on this own row. The summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 230.7 uA (`make sizing` on commit c665298), against 216.0 uA simulated.
+Two stretch rows are missed. open_loop_gain is 84.3 dB at ff_hot and 93.2 dB or more elsewhere (commit e4d76ca; 81.5 dB at ff_hot on commit c665298). psrr is missed on the negative supply at ff_hot (53.7 dB) and ff_cold (67.5 dB) on commit e4d76ca (52.7 dB and 67.1 dB on commit c665298): at 3.6 V, half the supply lies in the hand-over, where the negative supply's rejection follows the common-mode rejection (cmrr reads 53.3 dB there on commit e4d76ca), and a helper's common-mode sweep outside the benches (a scratch run on commit c665298's netlist) put the dip at 1.75 V at ff_hot. At ff_hot both misses come with the summing branches, whose right-hand cascodes still run below their saturation voltage there (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist); the cause at ff_cold was not looked into. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
 
-`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (11.97 MHz against 10.85 MHz); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg, the nulling zero giving 29 deg of the estimate), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.bench.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (8.85 V/us against 7.35 V/us at tt; the 28.7 uA folding source gives 7.55 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.809 at tt), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.2 nV/rtHz against 18.9 nV/rtHz at tt).
+handover_step_sigma reads 0.581 mV against its 0.8 mV, and Pelgrom's expectation of it is 0.591 mV, under the 0.635 mV that a 30-sample row needs (see Sizing for the hand-over step). Before that sizing, the summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 225.5 uA (`make sizing` on commit e4d76ca), against 211.3 uA simulated.
+
+`make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (10.65 MHz against 9.69 MHz on commit e4d76ca); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg then, the nulling zero giving 29 deg of the estimate, and 84.4 deg against 98.9 deg on commit e4d76ca), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.bench.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (6.49 V/us against 5.31 V/us at tt on commit e4d76ca; the folding source gives 5.53 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.825 at tt on commit e4d76ca), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.1 nV/rtHz simulated against 13.9 nV/rtHz at tt on commit e4d76ca).
 
 | fault | patch | caught by |
 | --- | --- | --- |
-| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (475.2 uA, commit c665298); every other corner stays under 400 uA |
-| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at all five processes, 209 mV to 301 mV (commit c665298) |
-| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 18.8 deg to 36.7 deg (commit c665298) |
+| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (477.2 uA, commit e4d76ca); every other corner stays under 400 uA |
+| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at every run, 183 mV to 275 mV (commit e4d76ca) |
+| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 26.5 deg to 45.9 deg (commit e4d76ca) |
 
-The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit); Miller capacitors of 1.9 pF each with nulling resistors of about 5 kohm (19.3 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners; a tail of 14 units; the floating NMOS class-AB device at gm/ID 10; and the output devices' references at gm/ID 13 (PMOS) and 16 (NMOS) instead of 18.5 and 23.1. With the output devices in weak inversion their gates sat at 0.42 V from VDD and 0.48 V from VSS at ff_hot, and the right-hand cascodes of the summing branches ran at 0.08 V and 0.10 V (operating points at ff_hot and 0.5 V on the netlist of commit 2991c4f, scratch runs), so the DC gain at ff_hot fell to 66 dB where the PMOS pair works alone (loopgain, same commit), and the buffer's offset stepped by 2.1 mV across the hand-over (`signoff sim signoff/opamp.toml offset --samples 0`, same commit). That step put hd3 at ff_hot at -66.04 dBc (`signoff sim signoff/opamp.toml hd3`, same commit). The narrower output devices raise both gate voltages by about 0.09 V (the same operating points on commit c665298's netlist), and hd3 at ff_hot reads -75.5 dBc, with the margin at ff_cold at 60.5 deg (sign-off on commit c665298); gm/ID 11 and 14 read -79.5 dBc but only 56.7 deg there (loopgain and hd3 benches on a scratch netlist of that sizing).
+The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit), and since commit e4d76ca twice as long (see Sizing for the hand-over step); Miller capacitors of 1.9 pF each with nulling resistors of about 5 kohm (19.3 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners, and since commit e4d76ca of four units (2.5 pF) with 15.8 squares; a tail of 14 units; the floating NMOS class-AB device at gm/ID 10; and the output devices' references at gm/ID 13 (PMOS) and 16 (NMOS) instead of 18.5 and 23.1. With the output devices in weak inversion their gates sat at 0.42 V from VDD and 0.48 V from VSS at ff_hot, and the right-hand cascodes of the summing branches ran at 0.08 V and 0.10 V (operating points at ff_hot and 0.5 V on the netlist of commit 2991c4f, scratch runs), so the DC gain at ff_hot fell to 66 dB where the PMOS pair works alone (loopgain, same commit), and the buffer's offset stepped by 2.1 mV across the hand-over (`signoff sim signoff/opamp.toml offset --samples 0`, same commit). That step put hd3 at ff_hot at -66.04 dBc (`signoff sim signoff/opamp.toml hd3`, same commit). The narrower output devices raise both gate voltages by about 0.09 V (the same operating points on commit c665298's netlist), and hd3 at ff_hot reads -75.5 dBc, with the margin at ff_cold at 60.5 deg (sign-off on commit c665298); gm/ID 11 and 14 read -79.5 dBc but only 56.7 deg there (loopgain and hd3 benches on a scratch netlist of that sizing).
 
 At ff_cold the loop gain was negative at DC for common modes from 1.9 V to 2.5 V, and an open-loop AC run there showed the differential gain itself reversed. A current injected at the output gates read a negative conductance of about 8 nS at 2.2 V (scratch AC runs on the netlist of commit 67ddd04). With the kit's hv models copied to /tmp and impact ionisation switched off in every hv device (swimpact = 0), the gain's sign came back. The currents at the output gates, read through zero-volt sources, left a residue at the floating pair, and its NMOS runs at 2.3 V drain-source, where the hv NMOS's impact ionisation is largest of the devices at those nodes: its impact-ionisation current follows its drain current, which swings with the output gates, and this outweighed the cascodes' conductance of a few nS. The role class_ab_n_drain, a diode-connected NMOS of the same unit in series with its drain, takes a gate-source voltage off that drain-source voltage, and with it alone added the reversal was gone at every common mode of ff_cold; with the sizing of commit 2991c4f ff_cold reads 60.6 deg at 2.0 V. The earlier reading that the floating pair's gm_p - gm_n caused it was wrong: that term cancels in the output gates' common conductance.
 
 The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default ngspice stopped with "timestep too small" on the start-up edges of the bias core at some cold corners. Since the class-AB drain diode, the buffer rings while the 1 ms ramp passes 1.3 V to 1.5 V at -40 C, where the class-AB references have no headroom yet, and ngspice stopped there at NB until the bench tightened abstol to 1e-13, vntol to 1e-7 and trtol to 1; all twelve cases then run through. Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
+
+### Sizing for the hand-over step
+
+The offset step at the hand-over is sized so that Pelgrom's expectation of its sigma stays under 0.635 mV, the row's 0.8 mV divided by 1.26, because a 30-sample sigma reads up to 1.26 times the true one (finding 22). drape.sizing.step computes the expectation from two operating points of the buffer at tt, at 0.2 V, where the PMOS pair works alone, and at the supply less 0.2 V, where the NMOS pair does. Each pair gives its own threshold and current-factor mismatch. The summing mirror and the folding sources give theirs once, seen at the two ends through their gm (or current) over the gm of the pair at work, so only the difference of those ratios reaches the step. `make sizing` prints each part and stops with an error above 0.635 mV:
+
+| part | commit 8e886ea (threshold terms only) | commit e4d76ca (threshold terms only) | commit e4d76ca |
+| --- | --- | --- | --- |
+| NMOS pair (input_n) | 0.449 mV | 0.389 mV | 0.393 mV |
+| summing mirror (summing_mirror_n) | 0.548 mV | 0.365 mV | 0.379 mV |
+| PMOS pair (input_p) | 0.306 mV | 0.217 mV | 0.226 mV |
+| folding sources (sources_p) | 0.041 mV | 0.016 mV | 0.017 mV |
+| expected sigma | 0.773 mV | 0.576 mV | 0.591 mV |
+
+The summing mirror gave most of the step. At the low end the PMOS pair's current flows through it, at the high end the NMOS pair's current is taken from it, so its gm over the working pair's was 1.034 at the low end and 0.355 at the high end on commit 8e886ea. The kept sizing narrows that gap from both sides. The PMOS pair is drawn twice as wide (units of 120 um by 1.8 um in 8 fingers), which raises its gm, and the NMOS pair twice as long as the library's unit (90 um by 3.6 um in 12 fingers), which lowers its gm towards the PMOS pair's and enlarges it: the ratios are now 0.845 and 0.393. The wider PMOS pair alone cost 10 deg of margin at ff_cold, so each Miller capacitor takes a fourth unit (2.5 pF at the plan's density, nulling resistors of 15.8 squares), and the least margin rises to 69.2 deg. The current switch repeats the PMOS pair's unit, as before.
+
+Other remedies were compared on scratch netlists of commit 8e886ea's sizing with the same expectation (threshold terms only) and the loopgain bench at ff_cold, and were not kept:
+
+| remedy | expected sigma | margin at ff_cold | reason it was not kept |
+| --- | --- | --- | --- |
+| none (commit 8e886ea) | 0.773 mV | 60.5 deg | |
+| rppd degeneration of the summing mirror, 2.2 kohm a side | 0.600 mV with the resistors' mismatch (0.653 mV over 200 samples) | 59.7 deg | the two sides need separate sources, which device_array cannot draw, and the drop takes 0.14 V at ff_hot from a mirror and right-hand cascode that already lack headroom there; at 3.3 kohm ngspice's operating point failed at some samples and common modes |
+| summing mirror at lower gm/ID, 9.4 um by 8 um or 6.3 um by 6 um | 0.575 mV, 0.588 mV | 57.7 deg, 60.1 deg | the saturation voltage of the 6.3 um mirror reached 0.75 V at ff_hot and 0.2 V with 0.42 V across it, and open_loop_gain at ff_cold fell from 107 dB to 89 dB and 88 dB |
+| PMOS pair 2.5 or 3 times as wide, three Miller units | 0.604 mV, 0.583 mV | 44.4 deg, 38.8 deg | the margin; 2.5 times as wide with four Miller units read 69.1 deg, with less room on the step than the kept sizing (0.574 mV in the same computation) |
+| NMOS pair units of 160 um by 3.6 um, 250 um by 4.5 um or 360 um by 5.4 um, W/L 1.3 to 2 times that of 90 um by 2.7 um | 0.711, 0.695 and 0.691 mV | 44.4, 19.5 and -16.0 deg | its gm rose, which widened the mirror's gap, and the margin fell |
+
+The last column of the first table comes from `make sizing` on commit e4d76ca. The columns of threshold terms only, and the remedies, come from the same computation before it took the current-factor terms, in scratch runs on those netlists. CI's 30 fixed seeds read 0.5805 mV (`signoff run signoff/opamp.toml` on commit e4d76ca), and a fresh draw outside CI read 0.637 mV, 8 % over the expectation, at the edge of the 95 % band of a 300-sample sigma (about 8 % either way):
+
+| draw | samples | sigma of handover_step_v |
+| --- | --- | --- |
+| `signoff run signoff/opamp.toml`, CI's seeds, commit e4d76ca | 30 | 0.5805 mV |
+| `signoff sim signoff/opamp.toml offset --samples 300 --seed 20261226`, commit e4d76ca | 300 | 0.637 mV |
+| the same command on commit 8e886ea, 200 samples | 200 | 0.8035 mV |
+
+A draw is a score, not a gate: the row in CI keeps its fixed seeds. The other offset rows fell with the step, offset_sigma_cm_low from 1.018 mV to 0.823 mV.
+
+The gate and MIM areas of the roles that changed, summed as w times l over the instances of cells/opamp_r2r.spice of the two commits by a scratch script (active gate, then the dummy gate that today's device_array mapping adds):
+
+| role | commit 8e886ea | commit e4d76ca |
+| --- | --- | --- |
+| input_n | 972 um2, 486 um2 | 1296 um2, 648 um2 |
+| input_p | 864 um2, 432 um2 | 1728 um2, 864 um2 |
+| switch | 108 um2, 864 um2 | 216 um2, 1728 um2 |
+| miller_cap_p and miller_cap_n, MIM each | 1260 um2 | 1680 um2 |
+| whole op-amp: active gate, dummy gate, MIM | 7698 um2, 14247 um2, 7560 um2 | 8994 um2, 15705 um2, 8400 um2 |
+
+The active gate grows by 1296 um2. The switch's dummy gate comes from the full dummy rows of device_array, which the lean role mapping removes, and the plan places the MIM capacitors over the islands, where they add no area.
 
 ## Distortion study
 
