@@ -94,25 +94,25 @@ On two cores (`taskset -c 0,1 signoff run signoff/opamp.toml` on commit c665298)
 
 The holds of the operating points (see Op-amp, Operating points) were timed the same way on three commits whose figures agree: commit 1235de1 before the holds, commit f421115 with them, and commit f199867, whose decks also skip ngspice's first Newton attempt (gm_cm excepted) and step gmin by 30, so that each operating point takes fewer iterations. Each figure is a bench's wall time summed over its runs (drape.bench.times), on two cores of `taskset -c 0,1` or `2,3`:
 
-| bench | runs | 1235de1 | f421115 | f199867 |
-| --- | --- | --- | --- | --- |
-| iq | 6 | 10 s | 13 s | 10 s |
-| offset | 30 | 104 s | 125 s | 83 s |
-| gm_cm | 6 | 373 s | 338 s | 319 s |
-| loopgain | 6 | 449 s | 641 s | 456 s |
-| hd3 | 36 | 347 s | 400 s | 345 s |
-| swing | 6 | 12 s | 16 s | 14 s |
-| slew | 6 | 35 s | 43 s | 40 s |
-| steps | 6 | 77 s | 101 s | 76 s |
-| psrr | 6 | 24 s | 38 s | 28 s |
-| cmrr | 6 | 20 s | 26 s | 20 s |
-| noise | 6 | 16 s | 27 s | 18 s |
-| powerup | 12 | 912 s | 926 s | 1087 s |
-| rows, whole | | 1197 s | 1353 s | 1252 s |
-| faults, whole | | 491 s | 631 s | 553 s |
-| sign-off, whole | | 28 min 8 s | 33 min 5 s | 30 min 5 s |
+| bench | runs | 1235de1 | f421115 | f199867 | e4d76ca |
+| --- | --- | --- | --- | --- | --- |
+| iq | 6 | 10 s | 13 s | 10 s | 10 s |
+| offset | 30 | 104 s | 125 s | 83 s | 166 s |
+| gm_cm | 6 | 373 s | 338 s | 319 s | 276 s |
+| loopgain | 6 | 449 s | 641 s | 456 s | 541 s |
+| hd3 | 36 | 347 s | 400 s | 345 s | 292 s |
+| swing | 6 | 12 s | 16 s | 14 s | 12 s |
+| slew | 6 | 35 s | 43 s | 40 s | 35 s |
+| steps | 6 | 77 s | 101 s | 76 s | 65 s |
+| psrr | 6 | 24 s | 38 s | 28 s | 22 s |
+| cmrr | 6 | 20 s | 26 s | 20 s | 18 s |
+| noise | 6 | 16 s | 27 s | 18 s | 19 s |
+| powerup | 12 | 912 s | 926 s | 1087 s | 826 s |
+| rows, whole | | 1197 s | 1353 s | 1252 s | 1146 s |
+| faults, whole | | 491 s | 631 s | 553 s | 490 s |
+| sign-off, whole | | 28 min 8 s | 33 min 5 s | 30 min 5 s | 27 min 17 s |
 
-Other simulations shared the machine during all three runs (the runs of 1235de1 and f421115 side by side on cores 0-1 and 2-3), so a figure moves by some 10 % between runs: powerup, whose deck none of these commits changes, read 912 s to 1087 s. The hold adds one operating point to each common mode of loopgain, which cost 43 % on f421115; with the lighter operating points loopgain is back within 2 % of its time before the holds, and the benches other than powerup take 1409 s against 1467 s. The whole sign-off on f199867 took 30 min 5 s against the plan's 30 minutes, of which powerup's 1087 s is the largest part, as before. The op-amp's figures of f421115 and f199867 agree with those of commit 208c2e5 to six significant digits at every corner and sample, the precision to which the decks now echo them, except gm_variation on f199867, which the shunt of gm_cm moves by at most 0.0005 percentage points. Those of 1235de1, the commit that moved the post scripts into drape.bench, agree with 208c2e5's to the last digit.
+Other simulations shared the machine during all four runs (the runs of 1235de1 and f421115 side by side on cores 0-1 and 2-3), so a figure moves by some 10 % between runs: powerup, whose deck none of these commits changes, read 912 s to 1087 s. The hold adds one operating point to each common mode of loopgain, which cost 43 % on f421115; with the lighter operating points loopgain is back within 2 % of its time before the holds, and the benches other than powerup take 1409 s against 1467 s. The whole sign-off on f199867 took 30 min 5 s against the plan's 30 minutes, of which powerup's 1087 s is the largest part, as before. Commit e4d76ca, the sizing for the hand-over step, took 27 min 17 s on cores 6 and 7 (`taskset -c 6,7 signoff run signoff/opamp.toml`), while four crossing runs (and, at its start, a 300-sample offset draw) shared the machine for its first part, so offset (166 s) and loopgain (541 s) read longer than before and powerup shorter; its decks are those of f199867. The op-amp's figures of f421115 and f199867 agree with those of commit 208c2e5 to six significant digits at every corner and sample, the precision to which the decks now echo them, except gm_variation on f199867, which the shunt of gm_cm moves by at most 0.0005 percentage points. Those of 1235de1, the commit that moved the post scripts into drape.bench, agree with 208c2e5's to the last digit.
 
 ## Layout checks
 
