@@ -20,7 +20,7 @@ CORE_TOLERANCE = 0.01
 IQ_FF_HOT_LIMIT = 360e-6
 RESISTOR_WIDTH_UM = 1.0
 ITERATIONS = 4
-# Each input pair scales the library's unit: (units a side, width scale with the fingers, finger count scale,
+# Each input pair scales the library's unit: (primitive, units a side, width scale, finger count scale,
 # length scale). The hand-over step sizes both (finding 22). The NMOS pair is drawn longer than its width
 # scale, which lowers its gm towards the PMOS pair's and makes it larger, and the PMOS pair twice as wide,
 # which raises its gm. The summing mirror's threshold mismatch reaches the step through the difference of
