@@ -20,7 +20,7 @@ TOLERANCE = 0.3
 VDD = 3.3
 
 # common mode of each comparison and the pair that works alone there
-POINTS = {"low": (0.2, "input_p"), "high": (VDD - 0.2, "input_n")}
+POINTS = {end: (step.common_modes(VDD)[end], pair) for end, pair in step.ENDS.items()}
 
 
 class OffsetError(ValueError):

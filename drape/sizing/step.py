@@ -138,7 +138,9 @@ def operating_points(netlist_path, vdd, sides, folder, workers=None):
                     missing = [name for name in names if name not in values]
                     if missing:
                         raise SizingError(f"{end} end: no {quantity} printed for {missing[0]}")
-                    value = abs(sum(values[name] for name in names))
+                    # a PMOS drain current is printed negative
+                    value = sum(values[name] for name in names)
+                    value = abs(value) if quantity == "ids" else value
                     if not math.isfinite(value):
                         raise SizingError(f"{end} end: {quantity} of {role} {port} is {value!r}, not a number")
                     found[quantity][end][role, port] = value
@@ -196,7 +198,7 @@ def step_parts(sides, ends):
     step."""
     low, high = referred_terms(sides, ends, "low"), referred_terms(sides, ends, "high")
     parts = {}
-    for pair, end in (("input_p", "low"), ("input_n", "high")):
+    for end, pair in ENDS.items():
         gm_over_id = side_gm(ends, end, pair) / side_current(ends, end, pair)
         parts[pair] = math.hypot(threshold_term(sides, pair), current_factor_term(sides, pair) / gm_over_id)
     for role in REFERRED:
