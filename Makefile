@@ -11,7 +11,7 @@ space := $(subst ,, )
 
 # The kit's PCell library writes fixed names under TMPDIR, so parallel runs must not share it.
 KLAYOUT := TMPDIR=$$(mktemp -d) klayout
-CELLS := pair_abba pair_abba_4units pair_cc2d mirror_n1to4 mirror_p1to4 device_array
+CELLS := pair_abba pair_abba_4units pair_cc2d mirror_n1to4 mirror_p1to4 device_array cap_cmim_array cap_cmim_array_decoupling rppd_array rppd_array_bias
 
 SIZING := sizing/opamp_r2r.toml
 CATALOGUE := build/catalogue/.done
@@ -93,10 +93,12 @@ build/extracted/pair_abba.spice: build/gds/pair_abba.gds build/netlist/pair_abba
 study: build/extracted/pair_abba.spice $(VENV)/.done
 	$(VENV)/bin/python -m drape.study
 
-# the pairs' extracted offset sigma against Pelgrom's law; 0.999 keeps a factor of 2 outside the band
+# the pairs' extracted offset sigma against Pelgrom's law (0.999 keeps a factor of 2 outside the band),
+# the sizing's expectations, and the passives' extracted values against the kit's model cards
 compare:
 	$(VENV)/bin/python -m drape.pelgrom --values build/signoff/primitives/spec/values.csv --confidence 0.999
 	$(VENV)/bin/python -m drape.sizing.check --sizing $(SIZING) --values build/signoff/opamp/spec/values.csv
+	$(VENV)/bin/python -m drape.bench.passives --values build/signoff/primitives/spec/values.csv
 
 # each sign-off prints its time and keeps its exit status
 test: build sizing

@@ -40,7 +40,22 @@ COLUMN_PITCH = 1000
 LABEL_OFFSET = 2000
 
 
-def load_catalogue(folder, variant):
+MOS_KEYS = ("library", "pcell", "params", "activ", "gates", "strips", "finger_pitch", "bbox")
+CAP_KEYS = ("library", "pcell", "params", "bbox", "mim", "metal5", "topmetal1")
+RES_KEYS = ("library", "pcell", "params", "bbox", "body", "pads")
+
+# capacitor arrays, nm: MIM gaps, the TopMetal1 bus between rows and the kit's TopMetal1 space (TM1.b)
+CAP_GAP = 1200
+CAP_BUS_WIDTH = 2000
+TOP_METAL_WIDTH = 1640
+TOP_METAL_SPACE = 1640
+CAP_LABEL_INSET = 300
+
+# resistor arrays, nm: gap between neighbouring bodies
+RES_GAP = 1000
+
+
+def load_catalogue(folder, variant, keys=MOS_KEYS):
     path = Path(folder) / f"{variant}.json"
     if not path.is_file():
         raise CellError(
@@ -51,7 +66,7 @@ def load_catalogue(folder, variant):
         entry = json.loads(path.read_text())
     except ValueError as error:
         raise CellError(f"catalogue entry {path} is not valid JSON: {error}") from None
-    for key in ("library", "pcell", "params", "activ", "gates", "strips", "finger_pitch", "bbox"):
+    for key in keys:
         if key not in entry:
             raise CellError(f"catalogue entry {path} has no {key!r}")
     return entry
@@ -409,6 +424,196 @@ def build_array(cell, catalogue):
     return drawing.to_json(cell, extra)
 
 
+def passive_template(entry, outline):
+    x0, y0, x1, y1 = outline
+    return NativeInstanceTemplate(libname=entry["library"], cellname=entry["pcell"],
+                                  bbox=np.array([[x0, y0], [x1, y1]]))
+
+
+def place_units(drawing, entry, outline, pitch, slots):
+    """Place PCell units on a grid of the given pitch; slots are (name, column, level) with level 0 at the bottom."""
+    template = passive_template(entry, outline)
+    grid = PlacementGrid(
+        name="units",
+        vgrid=OneDimGrid(name="x", scope=[0, pitch[0]], elements=[0]),
+        hgrid=OneDimGrid(name="y", scope=[0, pitch[1]], elements=[0]),
+    )
+    placed = {}
+    for name, column, level in slots:
+        inst = template.generate(name=name, params={"pcell": entry["params"], "variant": entry["variant"]})
+        drawing.design.place(inst=inst, grid=grid, mn=[column, level])
+        placed[name] = tuple(int(v) for v in inst.xy)
+    return placed
+
+
+def shifted(box, origin):
+    return [box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1]]
+
+
+def build_cap(cell, catalogue):
+    """cap_cmim units on a grid over one Metal5 sheet (MINUS), their top plates joined on TopMetal1."""
+    entry = load_catalogue(catalogue, cell.unit.variant, CAP_KEYS)
+    mim, plate = entry["mim"], entry["topmetal1"]
+    levels = len(cell.rows)
+    two = len(cell.letters) > 1
+
+    # The kit's PCell draws a top plate narrower than TopMetal1's least width for the smallest units.
+    plate_w, plate_h = plate[2] - plate[0], plate[3] - plate[1]
+    if min(plate_w, plate_h) < TOP_METAL_WIDTH:
+        raise CellError(f"{cell.name}: the kit draws the top plate of a {cell.unit.w:g} by {cell.unit.l:g} um "
+                        f"cap_cmim {plate_w / 1000:g} by {plate_h / 1000:g} um, narrower than the least TopMetal1 "
+                        f"width of {TOP_METAL_WIDTH / 1000:g} um (TM1.a); use larger units")
+
+    # space the units so that the top plates keep TM1.b, with room for a bus between rows of two capacitors
+    gap_y = 2 * TOP_METAL_SPACE + CAP_BUS_WIDTH if two else TOP_METAL_SPACE
+    pitch = (max(mim[2] - mim[0] + CAP_GAP, plate_w + TOP_METAL_SPACE),
+             max(mim[3] - mim[1] + CAP_GAP, plate_h + gap_y))
+    slots, letters, counts = [], {}, {}
+    for row_index, row in enumerate(cell.rows):
+        level = levels - 1 - row_index
+        for column, letter in enumerate(row):
+            counts[letter] = counts.get(letter, 0) + 1
+            name = f"C{letter}{counts[letter]}"
+            letters[name] = letter
+            slots.append((name, column, level))
+    drawing = Drawing(cell.name)
+    placed = place_units(drawing, entry, mim, pitch, slots)
+    where = {name: (column, level) for name, column, level in slots}
+    plates = {name: shifted(plate, placed[name]) for name in placed}
+
+    # join the bottom plates on one Metal5 sheet
+    sheet = [min(shifted(entry["metal5"], xy)[0] for xy in placed.values()),
+             min(shifted(entry["metal5"], xy)[1] for xy in placed.values()),
+             max(shifted(entry["metal5"], xy)[2] for xy in placed.values()),
+             max(shifted(entry["metal5"], xy)[3] for xy in placed.values())]
+    drawing.rect("Metal5", sheet, "MINUS")
+    outline = list(sheet)
+
+    if not two:
+        # bridge neighbouring top plates across the gaps
+        at = {where[name]: plates[name] for name in plates}
+        for (column, level), box in at.items():
+            right = at.get((column + 1, level))
+            if right:
+                drawing.rect("TopMetal1", (box[2], box[1], right[0], box[3]), "PLUS")
+            above = at.get((column, level + 1))
+            if above:
+                drawing.rect("TopMetal1", (box[0], box[3], box[2], above[1]), "PLUS")
+    else:
+        # a bus in every gap between rows and outside them, A and B in turn, each plate stubbed to its own
+        low = min(box[1] for box in plates.values())
+        step = pitch[1]
+        plate_gap = step - (plate[3] - plate[1])
+        bus_y = [low - plate_gap // 2 + level * step for level in range(levels + 1)]
+        users = {}
+        for name, box in plates.items():
+            column, level = where[name]
+            letter = letters[name]
+            gap = level if "AB"[level % 2] == letter else level + 1
+            if "AB"[gap % 2] != letter:
+                raise CellError(f"{cell.name}: unit {name} has no bus of its letter beside its row")
+            y = bus_y[gap]
+            if gap == level:
+                drawing.rect("TopMetal1", (box[0], y, box[2], box[1]), cell.plus(letter))
+            else:
+                drawing.rect("TopMetal1", (box[0], box[3], box[2], y), cell.plus(letter))
+            users.setdefault(gap, []).append(box)
+
+        # run the buses toward their letter's joiner: A on the left, B on the right
+        left = min(box[0] for box in plates.values()) - TOP_METAL_SPACE - CAP_BUS_WIDTH
+        right = max(box[2] for box in plates.values()) + TOP_METAL_SPACE + CAP_BUS_WIDTH
+        half = CAP_BUS_WIDTH // 2
+        joined = {"A": [], "B": []}
+        for gap, boxes in sorted(users.items()):
+            letter = "AB"[gap % 2]
+            y = bus_y[gap]
+            if letter == "A":
+                x0, x1 = left, max(box[2] for box in boxes)
+            else:
+                x0, x1 = min(box[0] for box in boxes), right
+            drawing.rect("TopMetal1", (x0, y - half, x1, y + half), cell.plus(letter))
+            joined[letter].append(y)
+        for letter, ys in joined.items():
+            if len(ys) > 1:
+                x0 = left if letter == "A" else right - CAP_BUS_WIDTH
+                drawing.rect("TopMetal1", (x0, min(ys) - half, x0 + CAP_BUS_WIDTH, max(ys) + half),
+                             cell.plus(letter))
+        outline = [min(outline[0], left), min(outline[1], bus_y[0] - half),
+                   max(outline[2], right), max(outline[3], bus_y[-1] + half)]
+
+    # label each top plate's net on its first unit and MINUS on the sheet's corner
+    for letter in cell.letters:
+        name = next(name for name in placed if letters[name] == letter)
+        box = plates[name]
+        drawing.label("TopMetal1", cell.plus(letter), ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+    drawing.label("Metal5", "MINUS", (sheet[0] + CAP_LABEL_INSET, sheet[1] + CAP_LABEL_INSET))
+
+    extra = {
+        "ports": list(cell.ports),
+        "pattern": [slot for row in cell.rows for slot in row],
+        "rows": ["".join(row) for row in cell.rows],
+        "outline": [int(v) for v in outline],
+        "groups": {letter: [cell.plus(letter)] for letter in cell.letters},
+    }
+    return drawing.to_json(cell, extra)
+
+
+def build_res(cell, catalogue):
+    """rppd segments side by side in series from P to N, a dummy on B at each end, in a ptap ring."""
+    entry = load_catalogue(catalogue, cell.unit.variant, RES_KEYS)
+    body, pads, bbox = entry["body"], entry["pads"], entry["bbox"]
+    pitch = body[2] - body[0] + RES_GAP
+    names = ["D1"] + [f"R{index}" for index in range(1, cell.count + 1)] + ["D2"]
+    drawing = Drawing(cell.name)
+    placed = place_units(drawing, entry, body, (pitch, body[3] - body[1]),
+                         [(name, column, 0) for column, name in enumerate(names)])
+    ends = {name: [shifted(pad, placed[name]) for pad in pads] for name in names}
+
+    # ring around the segments
+    inner = (placed["D1"][0] + bbox[0] - RING_CLEARANCE, bbox[1] - RING_CLEARANCE,
+             placed["D2"][0] + bbox[2] + RING_CLEARANCE, bbox[3] + RING_CLEARANCE)
+    outer = ring_substrate(drawing, inner, cell.ring_net)
+
+    # join the segments in series, at the top after an odd segment and at the bottom after an even one
+    nodes = cell.nodes()
+    for index in range(1, cell.count):
+        side = 1 if index % 2 else 0
+        first, second = ends[f"R{index}"][side], ends[f"R{index + 1}"][side]
+        drawing.rect("Metal1", (first[0], first[1], second[2], first[3]), nodes[index])
+
+    # tie both heads of each dummy to the ring
+    for name in ("D1", "D2"):
+        bottom, top = ends[name]
+        drawing.rect("Metal1", (bottom[0], inner[1] - RING_WIDTH // 2, bottom[2], bottom[3]), cell.ring_net)
+        drawing.rect("Metal1", (top[0], top[1], top[2], inner[3] + RING_WIDTH // 2), cell.ring_net)
+
+    # label P on the first head, N on the last free head and B on the ring
+    last = ends[f"R{cell.count}"][1 if cell.count % 2 else 0]
+    for net, pad in (("P", ends["R1"][0]), ("N", last)):
+        drawing.label("Metal1", net, ((pad[0] + pad[2]) // 2, (pad[1] + pad[3]) // 2))
+    drawing.label("Metal1", cell.ring_net, ((inner[0] + inner[2]) // 2, inner[3] + RING_WIDTH // 2))
+
+    extra = {
+        "ports": list(cell.ports),
+        "pattern": ["D"] + ["R"] * cell.count + ["D"],
+        "rows": ["D" + "R" * cell.count + "D"],
+        "outline": [int(v) for v in outer],
+        "groups": {},
+    }
+    return drawing.to_json(cell, extra)
+
+
+def build_cell(cell, catalogue):
+    """Layout JSON of any cell of the library."""
+    from drape.passives import CapArray, ResArray
+
+    if isinstance(cell, CapArray):
+        return build_cap(cell, catalogue)
+    if isinstance(cell, ResArray):
+        return build_res(cell, catalogue)
+    return build_array(cell, catalogue)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="place and route a cell with laygo2")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
@@ -421,7 +626,7 @@ def main(argv=None):
     out = Path(args.out)
     try:
         cells = [make_cell(name, args.set) for name in names]
-        drawings = [(cell, build_array(cell, args.catalogue)) for cell in cells]
+        drawings = [(cell, build_cell(cell, args.catalogue)) for cell in cells]
     except CellError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

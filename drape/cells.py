@@ -49,6 +49,10 @@ class Unit:
         return DEVICES[self.device]
 
     @property
+    def pcell(self):
+        return self.kind.pcell
+
+    @property
     def finger_w(self):
         return self.w / self.ng
 
@@ -259,6 +263,9 @@ CELLS = {
     "mirror_p1to4": (mirror, {"device": "sg13_hv_pmos", "w": 12.0, "l": 4.0}),
     "device_array": (device_array, {}),
 }
+
+# The passive cells register themselves in CELLS from drape.passives, which imports this module.
+from drape import passives  # noqa: E402,F401
 
 
 def parse_value(generator, name, text):

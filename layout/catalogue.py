@@ -20,7 +20,8 @@ def fail(message):
     print(f"catalogue: error: {message}", file=sys.stderr)
     sys.exit(1)
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "ThickGateOx": (44, 0)}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "ThickGateOx": (44, 0),
+          "MIM": (36, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0)}
 
 
 def boxes(layout, cell, layer):
@@ -36,14 +37,49 @@ def boxes(layout, cell, layer):
     return sorted(found)
 
 
+def one_box(layout, cell, layer, variant):
+    found = [list(b) for b in sorted({tuple(b) for b in boxes(layout, cell, layer)})]
+    if len(found) != 1:
+        fail(f"{variant} drew {len(found)} {layer} shapes, expected 1")
+    return found[0]
+
+
+def describe_passive(unit, layout, cell):
+    """Outline and terminal shapes of a cap_cmim or rppd variant."""
+    bbox = cell.bbox()
+    entry = {
+        "variant": unit.variant,
+        "library": LIBRARY,
+        "pcell": unit.pcell,
+        "model": unit.device,
+        "params": unit.pcell_params(),
+        "dbu_um": layout.dbu,
+        "bbox": [bbox.left, bbox.bottom, bbox.right, bbox.top],
+    }
+    if unit.pcell == "cmim":
+        for layer in ("MIM", "Metal5", "TopMetal1"):
+            entry[layer.lower()] = one_box(layout, cell, layer, unit.variant)
+        return entry
+
+    # the rppd body and the Metal1 pad of each head, bottom first
+    body = one_box(layout, cell, "PolyRes", unit.variant)
+    pads = [list(b) for b in sorted({tuple(b) for b in boxes(layout, cell, "Metal1")}, key=lambda b: b[1])]
+    if len(pads) != 2 or not (pads[0][3] <= body[1] and pads[1][1] >= body[3]):
+        fail(f"{unit.variant} drew Metal1 pads {pads}, expected one below and one above the body {body}")
+    entry.update({"body": body, "pads": pads})
+    return entry
+
+
 def describe(unit):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     if pya.Library.library_by_name(LIBRARY) is None:
         fail(f"library {LIBRARY} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
-    cell = layout.create_cell(unit.kind.pcell, LIBRARY, unit.pcell_params())
+    cell = layout.create_cell(unit.pcell, LIBRARY, unit.pcell_params())
     if cell is None:
-        fail(f"PCell {unit.kind.pcell} was not created")
+        fail(f"PCell {unit.pcell} was not created")
+    if unit.pcell in ("cmim", "rppd"):
+        return describe_passive(unit, layout, cell)
 
     activ = [b for b in boxes(layout, cell, "Activ")]
     body = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
@@ -90,18 +126,17 @@ def requested_cells():
 
 
 def sized_cells():
-    """The transistor roles of a sizing file given as -rd sizing=FILE, each at its size."""
+    """The roles of a sizing file given as -rd sizing=FILE, each at its size."""
     path = globals().get("sizing", "")
     if not path:
         return []
-    from drape.cells import Array
     from drape.opamp import SizingError, read_sizing
 
     try:
         roles = read_sizing(os.path.join(root, path))
     except SizingError as error:
         fail(str(error))
-    return [cell for cell in roles.values() if isinstance(cell, Array)]
+    return list(roles.values())
 
 
 def main():
@@ -116,7 +151,10 @@ def main():
         path = os.path.join(out, f"{variant}.json")
         with open(path, "w") as handle:
             json.dump(entry, handle, indent=1)
-        print(f"catalogue: {variant} pitch {entry['finger_pitch']} nm, {len(entry['gates'])} gates -> {path}")
+        if "gates" in entry:
+            print(f"catalogue: {variant} pitch {entry['finger_pitch']} nm, {len(entry['gates'])} gates -> {path}")
+        else:
+            print(f"catalogue: {variant} outline {entry['bbox']} nm -> {path}")
 
 
 main()

@@ -25,6 +25,12 @@ LAYERS = {
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "prBoundary": (189, 0),
 }
 

@@ -36,6 +36,17 @@ def write_gds(case, path, moves=()):
     return path
 
 
+def write_variant(name, variant, folder):
+    """Write one variant of a case: shapes dropped, added or moved and labels dropped."""
+    case = load_case(name)
+    change = case["variants"][variant]
+    drop, add, moves = change.get("drop", []), change.get("add", []), change.get("moves", [])
+    assert not (drop and moves), "a variant either drops or moves shapes, since a drop renumbers them"
+    shapes = [shape for index, shape in enumerate(case["shapes"]) if index not in drop] + add
+    labels = [label for label in case["labels"] if label[1] not in change.get("drop_labels", [])]
+    return write_gds(dict(case, shapes=shapes, labels=labels), folder / f"{name}_{variant}.gds", moves)
+
+
 def cannot_run_input(kind, folder, whole_case):
     """A GDS that no check can read: missing, empty, junk, cut short (from a case) or without Activ."""
     path = folder / f"{kind}.gds"

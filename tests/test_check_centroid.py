@@ -9,13 +9,15 @@ import pytest
 
 from drape.cells import CELLS, make_cell
 from drape.checks import centroid
+from drape.checks.__main__ import not_applicable
 from drape.checks.gds import CheckError, Gds
-from layout_case import load_case, write_gds
+from layout_case import load_case, write_gds, write_variant
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
 PAIR = [(("G1", "D1", "S"), ("G2", "D2", "S"))]
 MIRROR = [(("IN", "IN", "S"), ("IN", "OUT", "S"))]
+CAPACITORS = [(("PLUS_A",), ("PLUS_B",))]
 
 
 def shape_at(case, layer, x, y):
@@ -40,7 +42,7 @@ def run(path, groups):
     return violations
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", [name for name in sorted(CELLS) if "centroid" not in not_applicable(name)])
 def test_built_cell_passes(name):
     # the Makefile builds build/gds before the tests, so a missing file fails here
     path = BUILT / f"{name}.gds"
@@ -158,6 +160,65 @@ def test_broken_input_cannot_run(kind, tmp_path):
     print(f"cannot run: {error.value}")
 
 
+def test_capacitors_abba_pass(tmp_path):
+    assert run(write_gds(load_case("cap_abba"), tmp_path / "cap_abba.gds"), CAPACITORS) == []
+
+
+def test_capacitors_aabb_fail(tmp_path):
+    violations = run(write_gds(load_case("cap_aabb"), tmp_path / "cap_aabb.gds"), CAPACITORS)
+    assert violations == ["group 1: centroid of PLUS_A at (5.0000, 2.0000) um and of PLUS_B at (17.0000, 2.0000) um "
+                          "differ by 12.0000 um in x, more than 0.005 um"]
+
+
+# A and B have two units each, so a unit moved by 2 d moves its capacitor's centroid by d
+CAPACITOR_SHIFTS = [(axis, device, offset) for axis in ("x", "y") for device in ("A", "B")
+                    for offset in (0.004, 0.005, 0.006)]
+
+
+@pytest.mark.parametrize("axis, device, offset", CAPACITOR_SHIFTS,
+                         ids=[f"{axis}-{device}-{offset}" for axis, device, offset in CAPACITOR_SHIFTS])
+def test_shifted_capacitor(axis, device, offset, tmp_path):
+    # move the MIM of A's left unit or of B's left unit left or down, over its own Vmim and Metal5
+    case = load_case("cap_abba")
+    x = 2.0 if device == "A" else 8.0
+    step = -2 * offset
+    index = shape_at(case, "MIM", x, 2.0)
+    move = (index, step, 0, step, 0) if axis == "x" else (index, 0, step, 0, step)
+    print(f"MIM at x {x} of {device} moved {step:+.3f} um in {axis}")
+    violations = run(write_gds(case, tmp_path / "shifted.gds", [move]), CAPACITORS)
+
+    if offset <= centroid.LIMIT:
+        assert violations == []
+    else:
+        assert len(violations) == 1
+        assert f"centroid of PLUS_{device} at" in violations[0]
+        assert f"differ by {offset:.4f} um in {axis}" in violations[0]
+
+
+@pytest.mark.parametrize("variant", list(load_case("cap_abba")["variants"]))
+def test_capacitor_variant(variant, tmp_path):
+    expected = load_case("cap_abba")["variants"][variant]
+    path = write_variant("cap_abba", variant, tmp_path)
+    if "cannot_run" in expected:
+        with pytest.raises(CheckError, match=expected["cannot_run"]):
+            run(path, CAPACITORS)
+    else:
+        assert run(path, CAPACITORS) == expected["violations"]
+
+
+@pytest.mark.parametrize("case, groups, message", [
+    ("cap_abba", PAIR, "layer Activ holds no shape"),
+    ("row_abba", CAPACITORS, "layer MIM holds no shape"),
+    ("cap_abba", [(("PLUS_A",), ("G1", "D1", "S"))], "group 1: a device is GATE/DRAIN/SOURCE or a capacitor's PLUS net"),
+    ("cap_abba", [(("PLUS_A", "MINUS"), ("PLUS_B", "MINUS"))], "group 1: a device is GATE/DRAIN/SOURCE"),
+], ids=["mos_group_on_capacitors", "capacitor_group_on_mos", "mixed_group", "two_net_devices"])
+def test_wrong_group_cannot_run(case, groups, message, tmp_path):
+    path = write_gds(load_case(case), tmp_path / f"{case}.gds")
+    with pytest.raises(CheckError, match=message) as error:
+        run(path, groups)
+    print(f"cannot run: {error.value}")
+
+
 def cli(*arguments):
     command = [sys.executable, "-m", "drape.checks", *map(str, arguments), "--check", "centroid"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
@@ -170,3 +231,14 @@ def test_command_exit_codes(tmp_path):
     assert cli(BUILT / "pair_abba.gds") == 0
     assert cli(offcentre, "--group", "IN/IN/S,IN/OUT/S") == 1
     assert cli(write_broken("garbled", tmp_path / "garbled.gds"), "--group", "G1/D1/S,G2/D2/S") == 2
+
+
+def test_command_capacitor_groups(tmp_path):
+    abba = write_gds(load_case("cap_abba"), tmp_path / "cap_abba.gds")
+    assert cli(BUILT / "cap_cmim_array_decoupling.gds") == 0
+    assert cli(abba, "--group", "PLUS_A,PLUS_B") == 0
+    assert cli(write_gds(load_case("cap_aabb"), tmp_path / "cap_aabb.gds"), "--group", "PLUS_A,PLUS_B") == 1
+    assert cli(abba, "--group", "PLUS_A/MINUS,PLUS_B/MINUS") == 2
+
+    # a single capacitor declares no group, so the centroid check cannot run on it when asked for
+    assert cli(BUILT / "cap_cmim_array.gds") == 2

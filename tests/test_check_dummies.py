@@ -9,8 +9,9 @@ import pytest
 
 from drape.cells import CELLS
 from drape.checks import dummies
+from drape.checks.__main__ import not_applicable
 from drape.checks.gds import CheckError, Gds
-from layout_case import load_case, write_gds
+from layout_case import load_case, write_gds, write_variant
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
@@ -36,7 +37,7 @@ def run(path):
     return violations
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", [name for name in sorted(CELLS) if "dummies" not in not_applicable(name)])
 def test_built_cell_passes(name):
     # the Makefile builds build/gds before the tests, so a missing file fails here
     path = BUILT / f"{name}.gds"
@@ -115,6 +116,18 @@ def test_broken_input_cannot_run(kind, tmp_path):
     print(f"{kind}: cannot run: {error.value}")
 
 
+@pytest.mark.parametrize("variant", list(load_case("rppd_row")["variants"]))
+def test_resistor_row(variant, tmp_path):
+    expected = load_case("rppd_row")["variants"][variant]
+    path = write_variant("rppd_row", variant, tmp_path)
+    if "cannot_run" in expected:
+        with pytest.raises(CheckError, match=expected["cannot_run"]) as error:
+            run(path)
+        print(f"{variant}: cannot run: {error.value}")
+    else:
+        assert run(path) == expected.get("violations", [])
+
+
 def cli(path):
     command = [sys.executable, "-m", "drape.checks", str(path), "--check", "dummies"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
@@ -125,4 +138,6 @@ def cli(path):
 def test_command_exit_codes(tmp_path):
     assert cli(BUILT / "mirror_p1to4.gds") == 0
     assert cli(moved_gate("right", "G1", tmp_path / "right.gds")) == 1
+    assert cli(BUILT / "rppd_array_bias.gds") == 0
+    assert cli(write_variant("rppd_row", "left_end_on_p", tmp_path)) == 1
     assert cli(tmp_path / "absent.gds") == 2

@@ -8,13 +8,15 @@ from pathlib import Path
 import pytest
 
 from drape.checks import latchup
+from drape.checks.__main__ import not_applicable
 from drape.checks.gds import Gds
 from layout_case import cannot_run_input, load_case, write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
 CELLS = ("pair_abba", "pair_abba_4units", "pair_cc2d", "mirror_n1to4", "mirror_p1to4", "device_array")
-PMOS_CELLS = ("pair_cc2d", "mirror_p1to4")
+# cells without N+ Activ outside NWell: the PMOS cells, and the resistors with their diffusion in the ptap ring alone
+NO_NPLUS = ("pair_cc2d", "mirror_p1to4", "rppd_array", "rppd_array_bias")
 CASES = {name: load_case(name)["variants"] for name in ("latchup_x", "latchup_y", "latchup_diagonal", "latchup_between", "latchup_two")}
 WORST = re.compile(r"worst distance ([\d.]+) um from N\+ Activ at (\(.*?\)-\(.*?\))")
 
@@ -38,7 +40,9 @@ def run_check(path, capsys):
 
 
 def built_cells():
-    return sorted(set(CELLS) | {path.stem for path in BUILT.glob("*.gds")})
+    """The cells named here and every built cell, less those that the library exempts from the check."""
+    names = set(CELLS) | {path.stem for path in BUILT.glob("*.gds")}
+    return sorted(name for name in names if "latchup" not in not_applicable(name))
 
 
 @pytest.mark.parametrize("cell", built_cells())
@@ -49,7 +53,7 @@ def test_built_cell_is_tied(cell, capsys):
     violations, report = run_check(path, capsys)
     print(f"{cell}: {violations or 'every N+ area tied'}")
     assert violations == []
-    if cell in PMOS_CELLS:
+    if cell in NO_NPLUS:
         assert "nothing to check" in report
     else:
         assert float(WORST.search(report).group(1)) <= latchup.LIMIT

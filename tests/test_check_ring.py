@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from drape.checks import ring
+from drape.checks.__main__ import not_applicable
 from drape.checks.gds import Gds
 from layout_case import cannot_run_input, load_case, write_gds
 
@@ -27,7 +28,9 @@ def variant_gds(name, variant, folder):
 
 
 def built_cells():
-    return sorted(set(CELLS) | {path.stem for path in BUILT.glob("*.gds")})
+    """The cells named here and every built cell, less those that the library exempts from the check."""
+    names = set(CELLS) | {path.stem for path in BUILT.glob("*.gds")}
+    return sorted(name for name in names if "ring" not in not_applicable(name))
 
 
 @pytest.mark.parametrize("cell", built_cells())

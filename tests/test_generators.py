@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import CELLS, CellError, device_array, make_cell, mirror, pair_cc2d
+from drape.cells import CELLS, Array, CellError, device_array, make_cell, mirror, pair_cc2d
 from drape.netlist import cell_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,7 +95,7 @@ def test_device_array_ports_and_dummy_rows():
     assert all(row[0] == row[-1] == "D" for row in cell.rows)
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(name for name in CELLS if isinstance(make_cell(name), Array)))
 def test_netlist_nets_of_every_slot(name):
     cell = make_cell(name)
     lines = [line for line in cell_lines(cell) if line.startswith("X")]

@@ -13,7 +13,7 @@ FAULTS = ROOT / "tests" / "faults"
 CATALOGUE = ROOT / "build" / "catalogue"
 
 
-def build_copy(tmp_path, patch, cell, realise):
+def build_copy(tmp_path, patch, cell, realise, settings=()):
     """Patch a copy of the generators and draw one cell from the built catalogue."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "drape", copy / "drape", ignore=shutil.ignore_patterns("__pycache__"))
@@ -28,6 +28,8 @@ def build_copy(tmp_path, patch, cell, realise):
     out = tmp_path / "layout"
     command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build", "--catalogue", str(CATALOGUE),
                "--out", str(out), cell]
+    for setting in settings:
+        command += ["--set", setting]
     built = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=300)
     assert built.returncode == 0, built.stdout + built.stderr
     done = realise(out / f"{cell}.json", out / f"{cell}.gds")
@@ -43,14 +45,21 @@ def run_checks(gds, check):
     return result
 
 
-@pytest.mark.parametrize("patch, cell, check", [
-    (None, "mirror_n1to4", "centroid"),
-    ("mirror_abbbb.patch", "mirror_n1to4", "centroid"),
-    (None, "pair_abba", "dummies"),
-    ("dummy_removed.patch", "pair_abba", "dummies"),
-], ids=["mirror_clean", "mirror_abbbb", "pair_clean", "dummy_removed"])
-def test_planted_fault(tmp_path, realise, patch, cell, check):
-    gds = build_copy(tmp_path, patch, cell, realise)
+@pytest.mark.parametrize("patch, cell, settings, check", [
+    (None, "mirror_n1to4", [], "centroid"),
+    ("mirror_abbbb.patch", "mirror_n1to4", [], "centroid"),
+    (None, "pair_abba", [], "dummies"),
+    ("dummy_removed.patch", "pair_abba", [], "dummies"),
+    (None, "cap_cmim_array_decoupling", ["count=2"], "centroid"),
+    ("cap_aabb.patch", "cap_cmim_array_decoupling", ["count=2"], "centroid"),
+    ("cap_aabb.patch", "cap_cmim_array_decoupling", [], "centroid"),
+    (None, "rppd_array", [], "dummies"),
+    ("rppd_dummy_removed.patch", "rppd_array", [], "dummies"),
+    ("rppd_dummy_removed.patch", "rppd_array_bias", [], "dummies"),
+], ids=["mirror_clean", "mirror_abbbb", "pair_clean", "dummy_removed", "caps_clean", "caps_aabb",
+        "caps_aaaa_bbbb", "rppd_clean", "rppd_dummy_removed", "rppd_bias_dummy_removed"])
+def test_planted_fault(tmp_path, realise, patch, cell, settings, check):
+    gds = build_copy(tmp_path, patch, cell, realise, settings)
     result = run_checks(gds, check)
 
     # the clean copy passes and the faulted one fails with a violation, not a crash

@@ -1,5 +1,6 @@
 """Common-centroid check of matched devices"""
 
+from drape.checks import capacitors
 from drape.checks.gds import CheckError
 from drape.checks.nets import require_labels, trace
 
@@ -10,37 +11,88 @@ def device_name(device):
     return "/".join(device)
 
 
+def kind(number, group):
+    """A group holds MOS devices (GATE, DRAIN, SOURCE) or capacitors (PLUS) alone."""
+    sizes = {len(device) for device in group}
+    if sizes == {3}:
+        return "mos"
+    if sizes == {1}:
+        return "capacitor"
+    raise CheckError(f"group {number}: a device is GATE/DRAIN/SOURCE or a capacitor's PLUS net, "
+                     f"not {', '.join(device_name(device) for device in group)}")
+
+
+def mos_pieces(number, group, traced):
+    """Each device's gate fingers, by gate net and the set of its drain and source nets."""
+    pieces, missing, counted = {}, [], set()
+    for device in group:
+        gate, drain, source = device
+        fingers = [finger for finger in traced.fingers
+                   if finger.gate == gate and len(finger.sides) == 2 and finger.diffusion == {drain, source}]
+        if not fingers:
+            missing.append(f"group {number}: device {device_name(device)} has no gate finger in the GDS")
+            print(f"group {number}: device {device_name(device)}: no finger found")
+            continue
+        counted.update(map(id, fingers))
+        pieces[device] = fingers
+
+    # show fingers on a group's gate net that no device took, such as one with an unlabelled drain
+    gates = {device[0] for device in group}
+    for finger in traced.fingers:
+        if finger.gate in gates and id(finger) not in counted:
+            print(f"group {number}: finger at ({finger.x:.3f}, {finger.y:.3f}) with {finger.nets()} is in no device")
+    return pieces, missing, "fingers"
+
+
+def capacitor_pieces(number, group, traced):
+    """Each capacitor's MIM plates, by the net of its top plate."""
+    pieces, missing = {}, []
+    for device in group:
+        plates = [plate for plate in traced.plates if plate.plus == device[0]]
+        if not plates:
+            missing.append(f"group {number}: capacitor {device[0]} reaches no MIM over Metal5 in the GDS")
+            print(f"group {number}: capacitor {device[0]}: no MIM found")
+            continue
+        pieces[device] = plates
+
+    # show plates that no capacitor of the group took
+    plus = {device[0] for device in group}
+    for plate in traced.plates:
+        if plate.plus not in plus:
+            print(f"group {number}: MIM at ({plate.x:.3f}, {plate.y:.3f}) with PLUS {plate.plus} is in no capacitor")
+    return pieces, missing, "MIM plates"
+
+
 def check(gds, groups):
     if not groups:
         raise CheckError(f"{gds.name}: no matched group is declared for this cell (give --group)")
-    traced = trace(gds)
-    require_labels(gds, traced, [net for group in groups for device in group for net in device])
+    kinds = [kind(number, group) for number, group in enumerate(groups, 1)]
+
+    # trace the MOS stack and the MIM stack only for the groups that need them
+    traced = {}
+    if "mos" in kinds:
+        traced["mos"] = trace(gds)
+    if "capacitor" in kinds:
+        traced["capacitor"] = capacitors.trace(gds)
+    for what, found in traced.items():
+        require_labels(gds, found, [net for group, of in zip(groups, kinds) if of == what
+                                    for device in group for net in device])
 
     violations = []
-    for number, group in enumerate(groups, 1):
-        # gather each device's fingers by gate net and the set of its drain and source nets
-        centres, counted = {}, set()
-        for device in group:
-            gate, drain, source = device
-            fingers = [finger for finger in traced.fingers
-                       if finger.gate == gate and len(finger.sides) == 2 and finger.diffusion == {drain, source}]
-            if not fingers:
-                violations.append(f"group {number}: device {device_name(device)} has no gate finger in the GDS")
-                print(f"group {number}: device {device_name(device)}: no finger found")
-                continue
-            counted.update(map(id, fingers))
-            area = sum(finger.area for finger in fingers)
-            x = sum(finger.area * finger.x for finger in fingers) / area
-            y = sum(finger.area * finger.y for finger in fingers) / area
-            centres[device] = (x, y)
-            print(f"group {number}: device {device_name(device)}: {len(fingers)} fingers, "
-                  f"{area:.3f} um2, centroid ({x:.4f}, {y:.4f})")
+    for number, (group, of) in enumerate(zip(groups, kinds), 1):
+        gather = mos_pieces if of == "mos" else capacitor_pieces
+        pieces, missing, what = gather(number, group, traced[of])
+        violations += missing
 
-        # show fingers on a group's gate net that no device took, such as one with an unlabelled drain
-        gates = {device[0] for device in group}
-        stray = [finger for finger in traced.fingers if finger.gate in gates and id(finger) not in counted]
-        for finger in stray:
-            print(f"group {number}: finger at ({finger.x:.3f}, {finger.y:.3f}) with {finger.nets()} is in no device")
+        # weigh each device's pieces by area
+        centres = {}
+        for device, found in pieces.items():
+            area = sum(piece.area for piece in found)
+            x = sum(piece.area * piece.x for piece in found) / area
+            y = sum(piece.area * piece.y for piece in found) / area
+            centres[device] = (x, y)
+            print(f"group {number}: device {device_name(device)}: {len(found)} {what}, "
+                  f"{area:.3f} um2, centroid ({x:.4f}, {y:.4f})")
 
         if len(centres) < 2:
             violations.append(f"group {number}: {len(centres)} of {len(group)} devices found, 2 or more are needed")

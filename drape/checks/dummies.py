@@ -1,31 +1,47 @@
 """End dummies of every row"""
 
+from drape.checks import resistors
 from drape.checks.gds import CheckError
 from drape.checks.nets import require_labels, trace
 
 RING = "B"
 
 
+def judge(gds, rows, title, kind, kinds, is_dummy, wanted):
+    """Violations of the leftmost and the rightmost item of each row that is not a dummy."""
+    violations = []
+    for number, row in enumerate(rows, 1):
+        bottom = min(item.box.bottom for item in row) * gds.dbu
+        top = max(item.box.top for item in row) * gds.dbu
+        ends = (("left", row[0]), ("right", row[-1]))
+        print(f"{title} {number} (y {bottom:.3f} to {top:.3f}): {len(row)} {kinds}, "
+              + ", ".join(f"{side} end {item.nets()}" for side, item in ends))
+        for side, item in ends:
+            if not is_dummy(item):
+                violations.append(f"{title} {number}: {side} end {kind} at ({item.x:.3f}, {item.y:.3f}) um "
+                                  f"has {item.nets()}, {wanted}")
+    return violations
+
+
 def check(gds, groups):
-    traced = trace(gds)
+    traced = trace(gds, fingers_needed=False)
+    bodies, body_rows = resistors.trace(gds, traced)
+    if not traced.fingers and not bodies:
+        raise CheckError(f"{gds.name}: no GatPoly crosses device Activ and no PolyRes body is drawn")
     require_labels(gds, traced, [RING])
     if not traced.ring:
         raise CheckError(f"{gds.name}: no tap diffusion, so the ring's net is unknown")
 
     violations = []
-    if traced.ring != {RING}:
-        violations.append(f"tap diffusion is on {' '.join(sorted(traced.ring))}, not on {RING} alone")
+    ring = traced.ring
+    if ring != {RING}:
+        violations.append(f"tap diffusion is on {' '.join(sorted(ring))}, not on {RING} alone")
 
-    # judge the leftmost and the rightmost finger of each row
-    for number, row in enumerate(traced.rows, 1):
-        bottom = min(finger.box.bottom for finger in row) * gds.dbu
-        top = max(finger.box.top for finger in row) * gds.dbu
-        ends = (("left", row[0]), ("right", row[-1]))
-        print(f"row {number} (y {bottom:.3f} to {top:.3f}): {len(row)} fingers, "
-              + ", ".join(f"{side} end {finger.nets()}" for side, finger in ends))
-        for side, finger in ends:
-            if finger.gate not in traced.ring and not finger.shorted:
-                violations.append(
-                    f"row {number}: {side} end finger at ({finger.x:.3f}, {finger.y:.3f}) um has {finger.nets()}, "
-                    f"neither a gate on the tap's net {' '.join(sorted(traced.ring))} nor a shorted device")
+    # judge the rows of gate fingers, then those of resistor bodies
+    violations += judge(gds, traced.rows, "row", "finger", "fingers",
+                        lambda finger: finger.gate in ring or finger.shorted,
+                        f"neither a gate on the tap's net {' '.join(sorted(ring))} nor a shorted device")
+    violations += judge(gds, body_rows, "resistor row", "body", "bodies",
+                        lambda body: (len(body.terminals) == 2 and set(body.terminals) <= ring) or body.shorted,
+                        f"neither both terminals on the tap's net {' '.join(sorted(ring))} nor shorted")
     return violations

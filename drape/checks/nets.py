@@ -1,4 +1,4 @@
-"""MOS fingers traced from the drawing"""
+"""Nets and MOS fingers traced from the drawing"""
 
 from dataclasses import dataclass, replace
 
@@ -37,12 +37,51 @@ class Finger:
         return f"gate {self.gate}, diffusion {'/'.join(self.sides) or 'none'}"
 
 
+class Nets:
+    """Connectivity of a set of layers, with each net named by its label or by $ and its number."""
+
+    def __init__(self, gds, regions, conductors, cuts, label_layers):
+        self.regions = regions
+        self.l2n = db.LayoutToNetlist(gds.name, gds.dbu)
+        for name in conductors + tuple(dict.fromkeys(cut for cut, _, _ in cuts)):
+            self.l2n.register(regions[name], name)
+            self.l2n.connect(regions[name])
+        for cut, upper, lower in cuts:
+            self.l2n.connect(regions[cut], regions[upper])
+            self.l2n.connect(regions[cut], regions[lower])
+        self.l2n.extract_netlist()
+
+        # name the nets from the labels on metal
+        self.labels, self.names, places = {}, {}, {}
+        for metal in label_layers:
+            for text, x, y in gds.texts(f"{metal}.text"):
+                net = self.l2n.probe_net(regions[metal], db.DPoint(x, y))
+                if net is None:
+                    raise CheckError(f"{gds.name}: label {text} at ({x:.3f}, {y:.3f}) lands on no {metal}")
+                known = self.names.setdefault(net.cluster_id, text)
+                if known != text:
+                    raise CheckError(f"{gds.name}: labels {known} and {text} at ({x:.3f}, {y:.3f}) name one net")
+                if self.labels.setdefault(text, net.cluster_id) != net.cluster_id:
+                    first = places[text]
+                    raise CheckError(f"{gds.name}: label {text} names two unconnected nets, "
+                                     f"at ({first[0]:.3f}, {first[1]:.3f}) and ({x:.3f}, {y:.3f})")
+                places.setdefault(text, (x, y))
+
+    def at(self, layer, point):
+        """Name of the net of a layer at a point in database units, or None where the layer is absent."""
+        net = self.l2n.probe_net(self.regions[layer], point)
+        if net is None:
+            return None
+        return self.names.get(net.cluster_id, f"${net.cluster_id}")
+
+
 @dataclass
 class Traced:
     fingers: list
     labels: dict
     ring: set
     rows: list
+    nets: Nets
 
 
 def centroid(polygon):
@@ -66,6 +105,22 @@ def inside(polygon):
     return db.Point(round(sum(p.x for p in points) / len(points)), round(sum(p.y for p in points) / len(points)))
 
 
+def in_rows(items):
+    """Number items with a box bottom up: items whose y extents overlap share a row, sorted by x."""
+    items = sorted(items, key=lambda item: (item.box.bottom, item.box.left))
+    rows, numbered, top = [], [], None
+    for item in items:
+        if top is None or item.box.bottom >= top:
+            rows.append([])
+            top = item.box.top
+        top = max(top, item.box.top)
+        numbered.append(replace(item, row=len(rows)))
+        rows[-1].append(numbered[-1])
+    for row in rows:
+        row.sort(key=lambda item: item.x)
+    return numbered, rows
+
+
 def layers(gds):
     """The conducting and cut layers, with diffusion split into taps, gates and source/drain."""
     found = {name: gds.region(name) for name in ("Activ", "GatPoly", "Cont", "NWell", "pSD",
@@ -84,41 +139,14 @@ def layers(gds):
     return found
 
 
-def trace(gds):
-    """Extract the nets of a Gds and every gate finger over device diffusion."""
+def trace(gds, fingers_needed=True):
+    """Extract the nets of a Gds and every gate finger over device diffusion.
+
+    With fingers_needed false, a cell without gate fingers (a resistor) is traced too."""
     regions = layers(gds)
-    if regions["gate"].is_empty():
+    if fingers_needed and regions["gate"].is_empty():
         raise CheckError(f"{gds.name}: no GatPoly crosses device Activ")
-
-    # connect the stack and extract
-    l2n = db.LayoutToNetlist(gds.name, gds.dbu)
-    for name in CONDUCTORS + ("Via2", "Via1", "Cont"):
-        l2n.register(regions[name], name)
-        l2n.connect(regions[name])
-    for cut, upper, lower in CUTS:
-        l2n.connect(regions[cut], regions[upper])
-        l2n.connect(regions[cut], regions[lower])
-    l2n.extract_netlist()
-
-    # name the nets from the labels on metal
-    labels, names, places = {}, {}, {}
-    for metal in LABEL_LAYERS:
-        for text, x, y in gds.texts(f"{metal}.text"):
-            net = l2n.probe_net(regions[metal], db.DPoint(x, y))
-            if net is None:
-                raise CheckError(f"{gds.name}: label {text} at ({x:.3f}, {y:.3f}) lands on no {metal}")
-            known = names.setdefault(net.cluster_id, text)
-            if known != text:
-                raise CheckError(f"{gds.name}: labels {known} and {text} at ({x:.3f}, {y:.3f}) name one net")
-            if labels.setdefault(text, net.cluster_id) != net.cluster_id:
-                first = places[text]
-                raise CheckError(f"{gds.name}: label {text} names two unconnected nets, "
-                                 f"at ({first[0]:.3f}, {first[1]:.3f}) and ({x:.3f}, {y:.3f})")
-            places.setdefault(text, (x, y))
-
-    def net_at(layer, point):
-        net = l2n.probe_net(regions[layer], point)
-        return names.get(net.cluster_id, f"${net.cluster_id}")
+    nets = Nets(gds, regions, CONDUCTORS, CUTS, LABEL_LAYERS)
 
     # read each finger's gate net and the diffusion on its two sides
     fingers = []
@@ -127,27 +155,15 @@ def trace(gds):
         sides = (finger.sized(2) - finger) & regions["diffusion"]
         area, x, y = centroid(polygon)
         fingers.append(Finger(
-            gate=net_at("poly", inside(polygon)),
-            sides=tuple(sorted(net_at("diffusion", inside(side)) for side in sides.each())),
+            gate=nets.at("poly", inside(polygon)),
+            sides=tuple(sorted(nets.at("diffusion", inside(side)) for side in sides.each())),
             area=area * gds.dbu ** 2, x=x * gds.dbu, y=y * gds.dbu, box=polygon.bbox()))
+    fingers, rows = in_rows(fingers)
 
-    # number the rows bottom up: fingers whose y extents overlap share a row
-    fingers.sort(key=lambda finger: (finger.box.bottom, finger.box.left))
-    rows, numbered, top = [], [], None
-    for finger in fingers:
-        if top is None or finger.box.bottom >= top:
-            rows.append([])
-            top = finger.box.top
-        top = max(top, finger.box.top)
-        numbered.append(replace(finger, row=len(rows)))
-        rows[-1].append(numbered[-1])
-    for row in rows:
-        row.sort(key=lambda finger: finger.x)
-
-    ring = {net_at("tap", inside(polygon)) for polygon in regions["tap"].each()}
+    ring = {nets.at("tap", inside(polygon)) for polygon in regions["tap"].each()}
     print(f"{gds.name}: {len(fingers)} gate fingers in {len(rows)} row{'s' * (len(rows) != 1)}, "
-          f"labels {' '.join(sorted(labels)) or 'none'}, tap on {' '.join(sorted(ring)) or 'nothing'}")
-    return Traced(numbered, labels, ring, rows)
+          f"labels {' '.join(sorted(nets.labels)) or 'none'}, tap on {' '.join(sorted(ring)) or 'nothing'}")
+    return Traced(fingers, nets.labels, ring, rows, nets)
 
 
 def require_labels(gds, traced, nets):
