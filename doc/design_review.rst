@@ -6,7 +6,7 @@ one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the findings of *Review of the
 op-amp's layout plan* that a crossing run and a fresh draw made (rows 21 and
 22), the project's own
-findings (rows P1 to P8) and the cases of *Cases from a second review of the
+findings (rows P1 to P10) and the cases of *Cases from a second review of the
 plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -61,10 +61,15 @@ that holds it, and the row stays open until that key leaves the pending list.
        pair_aabb of signoff/primitives.toml (``D A A B B D``) fails it, as
        does the mirror drawn ``D A B B B B D`` in
        tests/test_layout_faults.py; tests/test_check_centroid.py holds
-       0.004 um and 0.006 um offsets and an off-centre mirror reference. The
-       arrays are not built yet: ``release2:cell:cap_cmim_array``,
-       ``release2:cell:rppd_array``, which must add the capacitor and
-       resistor devices to the check.
+       0.004 um and 0.006 um offsets and an off-centre mirror reference.
+       Capacitors are told apart by the PLUS net that reaches their MIM
+       through Vmim and TopMetal1: cap_cmim_array_decoupling shows 0.0000 um
+       between PLUS_A and PLUS_B, the planted cap_aabb (``A A B B`` and
+       ``A A A A / B B B B``) fails it in tests/test_layout_faults.py, and
+       tests/test_check_centroid.py shifts a capacitor by 0.004 um to
+       0.006 um. No primitive declares a matched group of resistors
+       (rppd_array is one resistor in series), so the check does not yet
+       read resistor devices: ``release2:check:centroid_resistors``.
    * - 4 HD3 from the hand-over under mismatch (section 4)
      - The hd3 swing always crosses the hand-over, where the offset difference
        of the two pairs appears as a step at the output; a nominal bench sees
@@ -390,6 +395,28 @@ that holds it, and the row stays open until that key leaves the pending list.
      - hd3/schematic -75.5 dBc at ff_hot (``signoff run
        signoff/opamp.toml`` on commit c665298); the misses are printed as
        notes of the same run.
+   * - P9 The kit's smallest MIM units have a top plate below TM1.a (project's own)
+     - The SG13_dev cmim PCell draws the TopMetal1 plate of a unit of 2 um
+       or less a side 1.26 um wide, below the least TopMetal1 width of
+       1.64 um; ``signoff run`` (drc) of a 1.14 um array reported TM1.a on
+       the plates and MIM.f (least MIM area 1.3 um2) on the units.
+     - medium
+     - drape.passives refuses a unit below 1.3 um2, and drape.build refuses
+       a unit whose plate, as the catalogue step reads it from the PCell, is
+       narrower than 1.64 um. The unit pitch follows the plate, so plates
+       keep TM1.b where the PCell draws them past the MIM.
+     - tests/test_passives.py (the 1.14 um and 2 um units refused with the
+       rule in the message); signoff's drc and lvs on the sizes of its sweep
+       and on 2.5 um units (commit 12e209a).
+   * - P10 The capacitor centroid check compares PLUS nets only (project's own)
+     - Two capacitors of a group on different MINUS nets pass, and a MIM
+       plate counts in full where Metal5 lies under any point of it.
+     - low
+     - None yet: every capacitor array of the library has one Metal5 sheet
+       under all its plates, which the lvs item of each cell holds. A
+       matched pair of capacitors on two bottom plates would need both.
+     - The lvs items of cap_cmim_array and cap_cmim_array_decoupling in
+       signoff/primitives.toml.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 import tomllib
@@ -11,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from drape.cells import make_cell
+from drape.pelgrom import models_folder
 
 LIMITS = "signoff/primitives.limits.toml"
 BAND = 0.25
@@ -36,11 +36,6 @@ class Corner:
     temp: float
     res: str
     cap: str
-
-
-def models_folder(pdk_root=None):
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
 def read_text(path):

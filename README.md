@@ -12,6 +12,10 @@ drape-cells is a library of analog layout primitives on the thick-oxide devices 
 | mirror_n1to4 | sg13_hv_nmos, 1 reference and 4 output units, w = 6 um, l = 4 um, 2 fingers a unit | `D B B A B B D` | IN OUT S B |
 | mirror_p1to4 | sg13_hv_pmos, as mirror_n1to4 with w = 12 um | `D B B A B B D` | IN OUT S B |
 | device_array | sg13_hv_nmos, devices A and B on a 2 by 2 grid, w = 10 um, l = 1 um, 2 fingers a unit | `D D D D / D A B D / D B A D / D D D D` | DA GA DB GB S B |
+| cap_cmim_array | cap_cmim, 4 units of 20 um by 21 um in parallel on a 2 by 2 grid (the op-amp's Miller capacitor) | `A A / A A` | PLUS MINUS |
+| cap_cmim_array_decoupling | cap_cmim, two capacitors of 4 units of 20 um by 21 um in common centroid (the op-amp's bias_decoupling_n and startup_decoupling, which share VSS) | `A B A B / B A B A` | PLUS_A PLUS_B MINUS |
+| rppd_array | rppd, 1 segment of w = 1 um, l = 15.8 um (the op-amp's nulling resistor) | `D R D` | P N B |
+| rppd_array_bias | rppd, 4 segments of w = 1 um, l = 16.15 um in series (the op-amp's bias resistor folded) | `D R R R R D` | P N B |
 
 A pattern is read left to right and top to bottom, with rows separated by `/`. The units of a row abut, so neighbouring units share a source diffusion, and every row has a dummy (D) at both ends. A dummy beside a device has its drain and source on S and its gate on B, which holds it off without shorting S to B. A dummy in a row of dummies has every terminal on B. The schematic lists every dummy, because signoff's LVS keeps such a device.
 
@@ -23,10 +27,20 @@ NMOS cells sit in a closed ptap ring and PMOS cells in a closed ntap ring inside
 | pair_cc2d | device, w, l, ng, units_per_side | PMOS only; each row holds units_per_side units, A and B alternating and crossed between the rows |
 | mirror | device, w, l, ng, ratio, reference_units | A is the diode-connected reference (drain and gate on IN), B the outputs (drain OUT, gate IN); the row is symmetric about its middle, so the reference and output counts cannot both be odd (1:1 takes `reference_units=2`, `D B A A B D`) |
 | device_array | device, w, l, ng, rows | rows such as `AB/BA`, capital letters other than D; a full row of dummies is added above and below; device L has ports DL and GL |
+| cap_cmim_array | w, l, count, columns, capacitors | count units to each capacitor, in rows of `columns` units; one capacitor may leave its last row short; two need an even count and a full grid |
+| rppd_array | w, l, count | count segments of w by l um in series |
 
 The defaults are the units that the op-amp's sizing starts from. Its input pairs scale them for the hand-over offset step (see Op-amp): the NMOS pair 1.5 times wider and twice as long, the PMOS pair twice as wide. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
 
-cap_cmim_array (unit cap_cmim capacitors in parallel, ports PLUS MINUS) and rppd_array (unit rppd resistors in series, ports P N B) have netlist writers in drape/passives.py, which the op-amp uses; their layout generators are not written yet and are rows of signoff/pending.
+### Passive arrays
+
+cap_cmim_array places the kit's cap_cmim units on a grid over one Metal5 sheet, which joins their bottom plates as MINUS. The units stand 1.2 um apart, or farther where the kit's top plate needs it to keep the TopMetal1 space of 1.64 um (TM1.b). The top plates of one capacitor are bridged to their neighbours on TopMetal1 and labelled PLUS. Two capacitors share MINUS and are placed in common centroid, with slot (r, c) and slot (R-1-r, C-1-c) of an R by C grid holding the same capacitor, so both have the grid's centre as their centroid. Their top plates run on TopMetal1 buses in the gaps between the rows and outside them, A and B in turn, with each unit stubbed to the bus of its own capacitor beside its row. The A buses are joined on the left and the B buses on the right, so no bus crosses another. PLUS_A and PLUS_B are labelled on a top plate of each, and MINUS on the Metal5 sheet. A capacitor array holds no diffusion, because it is meant to stand over other cells on Metal5 and TopMetal1 only, so it has no ring. Note that the schematic lists the top plate first, as the kit's cap_cmim and signoff's LVS expect.
+
+rppd_array places count rppd segments side by side, 1 um apart, with a dummy segment at each end, inside a closed ptap ring on B. The segments are joined in series by Metal1 straps between their heads, at the top after the first segment and then alternately at the bottom and the top, so P is the bottom head of the first segment and N the free head of the last. Both heads of each dummy are tied to the ring. P and N are labelled on their Metal1 heads and B on the ring. The schematic lists the active segments only, because a dummy with every terminal on B is a shorted device, which signoff's LVS drops.
+
+The generators refuse a unit below the kit's least side (1.14 um for cap_cmim, 0.5 um for the width and length of rppd), off the PCells' 5 nm grid, or, for cap_cmim, below the least MIM area of 1.3 um2 (MIM.f). Below about 2.5 um a side, the kit's PCell draws the top plate of a cap_cmim 1.26 um wide, narrower than TopMetal1's least width of 1.64 um (TM1.a), so drape.build refuses such a unit with the plate's size in the message. The sizes of tests/test_passives.py, from 5 um by 7.5 um capacitors to 0.5 um by 0.5 um resistors, are built, realised and checked by the own layout checks in CI. They and 2.5 um units were also passed through signoff's drc and lvs on commit 12e209a, with a configuration for each size that is not kept.
+
+The op-amp's sizing writes its bias resistor as one segment of 64.6 um. rppd_array_bias draws the same body length in four segments of 16.15 um, which adds six heads of 35 ohm (210 ohm, 1.3 %) to its 16.7 kohm. The op-amp's role cells, which follow its sizing file, are not drawn yet.
 
 ## Set-up
 
@@ -37,7 +51,7 @@ make        # builds every layout and netlist and the sizing file, then runs sig
 make test   # builds, runs the tests and the layout checks, then signoff/primitives.toml and signoff/opamp.toml whole
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. signoff/primitives.toml passes today (`bash .ci/run` on a clean clone of commit 2d98988). signoff/opamp.toml ends open, because the op-amp is held on its schematic until its layout is drawn and several of its benches are not written yet; signoff/pending lists those rows with the parts of the plan that are not built.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. signoff/primitives.toml passes today (`bash .ci/run` on a clean clone of commit 12e209a). signoff/opamp.toml ends open, because the op-amp is held on its schematic until its layout is drawn and several of its benches are not written yet; signoff/pending lists those rows with the parts of the plan that are not built.
 
 Every make target sets PDK=ihp-sg13g2, because the machine's default PDK is another kit. CI runs `.ci/run`, which installs the two virtual environments, builds everything from source, runs `make test`, and prints signoff/pending and the time of each stage.
 
@@ -55,7 +69,7 @@ laygo2 imports numpy and matplotlib without declaring them, so its environment i
 
 | step | command | writes |
 | --- | --- | --- |
-| catalogue | `klayout -zz -r layout/catalogue.py -rd cells="CELL NAME=VALUE ...;CELL ..."` | build/catalogue/VARIANT.json: outline, diffusion strips and gates of each PCell variant that the named cells use |
+| catalogue | `klayout -zz -r layout/catalogue.py -rd cells="CELL NAME=VALUE ...;CELL ..."` | build/catalogue/VARIANT.json: outline, diffusion strips and gates of each MOS variant that the named cells use, the MIM, Metal5 and TopMetal1 boxes of each cap_cmim, and the body and Metal1 heads of each rppd |
 | place and route | `.venv-laygo2/bin/python -m drape.build CELL` | build/layout/CELL.json: devices with PCell parameters and transforms, wires, vias, labels |
 | realise | `klayout -zz -r layout/realize.py` | build/gds/CELL.gds |
 | netlist | `.venv/bin/python -m drape.netlist CELL` | build/netlist/CELL.spice, which sign-off reads |
@@ -70,7 +84,7 @@ klayout -zz -r layout/catalogue.py -rd out=build/catalogue -rd "cells=pair_abba 
 .venv-laygo2/bin/python -m drape.build --set w=30u --set l=2u pair_abba
 ```
 
-From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_array(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size, and with `-rd sizing=sizing/opamp_r2r.toml` for the unit of every transistor role of the op-amp, so each role can be drawn at its size.
+From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_cell(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size, and with `-rd sizing=sizing/opamp_r2r.toml` for the unit of every role of the op-amp, so each role can be drawn at its size.
 
 The netlists that sign-off reads are written to build/netlist/. Their committed copies in cells/ are for users of the library, and signoff's rebuilt check holds each equal to the one just written, so a generator change must come with `make cells`, which copies the new netlists into cells/.
 
@@ -86,7 +100,7 @@ Note that laygo2 stores a routed wire as its centre line with extensions on both
 
 ## Sign-off and open items
 
-signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells, asks for RC extraction and holds the committed netlists equal to the built ones. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
+signoff/primitives.toml includes the locked specification signoff/primitives.limits.toml, lists the built cells, asks for RC extraction and holds the committed netlists equal to the built ones. The passive arrays are extracted with capacitance only, because Magic's resistance extraction can fail on a cell without a MOS device; their wiring is short Metal1, Metal5 and TopMetal1 beside kilohm bodies and picofarad plates. The locked files in signoff/ are copies of the specification and are never edited. signoff/pending holds every row, cell and check that is not met or not built yet, with its reason.
 
 `make test` runs both sign-offs and prints how long each took, and after the op-amp's it prints the wall time of each bench summed over its runs (drape.bench.times, from the start and end times of the run folders in build/signoff/opamp/spec).
 
@@ -116,24 +130,25 @@ Other simulations shared the machine during all four runs (the runs of 1235de1 a
 
 ## Layout checks
 
-drape.checks reads a primitive's GDS with klayout.db and checks what the generator meant against what was drawn. `make checks` runs every check on every GDS of CELLS, and `make test` calls it, so a violation fails CI. To run them on a GDS of your own:
+drape.checks reads a primitive's GDS with klayout.db and checks what the generator meant against what was drawn. `make checks` runs every check that applies on every GDS of CELLS, and `make test` calls it, so a violation fails CI. To run them on a GDS of your own:
 
 ```
 .venv/bin/python -m drape.checks build/gds/pair_abba.gds
 .venv/bin/python -m drape.checks my_mirror.gds --check centroid --group "IN/IN/S,IN/OUT/S"
+.venv/bin/python -m drape.checks my_caps.gds --check centroid --group "PLUS_A,PLUS_B"
 ```
 
 | check | passes when |
 | --- | --- |
-| centroid | the area-weighted gate centroids of the devices of every matched group coincide within 0.005 um in x and in y. A device is the set of gate fingers with the same gate net and the same pair of diffusion nets, traced from the port labels, so a mirror's reference (IN, IN, S) is told apart from its outputs (IN, OUT, S). A declared group in which fewer than two devices are found fails |
-| dummies | the first and the last gate finger of every row belong to dummies, which have their gate on the ring's net or all terminals on one net |
+| centroid | the area-weighted centroids of the devices of every matched group coincide within 0.005 um in x and in y. A MOS device is the set of gate fingers with the same gate net and the same pair of diffusion nets, traced from the port labels, so a mirror's reference (IN, IN, S) is told apart from its outputs (IN, OUT, S). A capacitor is the set of MIM plates whose top plate reaches the same PLUS net through Vmim and TopMetal1. A declared group in which fewer than two devices are found fails |
+| dummies | the first and the last gate finger of every row belong to dummies, which have their gate on the ring's net or all terminals on one net. In a row of rppd bodies (PolyRes), the first and the last body belong to dummies, which have both heads on the ring's net or on one net |
 | ring | the tap diffusion of the ring, merged, is one polygon with one hole, every other Activ shape lies in the hole, and the Metal1 over the ring is one closed loop |
 | latchup | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (rule LU.b) |
 | spacing | wide-metal spacing: 0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, each over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um |
 
-The matched group of a library cell is the set of its devices (drape.cells, `Array.matched`), and `--group` gives one for any other GDS, each device as GATE/DRAIN/SOURCE. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
+The matched group of a library cell is the set of its devices (`matched` of the cell in drape.cells and drape.passives), and `--group` gives one for any other GDS, each MOS device as GATE/DRAIN/SOURCE and each capacitor as its PLUS net. A library cell also names the checks that do not apply to it, with the reason (`not_applicable`): a capacitor array has no diffusion, so no ring, dummies or latch-up, a single capacitor and a resistor in series have no matched group. Without `--check`, the command prints an `N/A` line for each of those and runs the rest; a check named with `--check` always runs. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
 
-Planted faults show that the checks catch what they are for. Each is a patch in tests/faults/ that is applied to a copy of the generators: the pair drawn `D A A B B D` (pair_aabb) and a tap ring with one side left out (ring_opened) are faults of signoff/primitives.toml, which must make `make checks` fail, and the mirror drawn `D A B B B B D` and the pair without its right-hand dummy are cases of tests/test_layout_faults.py.
+Planted faults show that the checks catch what they are for. Each is a patch in tests/faults/ that is applied to a copy of the generators: the pair drawn `D A A B B D` (pair_aabb) and a tap ring with one side left out (ring_opened) are faults of signoff/primitives.toml, which must make `make checks` fail, and the mirror drawn `D A B B B B D`, the pair without its right-hand dummy, the two capacitors of cap_cmim_array_decoupling drawn `A A B B` (and `A A A A / B B B B`) (cap_aabb) and rppd_array without its right-hand dummy (rppd_dummy_removed) are cases of tests/test_layout_faults.py.
 
 ## Benches
 
@@ -145,10 +160,19 @@ Each bench in benches/ is a plain ngspice deck with a title line. signoff/primit
 | mirror_n1to4_ratio, mirror_p1to4_ratio | mirror_n1to4, mirror_p1to4 | iunit_a, iout_a, error_signed_pct, error_pct | 7.5 uA into IN, OUT held at the voltage of IN by a controlled source, error_pct the magnitude of iout/(4 iunit) - 1 in percent |
 | pair_abba_hd, pair_cc2d_hd | pair_abba, pair_cc2d | gm_s, id_a, vpeak_v, swing_x, hd2_dbc, hd3_dbc, hd3_model_dbc, hd3_error_db | as the offset benches; a DC step of the input measures gm and the drain current, the control block sets the 10 kHz drive to x = gm V / (2 ID) = 0.2, and the transient runs one period to settle and five of record at 2000 steps a period; the post script reads the differential drain current |
 | pair_abba_im3 | pair_abba | hd3_single_dbc, im3_dbc, im3_over_hd3_db | one tone at 7 kHz, then tones at 7 kHz and 8 kHz of the same amplitude (x = 0.2 each), on a 1 kHz base with one base period to settle and one of record |
+| cap_cmim_array_value | cap_cmim_array | c_f | both plates at half the supply, a 1 MHz AC source on PLUS, and c_f the imaginary part of the current into MINUS over 2 pi f, so the plates' capacitance to the substrate is left out |
+| rppd_array_value | rppd_array | r_ohm | 0.1 V between P and N about half the supply, B on ground, and r_ohm the voltage over the current |
 
 The distortion benches write raw files that their post script, `.venv/bin/python -m drape.bench.distortion hd` or `im3`, reads in the run folder. It takes a whole number of periods after settling, resamples them on a uniform grid and reads the harmonics by an FFT without a window (drape.spectrum). hd3_error_db is the measured HD3 less the square-law pair's x^2/32 at the measured swing (drape.sansen, derived with sympy after Sansen, "Distortion in Elementary Transistor Circuits"). The two tones sit on bins 7 and 8 of the record, where no product up to the fifth order lands on the IM3 bins 6 and 9.
 
-Two comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails. The distortion figures are compared in tests: drape.spectrum against ngspice's `fourier` on the same transient (a weakly nonlinear source in tests/test_spectrum.py, and pair_abba_hd on the schematic in tests/test_distortion.py, within 0.5 dB), and the post script against synthetic drain currents with known harmonics.
+Comparisons hold the figures to something else than the bench itself. `make compare` (run by `make test` after signoff) reads the offset sigma of each pair from build/signoff/primitives/spec/values.csv and compares it with Pelgrom's law, sqrt(2) AVT / sqrt(W L) of one side, with AVT read from the kit's mismatch cards by drape.pelgrom. It fails when the ratio lies outside the 0.999 band of a 30-sample sigma (0.59 to 1.45), which a factor of 2 either way leaves. tests/test_mirror_ratio.py runs the mirror benches at tt on the schematic netlists, where equal units at equal drain voltage give an error of zero, and on wrong netlists of tests/cases (1:2, 1:8, IN and OUT swapped), where the hand figures are -50 %, +100 % and -93.75 %, so a wrong ratio in the bench or a swapped sign fails. The passive values are held to the kit's model cards by drape.bench.passives, which reads the capacitance per area (cap_carea of cornerCAP.lib) and per perimeter (CJSW of cmim_core), the sheet resistance (rsh_rppd of cornerRES.lib), the head resistance (rzspec) and the widening (xw, applied twice) of rppd, and the temperature coefficients of both. `make compare` reads the tt rows of both from values.csv and fails outside 25 % of the hand value, which a factor of 2 either way leaves. tests/test_passive_values.py runs both benches on the schematic netlists at all three corners, where they agree with the hand values within 1e-5, and on wrong netlists (half the units reads half, two segments read twice, P on the substrate terminal reads far off, garbled and missing netlists fail). On a clean clone of commit 12e209a (`bash .ci/run`), the rows read as follows, against the hand values of drape.bench.passives:
+
+| row | tt | ss_hot | ff_cold | by hand at tt |
+| --- | --- | --- | --- | --- |
+| cap_cmim_array_c | 2.5400 pF | 2.7930 pF | 2.2874 pF | 2.5331 pF |
+| rppd_array_r | 4129.31 ohm | 4620.27 ohm | 3692.78 ohm | 4129.29 ohm |
+
+The capacitor reads 0.27 % above its hand value at tt, because Magic's extraction adds 6.8 fF of wiring capacitance between PLUS and MINUS, where TopMetal1 lies over the Metal5 sheet outside the MIM. The resistor's wiring adds no resistance, because the passives are extracted with capacitance only. The distortion figures are compared in tests: drape.spectrum against ngspice's `fourier` on the same transient (a weakly nonlinear source in tests/test_spectrum.py, and pair_abba_hd on the schematic in tests/test_distortion.py, within 0.5 dB), and the post script against synthetic drain currents with known harmonics.
 
 ## Op-amp
 
