@@ -67,9 +67,12 @@ that holds it, and the row stays open until that key leaves the pending list.
        between PLUS_A and PLUS_B, the planted cap_aabb (``A A B B`` and
        ``A A A A / B B B B``) fails it in tests/test_layout_faults.py, and
        tests/test_check_centroid.py shifts a capacitor by 0.004 um to
-       0.006 um. No primitive declares a matched group of resistors
-       (rppd_array is one resistor in series), so the check does not yet
-       read resistor devices: ``release2:check:centroid_resistors``.
+       0.006 um. A resistor is the set of PolyRes bodies whose two heads
+       reach the same pair of nets; tests/test_check_centroid.py holds two
+       resistors drawn ``A B B A`` (passes) and ``A A B B`` (fails) and
+       shifts a body by 0.004 um to 0.006 um. No primitive declares a
+       matched group of resistors yet, because rppd_array is one resistor
+       in series.
    * - 4 HD3 from the hand-over under mismatch (section 4)
      - The hd3 swing always crosses the hand-over, where the offset difference
        of the two pairs appears as a step at the output; a nominal bench sees

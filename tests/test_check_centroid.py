@@ -18,6 +18,7 @@ BUILT = ROOT / "build" / "gds"
 PAIR = [(("G1", "D1", "S"), ("G2", "D2", "S"))]
 MIRROR = [(("IN", "IN", "S"), ("IN", "OUT", "S"))]
 CAPACITORS = [(("PLUS_A",), ("PLUS_B",))]
+RESISTORS = [(("PA", "N"), ("PB", "N"))]
 
 
 def shape_at(case, layer, x, y):
@@ -209,14 +210,60 @@ def test_capacitor_variant(variant, tmp_path):
 @pytest.mark.parametrize("case, groups, message", [
     ("cap_abba", PAIR, "layer Activ holds no shape"),
     ("row_abba", CAPACITORS, "layer MIM holds no shape"),
-    ("cap_abba", [(("PLUS_A",), ("G1", "D1", "S"))], "group 1: a device is GATE/DRAIN/SOURCE or a capacitor's PLUS net"),
-    ("cap_abba", [(("PLUS_A", "MINUS"), ("PLUS_B", "MINUS"))], "group 1: a device is GATE/DRAIN/SOURCE"),
-], ids=["mos_group_on_capacitors", "capacitor_group_on_mos", "mixed_group", "two_net_devices"])
+    ("cap_abba", [(("PLUS_A",), ("G1", "D1", "S"))], "group 1: a device is GATE/DRAIN/SOURCE, a resistor's two "
+                                                     "terminals or a capacitor's PLUS net, all of one kind"),
+    ("res_abba", [(("PA", "N"), ("PB",))], "group 1: a device is GATE/DRAIN/SOURCE"),
+    ("cap_abba", [(("PLUS_A", "MINUS"), ("PLUS_B", "MINUS"))], "layer Activ holds no shape"),
+    ("row_abba", RESISTORS, "the GDS has no label PA"),
+    ("res_abba", [(("PA", "N", "B"), ("PB", "N", "B"))], "no GatPoly crosses device Activ"),
+], ids=["mos_group_on_capacitors", "capacitor_group_on_mos", "mixed_group", "mixed_resistor_group",
+        "resistor_group_on_capacitors", "resistor_group_on_mos", "mos_group_on_resistors"])
 def test_wrong_group_cannot_run(case, groups, message, tmp_path):
     path = write_gds(load_case(case), tmp_path / f"{case}.gds")
     with pytest.raises(CheckError, match=message) as error:
         run(path, groups)
     print(f"cannot run: {error.value}")
+
+
+def test_resistors_abba_pass(tmp_path):
+    assert run(write_gds(load_case("res_abba"), tmp_path / "res_abba.gds"), RESISTORS) == []
+
+
+def test_resistors_aabb_fail(tmp_path):
+    violations = run(write_gds(load_case("res_aabb"), tmp_path / "res_aabb.gds"), RESISTORS)
+    assert violations == ["group 1: centroid of PA/N at (3.2500, 2.5000) um and of PB/N at (7.2500, 2.5000) um "
+                          "differ by 4.0000 um in x, more than 0.005 um"]
+
+
+# A and B have two bodies each, so a body moved by 2 d moves its resistor's centroid by d
+RESISTOR_SHIFTS = [(axis, device, offset) for axis in ("x", "y") for device in ("A", "B")
+                   for offset in (0.004, 0.005, 0.006)]
+
+
+@pytest.mark.parametrize("axis, device, offset", RESISTOR_SHIFTS,
+                         ids=[f"{axis}-{device}-{offset}" for axis, device, offset in RESISTOR_SHIFTS])
+def test_shifted_resistor(axis, device, offset, tmp_path):
+    # move the first body of A or of B with both its heads left or down, still over its contacts
+    case = load_case("res_abba")
+    step = -2 * offset
+    moves = [(index, step, 0, step, 0) if axis == "x" else (index, 0, step, 0, step)
+             for index in case["bodies"][f"{device}1"]]
+    print(f"body {device}1 moved {step:+.3f} um in {axis}")
+    violations = run(write_gds(case, tmp_path / "shifted.gds", moves), RESISTORS)
+
+    if offset <= centroid.LIMIT:
+        assert violations == []
+    else:
+        assert len(violations) == 1
+        assert f"centroid of P{device}/N at" in violations[0]
+        assert f"differ by {offset:.4f} um in {axis}" in violations[0]
+
+
+def test_resistor_missing(tmp_path):
+    # no body runs from PA to B, so the group holds one resistor
+    violations = run(write_gds(load_case("res_abba"), tmp_path / "res_abba.gds"), [(("PA", "B"), ("PB", "N"))])
+    assert violations == ["group 1: resistor PA/B has no body in the GDS",
+                          "group 1: 1 of 2 devices found, 2 or more are needed"]
 
 
 def cli(*arguments):
@@ -242,3 +289,9 @@ def test_command_capacitor_groups(tmp_path):
 
     # a single capacitor declares no group, so the centroid check cannot run on it when asked for
     assert cli(BUILT / "cap_cmim_array.gds") == 2
+
+
+def test_command_resistor_groups(tmp_path):
+    assert cli(write_gds(load_case("res_abba"), tmp_path / "res_abba.gds"), "--group", "PA/N,PB/N") == 0
+    assert cli(write_gds(load_case("res_aabb"), tmp_path / "res_aabb.gds"), "--group", "PB/N,PA/N") == 1
+    assert cli(BUILT / "rppd_array_bias.gds", "--group", "P/n1,N/n3") == 2

@@ -10,15 +10,16 @@ CHECKS = ("centroid", "dummies", "ring", "latchup", "spacing")
 
 
 def parse_groups(texts):
-    """Matched groups from --group, each a comma list of devices: GATE/DRAIN/SOURCE, or PLUS for a capacitor."""
+    """Matched groups from --group, each a comma list of devices: GATE/DRAIN/SOURCE, the two terminals of a
+    resistor as P/N, or PLUS for a capacitor."""
     groups = []
     for text in texts:
         group = []
         for device in text.split(","):
             nets = tuple(net.strip() for net in device.split("/"))
-            if len(nets) not in (1, 3) or not all(nets):
-                raise CheckError(f"--group {text!r}: a device is GATE/DRAIN/SOURCE or a capacitor's PLUS net, "
-                                 f"not {device!r}")
+            if len(nets) not in (1, 2, 3) or not all(nets):
+                raise CheckError(f"--group {text!r}: a device is GATE/DRAIN/SOURCE, a resistor's P/N or a "
+                                 f"capacitor's PLUS net, not {device!r}")
             group.append(nets)
         groups.append(tuple(group))
     return groups
@@ -50,7 +51,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", help="GDS files, one top cell each")
     parser.add_argument("--check", action="append", choices=CHECKS,
                         help="run only these checks, also on a cell that they do not apply to")
-    parser.add_argument("--group", action="append", default=[], metavar="G/D/S,G/D/S|PLUS_A,PLUS_B",
+    parser.add_argument("--group", action="append", default=[], metavar="G/D/S,G/D/S|P1/N,P2/N|PLUS_A,PLUS_B",
                         help="a matched group for the centroid check, in place of the library's declaration")
     args = parser.parse_args(argv)
 

@@ -1,6 +1,8 @@
 """Common-centroid check of matched devices"""
 
-from drape.checks import capacitors
+from types import SimpleNamespace
+
+from drape.checks import capacitors, resistors
 from drape.checks.gds import CheckError
 from drape.checks.nets import require_labels, trace
 
@@ -11,15 +13,16 @@ def device_name(device):
     return "/".join(device)
 
 
+KINDS = {3: "mos", 2: "resistor", 1: "capacitor"}
+
+
 def kind(number, group):
-    """A group holds MOS devices (GATE, DRAIN, SOURCE) or capacitors (PLUS) alone."""
+    """A group holds MOS devices (GATE, DRAIN, SOURCE), resistors (two terminals) or capacitors (PLUS) alone."""
     sizes = {len(device) for device in group}
-    if sizes == {3}:
-        return "mos"
-    if sizes == {1}:
-        return "capacitor"
-    raise CheckError(f"group {number}: a device is GATE/DRAIN/SOURCE or a capacitor's PLUS net, "
-                     f"not {', '.join(device_name(device) for device in group)}")
+    if len(sizes) == 1 and sizes <= set(KINDS):
+        return KINDS[sizes.pop()]
+    raise CheckError(f"group {number}: a device is GATE/DRAIN/SOURCE, a resistor's two terminals or a capacitor's "
+                     f"PLUS net, all of one kind, not {', '.join(device_name(device) for device in group)}")
 
 
 def mos_pieces(number, group, traced):
@@ -63,6 +66,27 @@ def capacitor_pieces(number, group, traced):
     return pieces, missing, "MIM plates"
 
 
+def resistor_pieces(number, group, traced):
+    """Each resistor's bodies, by the nets of their two heads."""
+    pieces, missing = {}, []
+    for device in group:
+        bodies = [body for body in traced.bodies
+                  if len(body.terminals) == 2 and sorted(body.terminals) == sorted(device)]
+        if not bodies:
+            missing.append(f"group {number}: resistor {device_name(device)} has no body in the GDS")
+            print(f"group {number}: resistor {device_name(device)}: no body found")
+            continue
+        pieces[device] = bodies
+
+    # show bodies on a group's nets that no resistor of the group took
+    nets = {net for device in group for net in device}
+    taken = {id(body) for found in pieces.values() for body in found}
+    for body in traced.bodies:
+        if nets & set(body.terminals) and id(body) not in taken:
+            print(f"group {number}: body at ({body.x:.3f}, {body.y:.3f}) with {body.nets()} is in no resistor")
+    return pieces, missing, "bodies"
+
+
 def check(gds, groups):
     if not groups:
         raise CheckError(f"{gds.name}: no matched group is declared for this cell (give --group)")
@@ -74,13 +98,16 @@ def check(gds, groups):
         traced["mos"] = trace(gds)
     if "capacitor" in kinds:
         traced["capacitor"] = capacitors.trace(gds)
+    if "resistor" in kinds:
+        stack = trace(gds, fingers_needed=False)
+        traced["resistor"] = SimpleNamespace(bodies=resistors.trace(gds, stack)[0], labels=stack.labels)
     for what, found in traced.items():
         require_labels(gds, found, [net for group, of in zip(groups, kinds) if of == what
                                     for device in group for net in device])
 
     violations = []
     for number, (group, of) in enumerate(zip(groups, kinds), 1):
-        gather = mos_pieces if of == "mos" else capacitor_pieces
+        gather = {"mos": mos_pieces, "resistor": resistor_pieces, "capacitor": capacitor_pieces}[of]
         pieces, missing, what = gather(number, group, traced[of])
         violations += missing
 

@@ -10,7 +10,7 @@ def r(value):
     return round(value, 3)
 
 
-def write(cell, comment, shapes, labels, variants=None):
+def write(cell, comment, shapes, labels, variants=None, bodies=None):
     text = '{\n "cell": "%s",\n "generated": "by tests/cases/checks/make_passive_cases.py",\n "comment": %s,\n' % (
         cell, json.dumps(comment))
     text += ' "shapes": [\n' + ",\n".join("  " + json.dumps(shape) for shape in shapes) + "\n ],\n"
@@ -18,6 +18,8 @@ def write(cell, comment, shapes, labels, variants=None):
     if variants:
         text += ',\n "variants": {\n' + ",\n".join(f"  {json.dumps(name)}: {json.dumps(variant)}"
                                                   for name, variant in variants.items()) + "\n }"
+    if bodies:
+        text += ',\n "bodies": ' + json.dumps(bodies)
     (OUT / f"{cell}.json").write_text(text + "\n}\n")
     print(f"{cell}: {len(shapes)} shapes, {len(labels)} labels, {len(variants or {})} variants")
 
@@ -49,12 +51,9 @@ def capacitors(cell, pattern, variants):
     write(cell, f"two capacitors {' '.join(pattern)} in a row, PLUS_A above and PLUS_B below", shapes, labels, edits)
 
 
-def resistors(cell):
-    # bodies of 0.5 x 5 um at a 2 um pitch, D R R D; each head has a Metal1 stub that crosses the Metal2
-    # tracks and a Via1 onto one of them
-    bottom_tracks = {"P": -1.5, "N": -2.5, "B": -3.5}
-    top_tracks = {"n1": 6.5, "B": 7.5, "N": 8.5}
-    terminals = [("B", "B"), ("P", "n1"), ("N", "n1"), ("B", "B")]
+def resistor_row(terminals, bottom_tracks, top_tracks):
+    """Bodies of 0.5 x 5 um at a 2 um pitch; each head has a Metal1 stub that crosses the Metal2 tracks
+    and a Via1 onto one of them. The tap strip below ties B to both B tracks on the left."""
     shapes, index = [], {}
 
     def box(layer, x0, y0, x1, y1):
@@ -72,18 +71,28 @@ def resistors(cell):
         box("Cont", x + 0.17, 5.27, x + 0.33, 5.43)
         box("Metal1", x + 0.1, 5.2, x + 0.4, 8.65)
         index[number, "top via"] = box("Via1", x + 0.15, top_tracks[high] - 0.1, x + 0.35, top_tracks[high] + 0.1)
-    box("SalBlock", -0.2, 0, 6.7, 5)
+    right = 2.0 * len(terminals) + 1.5
+    box("SalBlock", -0.2, 0, right - 2.8, 5)
     for y in list(bottom_tracks.values()) + list(top_tracks.values()):
-        box("Metal2", -1.5, y - 0.15, 9.5, y + 0.15)
+        box("Metal2", -1.5, y - 0.15, right, y + 0.15)
 
-    # tap strip with B jumped to both B tracks on the left and N joined across on the right
-    box("Activ", -1.5, -5.1, 9.5, -4.5)
-    box("pSD", -1.7, -5.3, 9.7, -4.3)
+    # tap strip with B jumped to both B tracks on the left
+    box("Activ", -1.5, -5.1, right, -4.5)
+    box("pSD", -1.7, -5.3, right + 0.2, -4.3)
     box("Cont", -1.08, -4.88, -0.92, -4.72)
-    box("Metal1", -1.5, -5.05, 9.5, -4.55)
-    box("Metal1", -1.15, -5.05, -0.85, 7.65)
-    box("Via1", -1.1, -3.6, -0.9, -3.4)
-    box("Via1", -1.1, 7.4, -0.9, 7.6)
+    box("Metal1", -1.5, -5.05, right, -4.55)
+    box("Metal1", -1.15, -5.05, -0.85, top_tracks["B"] + 0.15)
+    box("Via1", -1.1, bottom_tracks["B"] - 0.1, -0.9, bottom_tracks["B"] + 0.1)
+    box("Via1", -1.1, top_tracks["B"] - 0.1, -0.9, top_tracks["B"] + 0.1)
+    return shapes, index, box
+
+
+def resistors(cell):
+    # D R R D from P through n1 to N, with N joined across on the right
+    bottom_tracks = {"P": -1.5, "N": -2.5, "B": -3.5}
+    top_tracks = {"n1": 6.5, "B": 7.5, "N": 8.5}
+    terminals = [("B", "B"), ("P", "n1"), ("N", "n1"), ("B", "B")]
+    shapes, index, box = resistor_row(terminals, bottom_tracks, top_tracks)
     box("Metal1", 8.85, -2.65, 9.15, 8.65)
     box("Via1", 8.9, -2.6, 9.1, -2.4)
     box("Via1", 8.9, 8.4, 9.1, 8.6)
@@ -112,6 +121,21 @@ def resistors(cell):
     write(cell, "rppd bodies D R R D from P through n1 to N, dummies on B", shapes, labels, variants)
 
 
+def resistor_pair(cell, pattern):
+    # two resistors of parallel bodies between dummies on B, A from PA and B from PB, both to N
+    bottom_tracks = {"PA": -1.5, "PB": -2.5, "B": -3.5}
+    top_tracks = {"N": 6.5, "B": 7.5}
+    terminals = [("B", "B")] + [("P" + letter, "N") for letter in pattern] + [("B", "B")]
+    shapes, index, _ = resistor_row(terminals, bottom_tracks, top_tracks)
+    labels = [["Metal1.text", "B", 4.0, -4.8], ["Metal2.text", "PA", -1.3, -1.5],
+              ["Metal2.text", "PB", -1.3, -2.5], ["Metal2.text", "N", -1.3, 6.5]]
+    bodies = {f"{letter}{pattern[:number].count(letter) + 1}":
+              [index[number + 1, part] for part in ("body", "bottom head", "top head")]
+              for number, letter in enumerate(pattern)}
+    write(cell, f"two resistors D {' '.join(pattern)} D of parallel bodies from PA and PB to N", shapes, labels,
+          bodies=bodies)
+
+
 capacitors("cap_abba", "ABBA", {
     "plus_b_unlabelled": lambda vias, count: {"drop_labels": ["PLUS_B"], "cannot_run": "the GDS has no label PLUS_B"},
     "plus_b_open": lambda vias, count: {
@@ -126,3 +150,5 @@ capacitors("cap_abba", "ABBA", {
 })
 capacitors("cap_aabb", "AABB", {})
 resistors("rppd_row")
+resistor_pair("res_abba", "ABBA")
+resistor_pair("res_aabb", "AABB")

@@ -140,13 +140,13 @@ drape.checks reads a primitive's GDS with klayout.db and checks what the generat
 
 | check | passes when |
 | --- | --- |
-| centroid | the area-weighted centroids of the devices of every matched group coincide within 0.005 um in x and in y. A MOS device is the set of gate fingers with the same gate net and the same pair of diffusion nets, traced from the port labels, so a mirror's reference (IN, IN, S) is told apart from its outputs (IN, OUT, S). A capacitor is the set of MIM plates whose top plate reaches the same PLUS net through Vmim and TopMetal1. A declared group in which fewer than two devices are found fails |
+| centroid | the area-weighted centroids of the devices of every matched group coincide within 0.005 um in x and in y. A MOS device is the set of gate fingers with the same gate net and the same pair of diffusion nets, traced from the port labels, so a mirror's reference (IN, IN, S) is told apart from its outputs (IN, OUT, S). A capacitor is the set of MIM plates whose top plate reaches the same PLUS net through Vmim and TopMetal1, and a resistor the set of PolyRes bodies whose two heads reach the same pair of nets. A declared group in which fewer than two devices are found fails |
 | dummies | the first and the last gate finger of every row belong to dummies, which have their gate on the ring's net or all terminals on one net. In a row of rppd bodies (PolyRes), the first and the last body belong to dummies, which have both heads on the ring's net or on one net |
 | ring | the tap diffusion of the ring, merged, is one polygon with one hole, every other Activ shape lies in the hole, and the Metal1 over the ring is one closed loop |
 | latchup | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (rule LU.b) |
 | spacing | wide-metal spacing: 0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, each over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um |
 
-The matched group of a library cell is the set of its devices (`matched` of the cell in drape.cells and drape.passives), and `--group` gives one for any other GDS, each MOS device as GATE/DRAIN/SOURCE and each capacitor as its PLUS net. A library cell also names the checks that do not apply to it, with the reason (`not_applicable`): a capacitor array has no diffusion, so no ring, dummies or latch-up, a single capacitor and a resistor in series have no matched group. Without `--check`, the command prints an `N/A` line for each of those and runs the rest; a check named with `--check` always runs. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
+The matched group of a library cell is the set of its devices (`matched` of the cell in drape.cells and drape.passives), and `--group` gives one for any other GDS, each MOS device as GATE/DRAIN/SOURCE, each resistor as its two terminals (P/N) and each capacitor as its PLUS net. A library cell also names the checks that do not apply to it, with the reason (`not_applicable`): a capacitor array has no diffusion, so no ring, dummies or latch-up, a single capacitor and a resistor in series have no matched group. Without `--check`, the command prints an `N/A` line for each of those and runs the rest; a check named with `--check` always runs. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
 
 Planted faults show that the checks catch what they are for. Each is a patch in tests/faults/ that is applied to a copy of the generators: the pair drawn `D A A B B D` (pair_aabb) and a tap ring with one side left out (ring_opened) are faults of signoff/primitives.toml, which must make `make checks` fail, and the mirror drawn `D A B B B B D`, the pair without its right-hand dummy, the two capacitors of cap_cmim_array_decoupling drawn `A A B B` (and `A A A A / B B B B`) (cap_aabb) and rppd_array without its right-hand dummy (rppd_dummy_removed) are cases of tests/test_layout_faults.py.
 
