@@ -401,8 +401,10 @@ that holds it, and the row stays open until that key leaves the pending list.
    * - P9 The kit's smallest MIM units have a top plate below TM1.a (project's own)
      - The SG13_dev cmim PCell draws the TopMetal1 plate of a unit of 2 um
        or less a side 1.26 um wide, below the least TopMetal1 width of
-       1.64 um; ``signoff run`` (drc) of a 1.14 um array reported TM1.a on
-       the plates and MIM.f (least MIM area 1.3 um2) on the units.
+       1.64 um; ``signoff run --only drc,lvs`` of a 1.14 um array, from a
+       temporary configuration on the working tree before commit 12e209a,
+       reported TM1.a on the plates and MIM.f (least MIM area 1.3 um2) on
+       the units.
      - medium
      - drape.passives refuses a unit below 1.3 um2, and drape.build refuses
        a unit whose plate, as the catalogue step reads it from the PCell, is

@@ -15,6 +15,7 @@ from laygo2.object.physical import Pin, Rect
 from laygo2.object.template import NativeInstanceTemplate
 
 from drape.cells import CELLS, DUMMY, CellError, make_cell
+from drape.passives import CapArray, ResArray
 
 # drawing distances, nm
 STRAP_HEIGHT = 440
@@ -482,10 +483,9 @@ def build_cap(cell, catalogue):
     plates = {name: shifted(plate, placed[name]) for name in placed}
 
     # join the bottom plates on one Metal5 sheet
-    sheet = [min(shifted(entry["metal5"], xy)[0] for xy in placed.values()),
-             min(shifted(entry["metal5"], xy)[1] for xy in placed.values()),
-             max(shifted(entry["metal5"], xy)[2] for xy in placed.values()),
-             max(shifted(entry["metal5"], xy)[3] for xy in placed.values())]
+    bottoms = [shifted(entry["metal5"], xy) for xy in placed.values()]
+    sheet = [min(box[0] for box in bottoms), min(box[1] for box in bottoms),
+             max(box[2] for box in bottoms), max(box[3] for box in bottoms)]
     drawing.rect("Metal5", sheet, "MINUS")
     outline = list(sheet)
 
@@ -503,15 +503,13 @@ def build_cap(cell, catalogue):
         # a bus in every gap between rows and outside them, A and B in turn, each plate stubbed to its own
         low = min(box[1] for box in plates.values())
         step = pitch[1]
-        plate_gap = step - (plate[3] - plate[1])
+        plate_gap = step - plate_h
         bus_y = [low - plate_gap // 2 + level * step for level in range(levels + 1)]
         users = {}
         for name, box in plates.items():
             column, level = where[name]
             letter = letters[name]
             gap = level if "AB"[level % 2] == letter else level + 1
-            if "AB"[gap % 2] != letter:
-                raise CellError(f"{cell.name}: unit {name} has no bus of its letter beside its row")
             y = bus_y[gap]
             if gap == level:
                 drawing.rect("TopMetal1", (box[0], y, box[2], box[1]), cell.plus(letter))
@@ -605,8 +603,6 @@ def build_res(cell, catalogue):
 
 def build_cell(cell, catalogue):
     """Layout JSON of any cell of the library."""
-    from drape.passives import CapArray, ResArray
-
     if isinstance(cell, CapArray):
         return build_cap(cell, catalogue)
     if isinstance(cell, ResArray):

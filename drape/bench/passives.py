@@ -101,6 +101,14 @@ def section_parameter(path, section, name):
     return number(pick(pairs, name, f"section {section} of {path}"), f"{name} in section {section} of {path}")
 
 
+def model_card(text, name, kind, path):
+    """The name=value pairs of the one .model NAME KIND card of a model file."""
+    cards = re.findall(rf"^\s*\.model\s+{name}\s+{kind}\b(.*)$", text, re.M | re.I)
+    if len(cards) != 1:
+        raise PassiveError(f"{path}: model {name} is found {len(cards)} times, not once")
+    return assignments(cards[0])
+
+
 def read_corners(path=LIMITS):
     """The corners of a limits file, each with its temperature and passive sections."""
     try:
@@ -131,10 +139,7 @@ def capacitance(cell_name, corner, models=None):
     # read the model card and the subcircuit's length unit
     path = folder / "capacitors_mod.lib"
     text = joined(read_text(path))
-    cards = re.findall(r"^\s*\.model\s+cmim_core\s+c\b(.*)$", text, re.M | re.I)
-    if len(cards) != 1:
-        raise PassiveError(f"{path}: model cmim_core is found {len(cards)} times, not once")
-    card = assignments(cards[0])
+    card = model_card(text, "cmim_core", "c", path)
     what = f"model cmim_core in {path}"
     if pick(card, "cj", what).lower() != "cap_carea":
         raise PassiveError(f"{what}: CJ is {pick(card, 'cj', what)!r}, not cap_carea")
@@ -175,10 +180,7 @@ def resistance(cell_name, corner, models=None):
     rzspec = number(pick(pairs, "rzspec", what), f"rzspec of {what}")
 
     # read the model card, whose xw is in um
-    cards = re.findall(r"^\s*\.model\s+res_rppd\s+r3_cmc\b(.*)$", text, re.M | re.I)
-    if len(cards) != 1:
-        raise PassiveError(f"{path}: model res_rppd is found {len(cards)} times, not once")
-    card = assignments(cards[0])
+    card = model_card(text, "res_rppd", "r3_cmc", path)
     what = f"model res_rppd in {path}"
     if pick(card, "rsh", what).lower() != "rsh_rppd" or pick(card, "rc", what).lower() != "rz":
         raise PassiveError(f"{what}: rsh and rc are not rsh_rppd and rz")

@@ -1,7 +1,5 @@
 """Common-centroid check of matched devices"""
 
-from types import SimpleNamespace
-
 from drape.checks import capacitors, resistors
 from drape.checks.gds import CheckError
 from drape.checks.nets import require_labels, trace
@@ -99,8 +97,7 @@ def check(gds, groups):
     if "capacitor" in kinds:
         traced["capacitor"] = capacitors.trace(gds)
     if "resistor" in kinds:
-        stack = trace(gds, fingers_needed=False)
-        traced["resistor"] = SimpleNamespace(bodies=resistors.trace(gds, stack)[0], labels=stack.labels)
+        traced["resistor"] = resistors.trace(gds, trace(gds, fingers_needed=False))
     for what, found in traced.items():
         require_labels(gds, found, [net for group, of in zip(groups, kinds) if of == what
                                     for device in group for net in device])

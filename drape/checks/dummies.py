@@ -25,8 +25,8 @@ def judge(gds, rows, title, kind, kinds, is_dummy, wanted):
 
 def check(gds, groups):
     traced = trace(gds, fingers_needed=False)
-    bodies, body_rows = resistors.trace(gds, traced)
-    if not traced.fingers and not bodies:
+    found = resistors.trace(gds, traced)
+    if not traced.fingers and not found.bodies:
         raise CheckError(f"{gds.name}: no GatPoly crosses device Activ and no PolyRes body is drawn")
     require_labels(gds, traced, [RING])
     if not traced.ring:
@@ -41,7 +41,7 @@ def check(gds, groups):
     violations += judge(gds, traced.rows, "row", "finger", "fingers",
                         lambda finger: finger.gate in ring or finger.shorted,
                         f"neither a gate on the tap's net {' '.join(sorted(ring))} nor a shorted device")
-    violations += judge(gds, body_rows, "resistor row", "body", "bodies",
+    violations += judge(gds, found.rows, "resistor row", "body", "bodies",
                         lambda body: (len(body.terminals) == 2 and set(body.terminals) <= ring) or body.shorted,
                         f"neither both terminals on the tap's net {' '.join(sorted(ring))} nor shorted")
     return violations

@@ -27,6 +27,13 @@ class Body:
         return f"terminals {'/'.join(self.terminals) or 'none'}"
 
 
+@dataclass
+class Resistors:
+    bodies: list
+    rows: list
+    labels: dict
+
+
 def trace(gds, traced):
     """Every PolyRes body of a cell traced by nets.trace, numbered in rows like the gate fingers."""
     poly = traced.nets.regions["poly"]
@@ -48,4 +55,4 @@ def trace(gds, traced):
             area=area * gds.dbu ** 2, x=x * gds.dbu, y=y * gds.dbu, box=polygon.bbox()))
     bodies, rows = in_rows(bodies)
     print(f"{gds.name}: {len(bodies)} resistor bodies in {len(rows)} row{'s' * (len(rows) != 1)}")
-    return bodies, rows
+    return Resistors(bodies, rows, traced.labels)

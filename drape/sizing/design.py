@@ -1,10 +1,10 @@
 """Sizes of opamp_r2r from gm/ID tables and the plan's budgets"""
 
 import math
-import re
 from pathlib import Path
 
 from drape import opamp, runner
+from drape.bench import passives
 from drape.sizing import step, tables
 from drape.sizing.tables import SizingError
 
@@ -146,14 +146,9 @@ def kit_sheet_resistance(corner="typ"):
     """rsh_rppd of the kit's cornerRES.lib section res_CORNER, in ohm a square."""
     path = runner.NGSPICE / "models" / "cornerRES.lib"
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read {path}: {error.strerror}") from None
-    section = re.search(rf"^\.LIB res_{corner}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
-    value = section and re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", section.group(1))
-    if not value:
-        raise SizingError(f"{path} has no rsh_rppd in section res_{corner}")
-    return float(value.group(1))
+        return passives.section_parameter(path, f"res_{corner}", "rsh_rppd")
+    except passives.PassiveError as error:
+        raise SizingError(f"{path} has no rsh_rppd in section res_{corner}: {error}") from None
 
 
 def device_roles(tabs):
