@@ -4,9 +4,9 @@ Design review
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the findings of *Review of the
-op-amp's layout plan* that a crossing run and a fresh draw made (rows 21 and
-22), the project's own
-findings (rows P1 to P10) and the cases of *Cases from a second review of the
+op-amp's layout plan* (rows 16 and 17, and rows 21 and 22, which a crossing
+run and a fresh draw made), the project's own
+findings (rows P1 to P11) and the cases of *Cases from a second review of the
 plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -242,6 +242,44 @@ that holds it, and the row stays open until that key leaves the pending list.
        failed with "cells/pair_abba.spice: differs from
        build/netlist/pair_abba.spice". The op-amp's netlist is not built yet:
        ``release2:cell:opamp_r2r``.
+   * - 16 A tall PMOS island breaks the kit's LU.a rule (*Review of the
+       op-amp's layout plan*, section 16)
+     - A four-row array of 10 um fingers with a ring alone leaves its inner
+       rows more than 20 um from an n-well tie. device_array_tall
+       (`ABBA/BAAB` with dummy rows, 4 rows of 10 um fingers) drawn without a
+       tap row reached 23.8 um and 26.0 um in the own latch-up check, and
+       signoff's drc reported LU.a twice, from a temporary configuration on
+       the tree of commit COMMIT1.
+     - high
+     - drape.build puts tap rows into the fewest row gaps that are symmetric
+       about the array's middle, judged across the rows only, so that a cell
+       drawn with ``ring = false`` in a wide island is tied as well, and
+       refuses a finger that no tap row can reach. The own latch-up check
+       also holds LU.a, and the ring check accepts tap pieces inside the
+       ring.
+     - The drc, lvs and pex items of device_array_tall in
+       signoff/primitives.toml; ``make checks`` (latchup, ring and centroid
+       on it); tests/test_row_layout.py; the planted fault tap_row_removed in
+       tests/test_layout_faults.py; tests/test_check_latchup.py and
+       tests/test_check_ring.py. The op-amp's islands and sources_p's role
+       cell are open under ``release2:cell:opamp_r2r``.
+   * - 17 A row of devices with different sources cannot be drawn in common
+       centroid (section 17)
+     - Units of different sources cannot share a diffusion, so the bias
+       core's pair drawn as abutted units gives `D A B B B B D` and the
+       one-unit class-AB pairs `D A B D`, neither with a common centroid.
+     - high
+     - device_row puts every unit of a row with more than one source net on
+       a diffusion island of its own, all of one length, takes a pattern, and
+       with ``split = true`` draws each unit as two of half the fingers in a
+       mirrored row; a declared group whose pattern has no common centroid
+       is refused.
+     - The drc, lvs and pex items of device_row (`D B B A B B D`, NMOS) and
+       device_row_pair_p (`D A B B A D`, PMOS) in signoff/primitives.toml;
+       centroid and dummies on both in ``make checks``;
+       tests/test_generators.py; the planted fault split_unmirrored in
+       tests/test_layout_faults.py. The role cells of the op-amp are open
+       under ``release2:cell:opamp_r2r``.
    * - 21 A bench reads a false operating point (*Review of the op-amp's
        layout plan*, section 21)
      - At ss_cold on the schematic, every stepping method of ``op`` failed
@@ -422,6 +460,16 @@ that holds it, and the row stays open until that key leaves the pending list.
        matched pair of capacitors on two bottom plates would need both.
      - The lvs items of cap_cmim_array and cap_cmim_array_decoupling in
        signoff/primitives.toml.
+   * - P11 The ring check's inner tap pieces (project's own)
+     - A tap piece inside the ring passes the ring check whether or not it
+       is tied to the ring, and a ring whose sides differ in width is
+       flagged, since a piece poking out through the ring is found by growing
+       the hole by the ring's narrowest side.
+     - low
+     - None yet: every tap row of the library is tied to the ring by its
+       own Metal1 strip, and every ring is 0.7 um wide all round.
+     - tests/test_check_ring.py (an inner strip inside, poking out, and a
+       second ring).
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a

@@ -16,6 +16,7 @@ from laygo2.object.template import NativeInstanceTemplate
 
 from drape.cells import CELLS, DUMMY, CellError, make_cell
 from drape.passives import CapArray, ResArray
+from drape.taps import LATCHUP_REACH, farthest_from_ties, stack_rows, tap_choices
 
 # drawing distances, nm
 STRAP_HEIGHT = 440
@@ -39,9 +40,14 @@ ROW_GAP = 1000
 COLUMN_WIDTH = 400
 COLUMN_PITCH = 1000
 LABEL_OFFSET = 2000
+ISLAND_GAP = 600  # Activ space between units of different sources
+TAP_CLEARANCE = 1000
+TAP_OXIDE_MARGIN = 300  # TGO.a over the tap row's Activ
+ISLAND_SPACE = 3000  # frame of a cell to the island's ring
+ISLAND_STRAP = 1000
 
 
-MOS_KEYS = ("library", "pcell", "params", "activ", "gates", "strips", "finger_pitch", "bbox")
+MOS_KEYS = ("library", "pcell", "params", "activ", "gates", "strips", "finger_pitch", "bbox", "implant")
 CAP_KEYS = ("library", "pcell", "params", "bbox", "mim", "metal5", "topmetal1")
 RES_KEYS = ("library", "pcell", "params", "bbox", "body", "pads")
 
@@ -197,11 +203,45 @@ def ring_nwell(drawing, inner, net):
 RINGS = {"substrate": ring_substrate, "nwell": ring_nwell}
 
 
+def frame(drawing, inner, net, nwell):
+    """The Metal1 of a ring without its diffusion, on the ring's net, and the n-well of a PMOS cell."""
+    x0, y0, x1, y1 = inner
+    w = RING_WIDTH
+    inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
+    for side in ((x0 - w + inset, y0 - w + inset, x1 + w - inset, y0 - inset),
+                 (x0 - w + inset, y1 + inset, x1 + w - inset, y1 + w - inset),
+                 (x0 - w + inset, y0 - w + inset, x0 - inset, y1 + w - inset),
+                 (x1 + inset, y0 - w + inset, x1 + w - inset, y1 + w - inset)):
+        drawing.rect("Metal1", side, net)
+    outer = (x0 - w, y0 - w, x1 + w, y1 + w)
+    if nwell:
+        margin = NWELL_ENCLOSURE
+        drawing.rect("NWell", (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin))
+    return outer
+
+
+def island_ring(drawing, outline, kind, net):
+    """A ring of the given kind around a cell's frame, tied to the frame by a Metal1 strap on each side."""
+    x0, y0, x1, y1 = outline
+    inner = (x0 - ISLAND_SPACE, y0 - ISLAND_SPACE, x1 + ISLAND_SPACE, y1 + ISLAND_SPACE)
+    outer = RINGS[kind](drawing, inner, net)
+    inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
+    half = ISLAND_STRAP // 2
+    middle_x, middle_y = (x0 + x1) // 2, (y0 + y1) // 2
+    drawing.rect("Metal1", (middle_x - half, inner[1] - inset, middle_x + half, y0 + inset), net)
+    drawing.rect("Metal1", (middle_x - half, y1 - inset, middle_x + half, inner[3] + inset), net)
+    drawing.rect("Metal1", (inner[0] - inset, middle_y - half, x0 + inset, middle_y + half), net)
+    drawing.rect("Metal1", (x1 - inset, middle_y - half, inner[2] + inset, middle_y + half), net)
+    return outer
+
+
 def row_tracks(cell, row):
     """Metal2 nets over the diffusion and above the gate strap of one row, bottom first."""
     diffusion, gates = [], []
     for slot in row:
         drain, gate, source = cell.nets(slot, row)
+        if slot == DUMMY and cell.unit_islands:
+            continue
         for net in (source, drain):
             if net not in diffusion:
                 diffusion.append(net)
@@ -211,7 +251,7 @@ def row_tracks(cell, row):
 
 
 def build_array(cell, catalogue):
-    """Rows of abutted units with Metal2 tracks, joined across rows on Metal3, inside a closed ring."""
+    """Rows of units with Metal2 tracks, joined across rows on Metal3, inside a closed ring."""
     entry = load_catalogue(catalogue, cell.unit.variant)
     template = unit_template(entry)
     pitch = entry["finger_pitch"]
@@ -222,50 +262,76 @@ def build_array(cell, catalogue):
     bbox = entry["bbox"]
     strip_center = (strips[0][0] + strips[0][2]) // 2
     height = activ[3] - activ[1]
-    slots = max(len(row) for row in cell.rows)
-    last_column = slots * ng
+    islands = cell.unit_islands
 
-    # stack the rows bottom first, each with its tracks, gate strap and gate tracks
+    # abutted units share a diffusion; units of different sources stand apart, one island each
+    step = activ[2] - activ[0] + ISLAND_GAP if islands else ng * pitch
+    columns = {}
+    for slot_index in range(max(len(row) for row in cell.rows)):
+        for finger in range(ng + 1):
+            columns[slot_index, finger] = slot_index * step + strip_center + finger * pitch
+    xs = sorted(set(columns.values()))
+    column = {key: xs.index(x) for key, x in columns.items()}
+    last_column = len(xs) - 1
+
+    # lay out each row's tracks, gate strap and gate tracks, bottom first
     strap_y0 = gates[0][3]
     strap_y1 = strap_y0 + STRAP_HEIGHT
     contact_y0 = strap_y0 + (STRAP_HEIGHT - CONTACT) // 2
     bar_y0 = contact_y0 - GATE_BAR_ENCLOSURE
     bar_y1 = contact_y0 + CONTACT + GATE_BAR_ENCLOSURE
     layouts = []
-    previous_top = -ROW_GAP
     for row in reversed(cell.rows):
         diffusion, gate_nets = row_tracks(cell, row)
-        band = height // len(diffusion) // 20 * 20
-        width = min(TRACK_WIDTH_SD, band - TRACK_SPACE_SD)
+        offsets = []
+        if diffusion:
+            band = height // len(diffusion) // 20 * 20
+            width = min(TRACK_WIDTH_SD, band - TRACK_SPACE_SD)
 
-        # source and drain tracks over the diffusion, or below the row where the finger is too narrow
-        if width >= TRACK_WIDTH_MIN:
-            offsets = [("sd", net, activ[1] + band * index + band // 2, width) for index, net in enumerate(diffusion)]
-        else:
-            offsets = [("sd", net, activ[1] - TRACK_DROP - TRACK_WIDTH_G // 2 - index * (TRACK_WIDTH_G + TRACK_SPACE_G),
-                        TRACK_WIDTH_G) for index, net in enumerate(diffusion)]
-            offsets.reverse()
-            offsets.append(("strip", None, (activ[1] + activ[3]) // 2, STUB_WIDTH))
+            # source and drain tracks over the diffusion, or below the row where the finger is too narrow
+            if width >= TRACK_WIDTH_MIN:
+                offsets = [("sd", net, activ[1] + band * index + band // 2, width) for index, net in enumerate(diffusion)]
+            else:
+                offsets = [("sd", net, activ[1] - TRACK_DROP - TRACK_WIDTH_G // 2 - index * (TRACK_WIDTH_G + TRACK_SPACE_G),
+                            TRACK_WIDTH_G) for index, net in enumerate(diffusion)]
+                offsets.reverse()
+                offsets.append(("strip", None, (activ[1] + activ[3]) // 2, STUB_WIDTH))
         offsets.append(("bar", None, (bar_y0 + bar_y1) // 2, bar_y1 - bar_y0))
         y = bar_y1 + TRACK_SPACE_G + TRACK_WIDTH_G // 2
         for net in gate_nets:
             offsets.append(("gate", net, y, TRACK_WIDTH_G))
             y += TRACK_WIDTH_G + TRACK_SPACE_G
-
-        # stack the row above the previous one
         below = max(-bbox[1], -(offsets[0][2] - offsets[0][3] // 2))
-        origin = previous_top + ROW_GAP + below
-        tracks = [(kind, net, origin + y, w) for kind, net, y, w in offsets]
-        top = tracks[-1][2] + tracks[-1][3] // 2
-        layouts.append({"row": row, "origin": origin, "tracks": tracks, "top": top, "bottom": origin - below})
-        previous_top = top
-    layouts.reverse()
-    extent = previous_top + ROW_GAP
+        above = offsets[-1][2] + offsets[-1][3] // 2
+        layouts.append({"row": row, "offsets": offsets, "below": below, "above": above})
 
-    # place the units on the finger pitch, so neighbours share a diffusion
+    # put tap rows into the fewest symmetric gaps that keep every Activ within reach of a tie
+    extents = [(item["below"], item["above"]) for item in layouts]
+    for taps in tap_choices(len(layouts)):
+        origins, tap_spans = stack_rows(extents, taps, ROW_GAP, TAP_CLEARANCE, RING_WIDTH)
+        ring_low = origins[0] - layouts[0]["below"] - RING_CLEARANCE
+        ring_high = max(origins[-1] + layouts[-1]["above"],
+                        origins[-1] + strap_y1 + THICK_OXIDE_MARGIN) + RING_CLEARANCE
+        ties = [(ring_low - RING_WIDTH, ring_low)] + tap_spans + [(ring_high, ring_high + RING_WIDTH)]
+        reach = max(farthest_from_ties((origin + activ[1], origin + activ[3]), ties) for origin in origins)
+        if reach <= LATCHUP_REACH:
+            break
+    else:
+        raise CellError(f"{cell.name}: a finger of {cell.unit.finger_w:g} um leaves its diffusion "
+                        f"{reach / 1000:.1f} um from the nearest tap, over the {LATCHUP_REACH / 1000:g} um of "
+                        f"LU.a and LU.b; use narrower fingers")
+    for item, origin in zip(layouts, origins):
+        item["origin"] = origin
+        item["tracks"] = [(kind, net, origin + y, w) for kind, net, y, w in item["offsets"]]
+        item["top"] = origin + item["above"]
+        item["bottom"] = origin - item["below"]
+    layouts.reverse()
+    extent = layouts[0]["top"] + ROW_GAP
+
+    # place the units, abutted or one island each
     placement = PlacementGrid(
-        name="fingers",
-        vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[0]),
+        name="units",
+        vgrid=OneDimGrid(name="x", scope=[0, step], elements=[0]),
         hgrid=OneDimGrid(name="y", scope=[0, extent], elements=sorted(item["origin"] for item in layouts)),
     )
     drawing = Drawing(cell.name)
@@ -277,7 +343,7 @@ def build_array(cell, catalogue):
             counts[slot] = counts.get(slot, 0) + 1
             inst = template.generate(name=f"{slot}{counts[slot]}",
                                      params={"pcell": entry["params"], "variant": entry["variant"]})
-            drawing.design.place(inst=inst, grid=placement, mn=[slot_index * ng, level])
+            drawing.design.place(inst=inst, grid=placement, mn=[slot_index, level])
             item["units"].append((slot, inst))
 
     # one routing grid holds the tracks of every row
@@ -286,17 +352,17 @@ def build_array(cell, catalogue):
     via = via_template("via1")
     routing = RoutingGrid(
         name="m1m2",
-        vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[strip_center]),
+        vgrid=OneDimGrid(name="x", scope=[0, xs[-1] + pitch], elements=xs),
         hgrid=OneDimGrid(name="y", scope=[0, extent], elements=heights),
-        vwidth=CM([STUB_WIDTH]),
+        vwidth=CM([STUB_WIDTH] * len(xs)),
         hwidth=CM(widths),
-        vextension=CM([0]),
+        vextension=CM([0] * len(xs)),
         hextension=CM([strip_center] * len(heights)),
-        vlayer=CM([["Metal1", "drawing"]], dtype=object),
+        vlayer=CM([["Metal1", "drawing"]] * len(xs), dtype=object),
         hlayer=CM([["Metal2", "drawing"]] * len(heights), dtype=object),
-        pin_vlayer=CM([["Metal1", "pin"]], dtype=object),
+        pin_vlayer=CM([["Metal1", "pin"]] * len(xs), dtype=object),
         pin_hlayer=CM([["Metal2", "pin"]] * len(heights), dtype=object),
-        viamap=CMA(elements=[[via] * len(heights)], dtype=object),
+        viamap=CMA(elements=[[via] * len(heights)] * len(xs), dtype=object),
         primary_grid="horizontal",
     )
     for item in layouts:
@@ -337,20 +403,26 @@ def build_array(cell, catalogue):
                 for x in (ring_left, ring_right):
                     drawing.fill("via1", (x - tie, y - width // 2, x + tie, y + width // 2), net)
 
-        # connect the diffusion strips to their tracks
+        # connect the diffusion strips to their tracks, or a dummy's island to its own gate bar
+        y_origin = item["origin"]
         for slot_index, (slot, inst) in enumerate(units):
             drain, gate, source = cell.nets(slot, row)
+            x_origin = int(inst.xy[0])
             for finger in range(ng + 1):
-                if slot_index > 0 and finger == 0:
+                if slot_index > 0 and finger == 0 and not islands:
                     continue
                 net = source if finger % 2 == 0 else drain
-                column = slot_index * ng + finger
+                place = column[slot_index, finger]
+                if slot == DUMMY and islands:
+                    strip = strips[finger]
+                    drawing.rect("Metal1", (x_origin + strip[0], y_origin + strip[3],
+                                            x_origin + strip[2], y_origin + bar_y0 + GATE_BAR_ENCLOSURE), net)
+                    continue
                 if ("strip", None) in index:
-                    drawing.design.route(grid=routing, mn=[[column, index["strip", None]], [column, index["sd", net]]])
-                add_via(column, index["sd", net], STRIP_VIA_WIDTH // 2, net)
+                    drawing.design.route(grid=routing, mn=[[place, index["strip", None]], [place, index["sd", net]]])
+                add_via(place, index["sd", net], STRIP_VIA_WIDTH // 2, net)
 
         # strap and contact the gates of every unit
-        y_origin = item["origin"]
         spans = {}
         middle = ng // 2
         for slot_index, (slot, inst) in enumerate(units):
@@ -363,6 +435,9 @@ def build_array(cell, catalogue):
             bar = [x0 + GATE_BAR_ENCLOSURE, y_origin + bar_y0, x1 - GATE_BAR_ENCLOSURE, y_origin + bar_y1]
             if slot == DUMMY:
                 # hold a dummy off by running its gate bar into the ring beside it
+                if islands:
+                    bar[0] = min(bar[0], x_origin + strips[0][0])
+                    bar[2] = max(bar[2], x_origin + strips[-1][2])
                 if slot_index == 0 or not active:
                     bar[0] = ring_left - tie
                 if slot_index == len(units) - 1 or not active:
@@ -371,20 +446,44 @@ def build_array(cell, catalogue):
                     raise CellError(f"{cell.name}: a dummy inside a row of devices has no way to the ring")
             drawing.rect("Metal1", bar, gate)
             if slot != DUMMY:
-                column = slot_index * ng + middle
-                drawing.design.route(grid=routing, mn=[[column, index["bar", None]], [column, index["gate", gate]]])
-                add_via(column, index["gate", gate], STUB_WIDTH // 2, gate)
-                spans.setdefault(gate, []).append(column)
-        for net, columns in spans.items():
-            if len(columns) > 1:
+                place = column[slot_index, middle]
+                drawing.design.route(grid=routing, mn=[[place, index["bar", None]], [place, index["gate", gate]]])
+                add_via(place, index["gate", gate], STUB_WIDTH // 2, gate)
+                spans.setdefault(gate, []).append(place)
+        for net, places in spans.items():
+            if len(places) > 1:
                 track = index["gate", net]
-                drawing.design.route(grid=routing, mn=[[min(columns), track], [max(columns), track]])
+                drawing.design.route(grid=routing, mn=[[min(places), track], [max(places), track]])
 
-    # cover devices and straps with thick gate oxide
+    # join the implants of units on islands, whose gaps would be narrower than pSD.b
+    if islands:
+        for item in layouts:
+            for box in entry["implant"]:
+                first, last = int(item["units"][0][1].xy[0]), int(item["units"][-1][1].xy[0])
+                drawing.rect("pSD", (first + box[0], item["origin"] + box[1], last + box[2], item["origin"] + box[3]))
+
+    # cover devices, straps and tap rows with thick gate oxide
     drawing.rect("ThickGateOx", oxide)
 
-    # close the ring around everything
-    outer = RINGS[cell.ring](drawing, inner, cell.ring_net)
+    # draw the tap rows inside the oxide, tied to the ring on Metal1
+    implant = "pSD" if cell.ring == "substrate" else None
+    inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
+    for low, high in tap_spans:
+        tap = (oxide[0] + TAP_OXIDE_MARGIN, low, oxide[2] - TAP_OXIDE_MARGIN, high)
+        drawing.rect("Activ", tap, cell.ring_net)
+        if implant:
+            drawing.rect(implant, (tap[0] - RING_IMPLANT_MARGIN, low - RING_IMPLANT_MARGIN,
+                                   tap[2] + RING_IMPLANT_MARGIN, high + RING_IMPLANT_MARGIN))
+        drawing.fill("cont", tap, cell.ring_net)
+        drawing.rect("Metal1", (ring_left, low + inset, ring_right, high - inset), cell.ring_net)
+
+    # close the ring around everything, or draw its Metal1 alone as the frame that the block's ring ties
+    if cell.with_ring:
+        outer = RINGS[cell.ring](drawing, inner, cell.ring_net)
+    else:
+        outer = frame(drawing, inner, cell.ring_net, cell.ring == "nwell")
+        if cell.in_island:
+            outer = island_ring(drawing, outer, cell.ring, cell.ring_net)
 
     # join the tracks of a net that has more than one, on Metal3 columns near the middle
     x_middle = (inner[0] + inner[2]) // 2
@@ -414,13 +513,14 @@ def build_array(cell, catalogue):
         else:
             raise CellError(f"{cell.name}: port {net} has no track")
 
-    groups = {letter: [gate, drain] for letter, drain, gate in cell.devices}
+    groups = {letter: [gate, drain, cell.source_of(letter)] for letter, drain, gate in cell.devices}
     extra = {
         "ports": list(cell.ports),
         "pattern": list(cell.pattern),
         "rows": ["".join(row) for row in cell.rows],
         "outline": [int(v) for v in outer],
         "groups": groups,
+        "tap_rows": len(tap_spans),
     }
     return drawing.to_json(cell, extra)
 
@@ -567,10 +667,13 @@ def build_res(cell, catalogue):
                          [(name, column, 0) for column, name in enumerate(names)])
     ends = {name: [shifted(pad, placed[name]) for pad in pads] for name in names}
 
-    # ring around the segments
+    # ring around the segments, or its Metal1 alone
     inner = (placed["D1"][0] + bbox[0] - RING_CLEARANCE, bbox[1] - RING_CLEARANCE,
              placed["D2"][0] + bbox[2] + RING_CLEARANCE, bbox[3] + RING_CLEARANCE)
-    outer = ring_substrate(drawing, inner, cell.ring_net)
+    if cell.with_ring:
+        outer = ring_substrate(drawing, inner, cell.ring_net)
+    else:
+        outer = frame(drawing, inner, cell.ring_net, False)
 
     # join the segments in series, at the top after an odd segment and at the bottom after an even one
     nodes = cell.nodes()

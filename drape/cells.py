@@ -3,6 +3,7 @@
 import inspect
 import math
 from dataclasses import dataclass, replace
+from fractions import Fraction
 
 KIT = "ihp-sg13g2"
 
@@ -111,6 +112,10 @@ class Array:
     ports: tuple
     source: str = "S"
     ring_net: str = "B"
+    sources: tuple = ()
+    declared: bool = True
+    with_ring: bool = True
+    in_island: bool = False
 
     @property
     def pattern(self):
@@ -124,20 +129,47 @@ class Array:
     def ring(self):
         return "substrate" if self.unit.kind.polarity == "n" else "nwell"
 
+    def source_of(self, letter):
+        return dict(self.sources).get(letter, self.source)
+
+    @property
+    def unit_islands(self):
+        """True when the devices have more than one source net, so every unit stands on an island of its own."""
+        return len({self.source_of(letter) for letter, _, _ in self.devices}) > 1
+
     @property
     def matched(self):
         """The devices that must share a centroid, each as its gate, drain and source nets."""
-        return tuple((gate, drain, self.source) for _, drain, gate in self.devices)
+        if not self.declared or len(self.devices) < 2:
+            return ()
+        return tuple((gate, drain, self.source_of(letter)) for letter, drain, gate in self.devices)
+
+    @property
+    def not_applicable(self):
+        reasons = {}
+        if not self.matched:
+            reasons["centroid"] = "no matched group is declared"
+        if not self.with_ring and not self.in_island:
+            reasons["ring"] = "drawn without its ring, for use inside the ring of a block"
+            reasons["latchup"] = "drawn without its ring, so the block's ring and tap rows tie it"
+            reasons["dummies"] = "the dummies are told by the ring's net, and the cell is drawn without its ring"
+        return reasons
 
     def nets(self, slot, row):
         """Drain, gate and source of a slot in the given row."""
         if slot != DUMMY:
             drain, gate = dict((letter, (d, g)) for letter, d, g in self.devices)[slot]
-            return drain, gate, self.source
-        # a dummy beside a device shares its source diffusion; one in a row of dummies is on the ring
-        if any(other != DUMMY for other in row):
-            return self.source, self.ring_net, self.source
+            return drain, gate, self.source_of(slot)
+        # a dummy beside a device shares its source diffusion; one on an island or in a row of dummies is on the ring
+        if any(other != DUMMY for other in row) and not self.unit_islands:
+            return self.source_of(self.devices[0][0]), self.ring_net, self.source_of(self.devices[0][0])
         return self.ring_net, self.ring_net, self.ring_net
+
+
+def flag(name, value):
+    if not isinstance(value, bool):
+        raise CellError(f"{name} = {value!r} is not true or false")
+    return value
 
 
 def whole_number(name, value, least, even=False):
@@ -173,10 +205,11 @@ def abba_pattern(units_per_side):
     return tuple([DUMMY] + body + [DUMMY])
 
 
-def pair_abba(device="sg13_hv_nmos", w=60.0, l=1.8, ng=8, units_per_side=2, kit=KIT):
+def pair_abba(device="sg13_hv_nmos", w=60.0, l=1.8, ng=8, units_per_side=2, ring=True, kit=KIT):
     """Common-centroid NMOS pair `D A B B A D`; the default is the op-amp's input pair."""
     unit = unit_of_polarity("pair_abba", device, w, l, ng, "n", kit)
-    return Array("pair_abba", unit, (abba_pattern(units_per_side),), PAIR_DEVICES, PAIR_PORTS)
+    return Array("pair_abba", unit, (abba_pattern(units_per_side),), PAIR_DEVICES, PAIR_PORTS,
+                 with_ring=flag("ring", ring))
 
 
 def cc2d_rows(units_per_side):
@@ -190,10 +223,11 @@ def cc2d_rows(units_per_side):
     return ((DUMMY,) + top + (DUMMY,), (DUMMY,) + top[::-1] + (DUMMY,))
 
 
-def pair_cc2d(device="sg13_hv_pmos", w=60.0, l=1.8, ng=8, units_per_side=2, kit=KIT):
+def pair_cc2d(device="sg13_hv_pmos", w=60.0, l=1.8, ng=8, units_per_side=2, ring=True, kit=KIT):
     """Cross-coupled PMOS pair in two rows, `D A B D / D B A D`, in an n-well ring (B)."""
     unit = unit_of_polarity("pair_cc2d", device, w, l, ng, "p", kit)
-    return Array("pair_cc2d", unit, cc2d_rows(units_per_side), PAIR_DEVICES, PAIR_PORTS)
+    return Array("pair_cc2d", unit, cc2d_rows(units_per_side), PAIR_DEVICES, PAIR_PORTS,
+                 with_ring=flag("ring", ring))
 
 
 def palindrome(counts):
@@ -217,7 +251,7 @@ def palindrome(counts):
     return tuple(half) + tuple(middle) + tuple(reversed(half))
 
 
-def mirror(device="sg13_hv_nmos", w=4.0, l=4.0, ng=2, ratio=4, reference_units=1, kit=KIT):
+def mirror(device="sg13_hv_nmos", w=4.0, l=4.0, ng=2, ratio=4, reference_units=1, ring=True, kit=KIT):
     """Interdigitated current mirror: A is the diode-connected reference, B the output."""
     polarity = DEVICES[device].polarity if device in DEVICES else "n"
     name = f"mirror_{polarity}"
@@ -232,10 +266,11 @@ def mirror(device="sg13_hv_nmos", w=4.0, l=4.0, ng=2, ratio=4, reference_units=1
             f"units, which no common-centroid row holds; use an even count of reference units"
         )
     devices = (("A", "IN", "IN"), ("B", "OUT", "IN"))
-    return Array(name, unit, ((DUMMY,) + body + (DUMMY,),), devices, ("IN", "OUT", "S", "B"))
+    return Array(name, unit, ((DUMMY,) + body + (DUMMY,),), devices, ("IN", "OUT", "S", "B"),
+                 with_ring=flag("ring", ring))
 
 
-def device_array(device="sg13_hv_nmos", w=10.0, l=1.0, ng=2, rows="AB/BA", kit=KIT):
+def device_array(device="sg13_hv_nmos", w=10.0, l=1.0, ng=2, rows="AB/BA", ring=True, kit=KIT):
     """Devices on a grid of units, with a dummy row above and below and a dummy at each row end."""
     polarity = DEVICES[device].polarity if device in DEVICES else "n"
     unit = unit_of_polarity("device_array", device, w, l, ng, polarity, kit)
@@ -251,7 +286,97 @@ def device_array(device="sg13_hv_nmos", w=10.0, l=1.0, ng=2, rows="AB/BA", kit=K
     grid = (full,) + tuple((DUMMY,) + row + (DUMMY,) for row in inner) + (full,)
     devices = tuple((letter, f"D{letter}", f"G{letter}") for letter in letters)
     ports = tuple(net for letter in letters for net in (f"D{letter}", f"G{letter}")) + ("S", "B")
-    return Array("device_array", unit, grid, devices, ports)
+    return Array("device_array", unit, grid, devices, ports, with_ring=flag("ring", ring))
+
+
+def row_letters(pattern):
+    """The device letters of one row, spaces ignored."""
+    if not isinstance(pattern, str):
+        raise CellError(f"pattern {pattern!r} is not a string of device letters")
+    body = tuple(pattern.replace(" ", ""))
+    bad = sorted({slot for slot in body if not ("A" <= slot <= "Z") or slot == DUMMY})
+    if not body or bad:
+        raise CellError(f"pattern = {pattern!r}: give one row of capital letters other than {DUMMY}, "
+                        f"one a unit; the dummies at both ends are added")
+    return body
+
+
+def parse_nets(text, letters, ring_net):
+    """Drain, gate and source of every device from 'A=DRAIN,GATE,SOURCE B=...' or 'A=.../B=...'."""
+    nets = {}
+    for item in text.replace("/", " ").split() if isinstance(text, str) else [None]:
+        letter, _, names = (item or "").partition("=")
+        terminals = tuple(name.strip() for name in names.split(","))
+        if len(letter) != 1 or len(terminals) != 3 or not all(name.isidentifier() for name in terminals):
+            raise CellError(f"nets = {text!r}: give LETTER=DRAIN,GATE,SOURCE for every device, "
+                            f"separated by spaces or /, not {item!r}")
+        if letter in nets:
+            raise CellError(f"nets = {text!r}: device {letter} is given twice")
+        if ring_net in terminals:
+            raise CellError(f"nets = {text!r}: {ring_net} is the ring's net, and no device terminal may be on it")
+        nets[letter] = terminals
+    missing = sorted(set(letters) - set(nets))
+    extra = sorted(set(nets) - set(letters))
+    if missing or extra:
+        raise CellError(f"nets = {text!r}: the pattern's devices are {' '.join(sorted(set(letters)))}; "
+                        + (f"no nets for {' '.join(missing)}" if missing else f"{' '.join(extra)} is not in the pattern"))
+    return nets
+
+
+def row_centroids(body):
+    """Mean slot of every device of one row."""
+    places = {}
+    for index, slot in enumerate(body):
+        places.setdefault(slot, []).append(Fraction(index))
+    return {letter: sum(indexes) / len(indexes) for letter, indexes in places.items()}
+
+
+def device_row(device="sg13_hv_nmos", w=19.8, l=4.0, ng=2, pattern="BBABB", nets="A=NB,NB,VSS B=PB,NB,RS",
+               split=False, matched=True, ring=True, kit=KIT):
+    """One row of units with a dummy at each end, each device with its own drain, gate and source.
+
+    The default is the bias core's 1:4 pair, whose reference and wide devices have different sources.
+    """
+    polarity = DEVICES[device].polarity if device in DEVICES else "n"
+    body = row_letters(pattern)
+
+    # split each unit into two of half the fingers, mirrored about the middle
+    if flag("split", split):
+        if not isinstance(ng, int) or isinstance(ng, bool) or ng % 4:
+            raise CellError(f"ng = {ng!r}: a split unit needs a finger count that is a multiple of 4, "
+                            f"so each half keeps an even count")
+        w, ng = w / 2, ng // 2
+        body = body + body[::-1]
+    unit = unit_of_polarity("device_row", device, w, l, ng, polarity, kit)
+    terminals = parse_nets(nets, body, "B")
+
+    # refuse a declared group whose centroids differ
+    letters = sorted(set(body))
+    if flag("matched", matched) and len(letters) > 1:
+        centroids = row_centroids(body)
+        if len(set(centroids.values())) > 1:
+            where = ", ".join(f"{letter} at slot {float(centroids[letter]) + 1:g}" for letter in letters)
+            raise CellError(f"pattern = {pattern!r} draws {''.join(body)}, whose devices have no common centroid "
+                            f"({where} of the body); use a symmetric pattern, split = true, or matched = false")
+    devices = tuple((letter, terminals[letter][0], terminals[letter][1]) for letter in letters)
+    sources = tuple((letter, terminals[letter][2]) for letter in letters)
+    ports = []
+    for letter in letters:
+        for net in terminals[letter]:
+            if net not in ports:
+                ports.append(net)
+    return Array("device_row", unit, ((DUMMY,) + body + (DUMMY,),), devices, tuple(ports) + ("B",),
+                 source=sources[0][1], sources=sources, declared=matched, with_ring=flag("ring", ring))
+
+
+def island(cell="pair_abba"):
+    """A library cell drawn without its ring and placed inside a ring of its own kind, apart from its frame."""
+    if cell not in CELLS or cell.endswith("_island"):
+        raise CellError(f"cell = {cell!r}: give a MOS cell of the library")
+    inner = make_cell(cell, ["ring=false"])
+    if not isinstance(inner, Array):
+        raise CellError(f"cell = {cell!r}: only a MOS cell is drawn inside an island")
+    return replace(inner, name=f"{cell}_island", in_island=True)
 
 
 # cell name: generator and the parameters that differ from its defaults
@@ -262,6 +387,12 @@ CELLS = {
     "mirror_n1to4": (mirror, {"device": "sg13_hv_nmos", "w": 6.0, "l": 4.0}),
     "mirror_p1to4": (mirror, {"device": "sg13_hv_pmos", "w": 12.0, "l": 4.0}),
     "device_array": (device_array, {}),
+    "device_array_tall": (device_array, {"device": "sg13_hv_pmos", "w": 20.0, "l": 4.0, "rows": "ABBA/BAAB"}),
+    "device_row": (device_row, {}),
+    "device_row_pair_p": (device_row, {"device": "sg13_hv_pmos", "w": 96.8, "l": 1.0, "ng": 8, "pattern": "AB",
+                                       "nets": "A=XP,XP,XP1 B=GN,XP,GP", "split": True}),
+    "pair_abba_island": (island, {"cell": "pair_abba"}),
+    "pair_cc2d_island": (island, {"cell": "pair_cc2d"}),
 }
 
 # The passive cells register themselves in CELLS from drape.passives, which imports this module.
@@ -275,7 +406,12 @@ def parse_value(generator, name, text):
         known = ", ".join(parameters)
         raise CellError(f"unknown parameter {name!r} of {generator.__name__}; known parameters: {known}")
     default = parameters[name].default
-    if isinstance(default, int) and not isinstance(default, bool):
+    if isinstance(default, bool):
+        words = {"true": True, "false": False}
+        if text.lower() not in words:
+            raise CellError(f"{name} = {text!r} is not true or false")
+        return words[text.lower()]
+    if isinstance(default, int):
         try:
             return int(text)
         except ValueError:

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from drape.cells import CELLS, KIT, CellError, check_kit, spice_length
+from drape.cells import CELLS, KIT, CellError, check_kit, flag, spice_length
 
 # the kit's cap_cmim and rppd bounds that the arrays keep to, in um
 CAP_MIN_SIDE = 1.14
@@ -133,6 +133,7 @@ class ResArray:
     count: int
     ports: tuple = ("P", "N", "B")
     ring_net: str = "B"
+    with_ring: bool = True
 
     @property
     def matched(self):
@@ -140,7 +141,12 @@ class ResArray:
 
     @property
     def not_applicable(self):
-        return {"centroid": "a resistor in series has no matched group"}
+        reasons = {"centroid": "a resistor in series has no matched group"}
+        if not self.with_ring:
+            reasons["ring"] = "drawn without its ring, for use inside the ring of a block"
+            reasons["latchup"] = "drawn without its ring, so the block's ring ties it"
+            reasons["dummies"] = "the dummies are told by the ring's net, and the cell is drawn without its ring"
+        return reasons
 
     @property
     def pattern_text(self):
@@ -159,12 +165,14 @@ class ResArray:
         return [f".subckt {self.name} {' '.join(self.ports)}"] + body + [f".ends {self.name}"]
 
 
-def cap_cmim_array(w=20.0, l=21.0, count=4, columns=2, capacitors=1, kit=KIT, name="cap_cmim_array"):
+def cap_cmim_array(w=20.0, l=21.0, count=4, columns=2, capacitors=1, ring=True, kit=KIT, name="cap_cmim_array"):
     """cap_cmim units of w by l um; the default is the op-amp's Miller capacitor.
 
     One capacitor (ports PLUS MINUS) fills rows of `columns` units, the last row possibly short. Two
-    capacitors (ports PLUS_A PLUS_B MINUS) of `count` units each fill a full grid in common centroid."""
+    capacitors (ports PLUS_A PLUS_B MINUS) of `count` units each fill a full grid in common centroid.
+    The array holds no diffusion and is drawn without a ring whatever ring says."""
     check_kit(kit)
+    flag("ring", ring)
     for key, value in (("w", w), ("l", l)):
         check_length(name, key, value, CAP_MIN_SIDE)
     if w * l < CAP_MIN_AREA - 1e-9:
@@ -187,14 +195,14 @@ def cap_cmim_array(w=20.0, l=21.0, count=4, columns=2, capacitors=1, kit=KIT, na
     return CapArray(name, unit, centroid_rows(count, columns), ("PLUS_A", "PLUS_B", "MINUS"))
 
 
-def rppd_array(w=1.0, l=15.8, count=1, kit=KIT, name="rppd_array"):
+def rppd_array(w=1.0, l=15.8, count=1, ring=True, kit=KIT, name="rppd_array"):
     """`count` rppd segments of w by l um in series, with a dummy at each end; the default is the op-amp's
     nulling resistor."""
     check_kit(kit)
     check_length(name, "w", w, RES_MIN_WIDTH)
     check_length(name, "l", l, RES_MIN_LENGTH)
     check_count(name, "count", count)
-    return ResArray(name, PassiveUnit("rppd", "rppd", float(w), float(l)), count)
+    return ResArray(name, PassiveUnit("rppd", "rppd", float(w), float(l)), count, with_ring=flag("ring", ring))
 
 
 # cell name: generator and the parameters that differ from its defaults

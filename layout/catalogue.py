@@ -21,7 +21,7 @@ def fail(message):
     sys.exit(1)
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "ThickGateOx": (44, 0),
-          "MIM": (36, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0)}
+          "pSD": (14, 0), "MIM": (36, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0)}
 
 
 def boxes(layout, cell, layer):
@@ -109,6 +109,7 @@ def describe(unit):
         "strips": strips,
         "finger_pitch": pitch,
         "thick_oxide": boxes(layout, cell, "ThickGateOx"),
+        "implant": boxes(layout, cell, "pSD"),
         "contacts": len(boxes(layout, cell, "Cont")),
     }
 

@@ -1,4 +1,4 @@
-"""Latch-up check LU.b"""
+"""Latch-up checks LU.a and LU.b"""
 
 import re
 import subprocess
@@ -17,8 +17,13 @@ BUILT = ROOT / "build" / "gds"
 CELLS = ("pair_abba", "pair_abba_4units", "pair_cc2d", "mirror_n1to4", "mirror_p1to4", "device_array")
 # cells without N+ Activ outside NWell: the PMOS cells, and the resistors with their diffusion in the ptap ring alone
 NO_NPLUS = ("pair_cc2d", "mirror_p1to4", "rppd_array", "rppd_array_bias")
-CASES = {name: load_case(name)["variants"] for name in ("latchup_x", "latchup_y", "latchup_diagonal", "latchup_between", "latchup_two")}
+# cells with P+ Activ in NWell, where LU.a has something to check
+PMOS = ("pair_cc2d", "mirror_p1to4")
+CASES = {name: load_case(name)["variants"]
+         for name in ("latchup_x", "latchup_y", "latchup_diagonal", "latchup_between", "latchup_two", "latchup_well_x",
+                      "latchup_well_y", "latchup_well_diagonal", "latchup_well_two", "latchup_both")}
 WORST = re.compile(r"worst distance ([\d.]+) um from N\+ Activ at (\(.*?\)-\(.*?\))")
+WORST_WELL = re.compile(r"worst distance ([\d.]+) um from P\+ Activ in NWell at (\(.*?\)-\(.*?\))")
 
 
 def variant_gds(name, variant, folder):
@@ -51,12 +56,21 @@ def test_built_cell_is_tied(cell, capsys):
     path = BUILT / f"{cell}.gds"
     assert path.is_file(), f"{path} is missing; build the cells first"
     violations, report = run_check(path, capsys)
-    print(f"{cell}: {violations or 'every N+ area tied'}")
+    print(f"{cell}: {violations or 'every N+ and P+ area tied'}")
     assert violations == []
-    if cell in NO_NPLUS:
-        assert "nothing to check" in report
-    else:
-        assert float(WORST.search(report).group(1)) <= latchup.LIMIT
+
+    # read the worst distance of each rule, or that it had nothing to check
+    nplus, pplus = WORST.search(report), WORST_WELL.search(report)
+    assert ("no N+ Activ outside NWell, nothing to check" in report) == (nplus is None)
+    assert ("no P+ Activ in NWell, nothing to check" in report) == (pplus is None)
+    for worst in (nplus, pplus):
+        assert worst is None or float(worst.group(1)) <= latchup.LIMIT
+
+    # hold the named cells to the diffusion that they are drawn with
+    if cell in CELLS or cell in NO_NPLUS:
+        assert (nplus is None) == (cell in NO_NPLUS)
+    if cell in CELLS:
+        assert (pplus is None) == (cell not in PMOS)
 
 
 @pytest.mark.parametrize("name, variant", [(name, variant) for name, variants in CASES.items() for variant in variants])
@@ -64,16 +78,21 @@ def test_latchup_case(name, variant, tmp_path, capsys):
     # draw the variant, then compare violations and the worst distance
     expected = CASES[name][variant]
     violations, report = run_check(variant_gds(name, variant, tmp_path), capsys)
-    print(f"{name} {variant}: {violations or 'every N+ area tied'}")
+    print(f"{name} {variant}: {violations or 'every N+ and P+ area tied'}")
     if "violation" in expected:
-        assert any(expected["violation"] in violation for violation in violations), f"no violation with {expected['violation']!r}"
+        wanted = expected["violation"]
+        for text in [wanted] if isinstance(wanted, str) else wanted:
+            assert any(text in violation for violation in violations), f"no violation with {text!r}"
         assert len(violations) == expected.get("violations", len(violations))
     else:
         assert violations == []
-    if "worst" in expected:
-        worst = WORST.search(report)
-        assert float(worst.group(1)) == pytest.approx(expected["worst"], abs=0.0005)
-        assert worst.group(2) == expected.get("worst_at", worst.group(2))
+
+    # compare the worst distance of each rule
+    for key, pattern in (("worst", WORST), ("worst_well", WORST_WELL)):
+        if key in expected:
+            worst = pattern.search(report)
+            assert float(worst.group(1)) == pytest.approx(expected[key], abs=0.0005)
+            assert worst.group(2) == expected.get(f"{key}_at", worst.group(2))
 
 
 def test_ring_cell_passes(tmp_path, capsys):
@@ -82,14 +101,16 @@ def test_ring_cell_passes(tmp_path, capsys):
     violations, report = run_check(write_gds(case, tmp_path / "ring_nmos.gds"), capsys)
     assert violations == []
     assert float(WORST.search(report).group(1)) == pytest.approx(3.0, abs=0.0005)
+    assert "no P+ Activ in NWell, nothing to check" in report
 
 
-def test_pmos_cell_has_nothing_to_check(tmp_path, capsys):
-    # check an ntap ring in NWell, with no N+ Activ outside the well
+def test_pmos_ring_cell_passes(tmp_path, capsys):
+    # check an ntap ring in NWell around one P+ area, with no N+ Activ outside the well
     case = load_case("ring_pmos")
     violations, report = run_check(write_gds(case, tmp_path / "ring_pmos.gds"), capsys)
     assert violations == []
-    assert "nothing to check" in report
+    assert "no N+ Activ outside NWell, nothing to check" in report
+    assert float(WORST_WELL.search(report).group(1)) == pytest.approx(3.0, abs=0.0005)
 
 
 @pytest.mark.parametrize("kind", ["missing", "empty", "junk", "truncated", "no_activ"])

@@ -1,5 +1,6 @@
 """Tap ring check"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +15,8 @@ from layout_case import cannot_run_input, load_case, write_gds
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
 CELLS = ("pair_abba", "pair_abba_4units", "pair_cc2d", "mirror_n1to4", "mirror_p1to4", "device_array")
-CASES = {name: load_case(name)["variants"] for name in ("ring_nmos", "ring_pmos")}
+CASES = {name: load_case(name)["variants"] for name in ("ring_nmos", "ring_pmos", "ring_inner_tap")}
+INNER = re.compile(r"ring: (\d+) inner tap pieces")
 
 
 def variant_gds(name, variant, folder):
@@ -44,15 +46,21 @@ def test_built_cell_has_closed_ring(cell):
 
 
 @pytest.mark.parametrize("name, variant", [(name, variant) for name, variants in CASES.items() for variant in variants])
-def test_ring_case(name, variant, tmp_path):
+def test_ring_case(name, variant, tmp_path, capsys):
     # draw the variant and compare with the expected violation
-    expected = CASES[name][variant].get("violation")
+    expected = CASES[name][variant]
     violations = ring.check(Gds(variant_gds(name, variant, tmp_path)), [])
+    report = capsys.readouterr().out
+    print(report, end="")
     print(f"{name} {variant}: {violations or 'closed ring'}")
-    if expected is None:
-        assert violations == []
+    if "violation" in expected:
+        assert any(expected["violation"] in violation for violation in violations), f"no violation with {expected['violation']!r}"
     else:
-        assert any(expected in violation for violation in violations), f"no violation with {expected!r}"
+        assert violations == []
+
+    # count the inner tap pieces
+    if "inner" in expected:
+        assert int(INNER.search(report).group(1)) == expected["inner"]
 
 
 @pytest.mark.parametrize("kind", ["missing", "empty", "junk", "truncated", "no_activ"])

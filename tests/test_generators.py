@@ -2,11 +2,12 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from drape.cells import CELLS, Array, CellError, device_array, make_cell, mirror, pair_cc2d
+from drape.cells import CELLS, Array, CellError, device_array, device_row, make_cell, mirror, pair_cc2d
 from drape.netlist import cell_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +26,9 @@ def centroid(cell, letter):
     ("mirror_n1to4", "D B B A B B D"),
     ("mirror_p1to4", "D B B A B B D"),
     ("device_array", "D D D D / D A B D / D B A D / D D D D"),
+    ("device_array_tall", "D D D D D D / D A B B A D / D B A A B D / D D D D D D"),
+    ("device_row", "D B B A B B D"),
+    ("device_row_pair_p", "D A B B A D"),
 ])
 def test_default_patterns_are_common_centroid(name, pattern):
     cell = make_cell(name)
@@ -107,10 +111,77 @@ def test_netlist_nets_of_every_slot(name):
         assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
         assert bulk == "B", line
         if line[1] == "D":
-            # a dummy beside a device sits on S; one in a row of dummies is all on B
-            assert (drain, gate, source) in (("S", "B", "S"), ("B", "B", "B")), line
+            # a dummy beside a device sits on S; one in a row of dummies or on an island is all on B
+            allowed = [("B", "B", "B")] if cell.unit_islands else [("S", "B", "S"), ("B", "B", "B")]
+            assert (drain, gate, source) in allowed, line
         else:
-            assert (drain, gate, source) == (*nets[line[1]], "S"), line
+            assert (drain, gate, source) == (*nets[line[1]], cell.source_of(line[1])), line
+
+
+def test_device_row_sources_and_islands():
+    # the bias core's pair: different sources, so every unit stands on an island of its own
+    cell = device_row()
+    print(f"{cell.pattern_text}: ports {cell.ports}, matched {cell.matched}")
+    assert cell.ports == ("NB", "VSS", "PB", "RS", "B")
+    assert cell.matched == (("NB", "NB", "VSS"), ("NB", "PB", "RS"))
+    assert cell.unit_islands
+    assert cell.nets("D", cell.rows[0]) == ("B", "B", "B")
+
+    # one source net: the units abut and the dummies share it
+    shared = device_row(pattern="ABBA", nets="A=D1,G1,S B=D2,G2,S")
+    print(f"{shared.pattern_text}: ports {shared.ports}")
+    assert not shared.unit_islands
+    assert shared.nets("D", shared.rows[0]) == ("S", "B", "S")
+
+
+@pytest.mark.parametrize("settings, pattern, unit", [
+    ({"pattern": "AB", "split": True, "w": 96.8, "ng": 8, "nets": "A=X,G,S1 B=Y,G,S2"}, "D A B B A D", (48.4, 4)),
+    ({"pattern": "BAB", "split": True, "w": 8.0, "ng": 4, "nets": "A=X,G,S1 B=Y,G,S2"}, "D B A B B A B D", (4.0, 2)),
+    ({"pattern": "AAAA", "nets": "A=X,G,S"}, "D A A A A D", (19.8, 2)),
+    ({"pattern": "ABC", "matched": False, "nets": "A=X,G,S B=Y,G,S C=Z,G,S"}, "D A B C D", (19.8, 2)),
+], ids=["pair_split", "three_split", "one_device", "unmatched"])
+def test_device_row_patterns(settings, pattern, unit):
+    cell = device_row(**settings)
+    print(f"{settings}: {cell.pattern_text}, unit {cell.unit.w:g} um over {cell.unit.ng} fingers")
+    assert cell.pattern_text == pattern
+    assert (cell.unit.w, cell.unit.ng) == unit
+    if cell.matched:
+        letters = sorted(set(cell.pattern) - {"D"})
+        assert len({centroid(cell, letter) for letter in letters}) == 1
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"pattern": "AB"}, "pattern = 'AB' draws AB, whose devices have no common centroid (A at slot 1, B at slot 2"),
+    ({"pattern": "BBA"}, "whose devices have no common centroid (A at slot 3, B at slot 1.5"),
+    ({"pattern": "AB", "split": True, "ng": 2}, "ng = 2: a split unit needs a finger count that is a multiple of 4"),
+    ({"pattern": "AB", "split": True, "ng": 6}, "ng = 6: a split unit needs a finger count that is a multiple of 4"),
+    ({"pattern": "ADA"}, "pattern = 'ADA': give one row of capital letters other than D"),
+    ({"pattern": ""}, "pattern = '': give one row of capital letters"),
+    ({"nets": "A=NB,NB,VSS"}, "the pattern's devices are A B; no nets for B"),
+    ({"nets": "A=NB,NB,VSS B=PB,NB,RS C=X,Y,Z"}, "C is not in the pattern"),
+    ({"nets": "A=NB,NB B=PB,NB,RS"}, "give LETTER=DRAIN,GATE,SOURCE for every device, separated by spaces or /, not 'A=NB,NB'"),
+    ({"nets": "A=NB,NB,VSS A=PB,NB,RS"}, "device A is given twice"),
+    ({"nets": "A=NB,NB,B B=PB,NB,RS"}, "B is the ring's net, and no device terminal may be on it"),
+    ({"split": "yes"}, "split = 'yes' is not true or false"),
+    ({"ring": 0}, "ring = 0 is not true or false"),
+    ({"kit": "nokit"}, "kit 'nokit' is not supported"),
+], ids=["uncentred", "uncentred_three", "split_two_fingers", "split_six_fingers", "dummy_letter", "empty",
+        "nets_missing", "nets_extra", "nets_short", "nets_twice", "nets_on_ring", "split_word", "ring_number",
+        "wrong_kit"])
+def test_device_row_refused(settings, message):
+    with pytest.raises(CellError, match=re.escape(message)) as error:
+        device_row(**settings)
+    print(f"refused {settings}: {error.value}")
+
+
+def test_ring_false_is_read_from_the_command_line():
+    cell = make_cell("pair_abba", ["ring=false"])
+    print(f"{cell.name}: ring drawn {cell.with_ring}, not applicable {sorted(cell.not_applicable)}")
+    assert not cell.with_ring
+    assert sorted(cell.not_applicable) == ["dummies", "latchup", "ring"]
+    assert make_cell("pair_abba", ["ring=True"]).with_ring
+    with pytest.raises(CellError, match=re.escape("ring = 'off' is not true or false")):
+        make_cell("pair_abba", ["ring=off"])
 
 
 SWEEP = [
@@ -120,6 +191,13 @@ SWEEP = [
     ("mirror_p1to4", ["ratio=2", "w=8u"]),
     ("device_array", ["rows=AABB/BBAA", "w=4u", "l=0.5u"]),
     ("device_array", ["device=sg13_hv_pmos", "rows=A"]),
+    ("device_array", ["rows=ABBA/BAAB/ABBA", "w=20u", "l=4u"]),
+    ("device_row", ["pattern=AB", "split=true", "w=8u", "ng=4", "nets=A=X,G,S1/B=Y,G,S2"]),
+    ("device_row_pair_p", ["l=0.5u", "ring=false"]),
+    ("mirror_n1to4", ["ring=false"]),
+    ("pair_cc2d", ["ring=false"]),
+    ("rppd_array", ["ring=false", "count=2"]),
+    ("cap_cmim_array", ["ring=false"]),
 ]
 
 
@@ -141,3 +219,12 @@ def test_size_sweep_builds(tmp_path, catalogue_step, realise):
         assert built.returncode == 0, built.stderr
         done = realise(out / f"{name}.json", out / f"{name}.gds")
         assert done.returncode == 0, done.stderr
+
+        # a MOS cell with its ring keeps its ring closed and every device within reach of a tie
+        cell = make_cell(name, settings)
+        if isinstance(cell, Array) and cell.with_ring:
+            checks = [sys.executable, "-m", "drape.checks", str(out / f"{name}.gds"), "--check", "ring",
+                      "--check", "latchup"]
+            checked = subprocess.run(checks, cwd=ROOT, capture_output=True, text=True, timeout=300)
+            print("\n".join(line for line in checked.stdout.splitlines() if line.startswith(("PASS", "FAIL", "VIOL"))))
+            assert checked.returncode == 0, checked.stdout + checked.stderr

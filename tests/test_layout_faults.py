@@ -56,8 +56,13 @@ def run_checks(gds, check):
     (None, "rppd_array", [], "dummies"),
     ("rppd_dummy_removed.patch", "rppd_array", [], "dummies"),
     ("rppd_dummy_removed.patch", "rppd_array_bias", [], "dummies"),
+    (None, "device_array_tall", [], "latchup"),
+    ("tap_row_removed.patch", "device_array_tall", [], "latchup"),
+    (None, "device_row_pair_p", [], "centroid"),
+    ("split_unmirrored.patch", "device_row_pair_p", [], "centroid"),
 ], ids=["mirror_clean", "mirror_abbbb", "pair_clean", "dummy_removed", "caps_clean", "caps_aabb",
-        "caps_aaaa_bbbb", "rppd_clean", "rppd_dummy_removed", "rppd_bias_dummy_removed"])
+        "caps_aaaa_bbbb", "rppd_clean", "rppd_dummy_removed", "rppd_bias_dummy_removed", "tall_clean",
+        "tap_row_removed", "row_split_clean", "split_unmirrored"])
 def test_planted_fault(tmp_path, realise, patch, cell, settings, check):
     gds = build_copy(tmp_path, patch, cell, realise, settings)
     result = run_checks(gds, check)

@@ -1,4 +1,4 @@
-"""Latch-up check LU.b"""
+"""Latch-up checks LU.a and LU.b"""
 
 import math
 from fractions import Fraction
@@ -7,7 +7,7 @@ import klayout.db as db
 
 from drape.checks.gds import CheckError
 
-LIMIT = 20.0  # um from every part of an N+ area outside NWell to a substrate tie
+LIMIT = 20.0  # um from every part of a diffusion area to its nearest tie, LU.a and LU.b alike
 SIDES = 1024
 
 
@@ -91,33 +91,51 @@ def worst_distance(area, ties):
     return far
 
 
-def check(gds, groups):
-    activ = gds.region("Activ")
-    if activ.is_empty():
-        raise CheckError(f"{gds.name}: no Activ in the cell")
-    psd, nwell = gds.region("pSD"), gds.region("NWell")
-    nplus = activ - psd - nwell
-    ties = (activ & psd) - nwell
-    print(f"latchup: {nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties")
-
-    # pass a cell without N+ outside NWell, such as a PMOS cell
-    if nplus.is_empty():
-        print("latchup: no N+ Activ outside NWell, nothing to check")
-        return []
+def measure(gds, rule, areas, name, ties, tie):
+    """Violations of one rule: every part of every area within LIMIT of a tie."""
     if ties.is_empty():
-        print("latchup: worst distance unbounded, no substrate tie")
-        return [f"N+ Activ at {gds.where(area.bbox())} has no substrate tie in the cell" for area in nplus.each()]
+        print(f"latchup: worst distance unbounded, no {tie}")
+        return [f"{rule}: {name} at {gds.where(area.bbox())} has no {tie} in the cell" for area in areas.each()]
 
-    # measure every N+ area
+    # measure every area
     limit = round(LIMIT / gds.dbu)
     violations, worst = [], (0, None)
-    for polygon in nplus.each():
+    for polygon in areas.each():
         area = db.Region(polygon)
         distance = worst_distance(area, ties)
         worst = max(worst, (distance, polygon.bbox()), key=lambda item: item[0])
         if distance > limit:
             beyond = area - inner(ties, limit)
-            violations.append(f"N+ Activ at {gds.where(polygon.bbox())} reaches {gds.um(distance):.3f} um from the "
-                              f"nearest substrate tie, over {LIMIT:g} um at {gds.where(beyond.bbox())}")
-    print(f"latchup: worst distance {gds.um(worst[0]):.3f} um from N+ Activ at {gds.where(worst[1])} (limit {LIMIT:g} um)")
+            violations.append(f"{rule}: {name} at {gds.where(polygon.bbox())} reaches {gds.um(distance):.3f} um from "
+                              f"the nearest {tie}, over {LIMIT:g} um at {gds.where(beyond.bbox())}")
+    print(f"latchup: worst distance {gds.um(worst[0]):.3f} um from {name} at {gds.where(worst[1])} (limit {LIMIT:g} um)")
+    return violations
+
+
+def check(gds, groups):
+    activ = gds.region("Activ")
+    if activ.is_empty():
+        raise CheckError(f"{gds.name}: no Activ in the cell")
+    psd, nwell = gds.region("pSD"), gds.region("NWell")
+    violations = []
+
+    # check LU.b, N+ outside NWell against substrate ties
+    nplus = activ - psd - nwell
+    substrate = (activ & psd) - nwell
+    print(f"latchup: {nplus.count()} N+ areas outside NWell, {substrate.count()} substrate ties")
+    if nplus.is_empty():
+        print("latchup: no N+ Activ outside NWell, nothing to check")
+    else:
+        violations += measure(gds, "LU.b", nplus, "N+ Activ", substrate, "substrate tie")
+
+    # check LU.a, P+ in NWell against n-well ties
+    pplus = activ & psd & nwell
+    wells = (activ & nwell) - psd
+    print(f"latchup: {pplus.count()} P+ areas in NWell, {wells.count()} n-well ties")
+    if pplus.is_empty():
+        print("latchup: no P+ Activ in NWell, nothing to check")
+    else:
+        # The kit's deck grows n-well ties inside NWell only, while this check measures straight-line distance,
+        # so it is the looser of the two where an NWell is not convex or a tie sits in another NWell.
+        violations += measure(gds, "LU.a", pplus, "P+ Activ in NWell", wells, "n-well tie")
     return violations

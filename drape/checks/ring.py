@@ -33,6 +33,18 @@ def closed(polygons, what, gds):
     return []
 
 
+def strays(ring, inside, gds):
+    """Violations for tap diffusion that the ring grown from its hole does not cover."""
+    outer, hole = ring.bbox(), inside.bbox()
+    width = min(hole.left - outer.left, hole.bottom - outer.bottom, outer.right - hole.right, outer.top - hole.top)
+
+    # Grow the hole by the ring's narrowest margin, because a strip that runs out through the ring merges
+    # with it and leaves the loop closed. This takes a ring to be one width all round, as the library draws it.
+    beyond = merged(db.Region(ring) - inside.sized(width))
+    return [f"tap diffusion at {gds.where(polygon.bbox())} sticks out of the ring beyond its width of "
+            f"{gds.um(width):.3f} um" for polygon in beyond.each()]
+
+
 def check(gds, groups):
     activ = gds.region("Activ")
     if activ.is_empty():
@@ -47,9 +59,25 @@ def check(gds, groups):
         return [f"no tap diffusion in the cell at {gds.where(activ.bbox())}"]
 
     # judge the diffusion loop on its widest piece
-    violations = closed(tap, "tap diffusion", gds)
-    ring = max(tap.each(), key=lambda polygon: polygon.bbox().area())
+    pieces = list(tap.each())
+    ring = max(pieces, key=lambda polygon: polygon.bbox().area())
+    violations = closed(db.Region(ring), "tap diffusion", gds)
     inside = holes(ring)
+    if not inside.is_empty():
+        violations += strays(ring, inside, gds)
+
+    # count the other pieces in the hole as inner taps
+    inner = 0
+    for polygon in pieces:
+        if polygon == ring:
+            continue
+        if not (db.Region(polygon) - inside).is_empty():
+            violations.append(f"tap diffusion at {gds.where(polygon.bbox())} lies outside the ring")
+        elif polygon.holes():
+            violations.append(f"tap diffusion at {gds.where(polygon.bbox())} is a second ring inside the ring")
+        else:
+            inner += 1
+    print(f"ring: {inner} inner tap pieces")
 
     # look for every other Activ in the hole
     others = merged(activ - tap)

@@ -12,6 +12,11 @@ drape-cells is a library of analog layout primitives on the thick-oxide devices 
 | mirror_n1to4 | sg13_hv_nmos, 1 reference and 4 output units, w = 6 um, l = 4 um, 2 fingers a unit | `D B B A B B D` | IN OUT S B |
 | mirror_p1to4 | sg13_hv_pmos, as mirror_n1to4 with w = 12 um | `D B B A B B D` | IN OUT S B |
 | device_array | sg13_hv_nmos, devices A and B on a 2 by 2 grid, w = 10 um, l = 1 um, 2 fingers a unit | `D D D D / D A B D / D B A D / D D D D` | DA GA DB GB S B |
+| device_array_tall | sg13_hv_pmos, devices A and B on a 4 by 2 grid of 10 um fingers (w = 20 um, l = 4 um, 2 fingers a unit), about 41 um of rows with a tap row through the middle, as the op-amp's sources_p needs | `D D D D D D / D A B B A D / D B A A B D / D D D D D D` | DA GA DB GB S B |
+| device_row | sg13_hv_nmos, the bias core's 1:4 pair: A (drain and gate NB, source VSS) and B (drain PB, gate NB, source RS), w = 19.8 um, l = 4 um, 2 fingers a unit, every unit on a diffusion island of its own | `D B B A B B D` | NB VSS PB RS B |
+| device_row_pair_p | sg13_hv_pmos, two devices of one unit of w = 96.8 um, l = 1 um, 8 fingers, each split into two units of 4 fingers: A (drain and gate XP, source XP1) and B (drain GN, gate XP, source GP), the class-AB reference and the device that it mirrors | `D A B B A D` | XP XP1 GN GP B |
+| pair_abba_island | pair_abba drawn with `ring = false`, inside a ptap ring drawn by ring_substrate 3 um outside its frame | `D A B B A D` | G1 G2 D1 D2 S B |
+| pair_cc2d_island | pair_cc2d drawn with `ring = false`, inside an ntap ring drawn by ring_nwell 3 um outside its frame | `D A B D / D B A D` | G1 G2 D1 D2 S B |
 | cap_cmim_array | cap_cmim, 4 units of 20 um by 21 um in parallel on a 2 by 2 grid (the op-amp's Miller capacitor) | `A A / A A` | PLUS MINUS |
 | cap_cmim_array_decoupling | cap_cmim, two capacitors of 4 units of 20 um by 21 um in common centroid (the op-amp's bias_decoupling_n and startup_decoupling, which share VSS) | `A B A B / B A B A` | PLUS_A PLUS_B MINUS |
 | rppd_array | rppd, 1 segment of w = 1 um, l = 15.8 um (the op-amp's nulling resistor) | `D R D` | P N B |
@@ -26,11 +31,20 @@ NMOS cells sit in a closed ptap ring and PMOS cells in a closed ntap ring inside
 | pair_abba | device, w, l, ng, units_per_side | NMOS only; units_per_side even |
 | pair_cc2d | device, w, l, ng, units_per_side | PMOS only; each row holds units_per_side units, A and B alternating and crossed between the rows |
 | mirror | device, w, l, ng, ratio, reference_units | A is the diode-connected reference (drain and gate on IN), B the outputs (drain OUT, gate IN); the row is symmetric about its middle, so the reference and output counts cannot both be odd (1:1 takes `reference_units=2`, `D B A A B D`) |
-| device_array | device, w, l, ng, rows | rows such as `AB/BA`, capital letters other than D; a full row of dummies is added above and below; device L has ports DL and GL |
-| cap_cmim_array | w, l, count, columns, capacitors | count units to each capacitor, in rows of `columns` units; one capacitor may leave its last row short; two need an even count and a full grid |
-| rppd_array | w, l, count | count segments of w by l um in series |
+| device_array | device, w, l, ng, rows, ring | rows such as `AB/BA`, capital letters other than D; a full row of dummies is added above and below; device L has ports DL and GL |
+| device_row | device, w, l, ng, pattern, nets, split, matched, ring | one row such as `BBABB`, with a dummy added at each end; nets gives each device's drain, gate and source as `A=DRAIN,GATE,SOURCE B=...` (spaces or `/` between devices), and the ports are those nets and B; `split = true` draws each unit as two of half the width and fingers and mirrors the row, so `AB` becomes `D A B B A D`; with `matched = true` (the default) the devices are one matched group and a pattern without a common centroid is refused |
+| cap_cmim_array | w, l, count, columns, capacitors, ring | count units to each capacitor, in rows of `columns` units; one capacitor may leave its last row short; two need an even count and a full grid; no ring in either case |
+| rppd_array | w, l, count, ring | count segments of w by l um in series |
 
-The defaults are the units that the op-amp's sizing starts from. Its input pairs scale them for the hand-over offset step (see Op-amp): the NMOS pair 1.5 times wider and twice as long, the PMOS pair twice as wide. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
+Every generator but cap_cmim_array, which holds no diffusion, takes `ring = false` for a cell that stands inside a block's ring. The tap diffusion of the ring is then left out and its Metal1 kept, on B, as a frame that the end dummies' gates and the dummy rows are tied to, and that the block joins to its own ring; a PMOS cell keeps its n-well. The own checks ring, latchup and dummies do not apply to such a cell, because its ties are the block's. pair_abba_island and pair_cc2d_island are signed off to show that such a cell, placed in a ring of ring_substrate or ring_nwell and tied to it by a Metal1 strap on each side, is clean in drc and lvs.
+
+### Rows of different sources and tap rows
+
+device_row draws one row of units. Where all its devices share a source net, the units abut and share it, as in the other cells. Where they do not, every unit, the two dummies included, stands on a diffusion island of its own, all of one length and 0.6 um apart, and the dummies have every terminal on B. The islands keep a common-centroid pattern such as `D B B A B B D` possible for devices of different sources. A device of one unit can only share a centroid with another when it is split, so the op-amp's one-unit pairs are drawn `D A B B A D` with `split = true`. The pSD of PMOS islands is joined across the gaps, which would otherwise be narrower than pSD.b.
+
+An array whose rows stand farther from the ring than the kit's latch-up distance (LU.a for P+ Activ in NWell, LU.b for N+ Activ outside it, 20 um each) gets tap rows: a strip of tap diffusion in the gap between two rows, 1 um clear of both, under the array's ThickGateOx and tied to the ring on Metal1. drape.build puts them into the fewest gaps that are symmetric about the array's middle (the middle gap of an even row count, the two middle gaps of an odd one), so the pattern keeps its centroid. The distance is judged across the rows only, as if the ring's sides were far away, because a cell drawn with `ring = false` may stand in an island much wider than itself, and a finger too long for any tap row to reach (about 38 um) is refused. device_array_tall is the case that needs one; without it, its inner rows reach 23.8 um and 26.0 um from the nearest n-well tie, and the kit's LU.a flags both (the own latch-up check on the planted fault tap_row_removed in CI, and signoff's drc once on the same drawing, from a configuration that is not kept, on the tree of commit COMMIT1).
+
+The defaults are the units that the op-amp's sizing starts from. Its input pairs scale them for the hand-over offset step (see Op-amp): the NMOS pair 1.5 times wider and twice as long, the PMOS pair twice as wide. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell with a ring calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
 
 ### Passive arrays
 
@@ -142,13 +156,13 @@ drape.checks reads a primitive's GDS with klayout.db and checks what the generat
 | --- | --- |
 | centroid | the area-weighted centroids of the devices of every matched group coincide within 0.005 um in x and in y. A MOS device is the set of gate fingers with the same gate net and the same pair of diffusion nets, traced from the port labels, so a mirror's reference (IN, IN, S) is told apart from its outputs (IN, OUT, S). A capacitor is the set of MIM plates whose top plate reaches the same PLUS net through Vmim and TopMetal1, and a resistor the set of PolyRes bodies whose two heads reach the same pair of nets. A declared group in which fewer than two devices are found fails |
 | dummies | the first and the last gate finger of every row belong to dummies, which have their gate on the ring's net or all terminals on one net. In a row of rppd bodies (PolyRes), the first and the last body belong to dummies, which have both heads on the ring's net or on one net |
-| ring | the tap diffusion of the ring, merged, is one polygon with one hole, every other Activ shape lies in the hole, and the Metal1 over the ring is one closed loop |
-| latchup | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (rule LU.b) |
+| ring | the widest piece of merged tap diffusion is one polygon with one hole and one width all round, every other Activ shape lies in the hole, and the Metal1 over the ring is one closed loop. Other tap pieces, such as the tap rows through a tall array, must lie in the hole without a hole of their own, and are counted as inner taps |
+| latchup | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (rule LU.b), and every part of P+ Activ in NWell within 20 um of an n-well tie (rule LU.a). The distance is measured in a straight line, while the kit's deck grows n-well ties inside NWell only, so the check is the looser of the two where an NWell is not convex |
 | spacing | wide-metal spacing: 0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, each over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um |
 
 The matched group of a library cell is the set of its devices (`matched` of the cell in drape.cells and drape.passives), and `--group` gives one for any other GDS, each MOS device as GATE/DRAIN/SOURCE, each resistor as its two terminals (P/N) and each capacitor as its PLUS net. A library cell also names the checks that do not apply to it, with the reason (`not_applicable`): a capacitor array has no diffusion, so no ring, dummies or latch-up, a single capacitor and a resistor in series have no matched group. Without `--check`, the command prints an `N/A` line for each of those and runs the rest; a check named with `--check` always runs. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
 
-Planted faults show that the checks catch what they are for. Each is a patch in tests/faults/ that is applied to a copy of the generators: the pair drawn `D A A B B D` (pair_aabb) and a tap ring with one side left out (ring_opened) are faults of signoff/primitives.toml, which must make `make checks` fail, and the mirror drawn `D A B B B B D`, the pair without its right-hand dummy, the two capacitors of cap_cmim_array_decoupling drawn `A A B B` (and `A A A A / B B B B`) (cap_aabb) and rppd_array without its right-hand dummy (rppd_dummy_removed) are cases of tests/test_layout_faults.py.
+Planted faults show that the checks catch what they are for. Each is a patch in tests/faults/ that is applied to a copy of the generators: the pair drawn `D A A B B D` (pair_aabb) and a tap ring with one side left out (ring_opened) are faults of signoff/primitives.toml, which must make `make checks` fail, and the mirror drawn `D A B B B B D`, the pair without its right-hand dummy, the two capacitors of cap_cmim_array_decoupling drawn `A A B B` (and `A A A A / B B B B`) (cap_aabb) rppd_array without its right-hand dummy (rppd_dummy_removed), device_array_tall without its tap row (tap_row_removed, caught by LU.a) and device_row_pair_p drawn `D A B A B D` (split_unmirrored) are cases of tests/test_layout_faults.py.
 
 ## Benches
 
