@@ -249,7 +249,7 @@ that holds it, and the row stays open until that key leaves the pending list.
        (`ABBA/BAAB` with dummy rows, 4 rows of 10 um fingers) drawn without a
        tap row reached 23.8 um and 26.0 um in the own latch-up check, and
        signoff's drc reported LU.a twice, from a temporary configuration on
-       the tree of commit COMMIT1.
+       the tree of commit fee8765.
      - high
      - drape.build puts tap rows into the fewest row gaps that are symmetric
        about the array's middle, judged across the rows only, so that a cell

@@ -16,7 +16,7 @@ from laygo2.object.template import NativeInstanceTemplate
 
 from drape.cells import CELLS, DUMMY, CellError, make_cell
 from drape.passives import CapArray, ResArray
-from drape.taps import LATCHUP_REACH, farthest_from_ties, stack_rows, tap_choices
+from drape.taps import LATCHUP_REACH, choose_taps, farthest_from_ties, stack_rows
 
 # drawing distances, nm
 STRAP_HEIGHT = 440
@@ -307,19 +307,21 @@ def build_array(cell, catalogue):
 
     # put tap rows into the fewest symmetric gaps that keep every Activ within reach of a tie
     extents = [(item["below"], item["above"]) for item in layouts]
-    for taps in tap_choices(len(layouts)):
-        origins, tap_spans = stack_rows(extents, taps, ROW_GAP, TAP_CLEARANCE, RING_WIDTH)
+
+    def reach_of(taps):
+        origins, spans = stack_rows(extents, taps, ROW_GAP, TAP_CLEARANCE, RING_WIDTH)
         ring_low = origins[0] - layouts[0]["below"] - RING_CLEARANCE
         ring_high = max(origins[-1] + layouts[-1]["above"],
                         origins[-1] + strap_y1 + THICK_OXIDE_MARGIN) + RING_CLEARANCE
-        ties = [(ring_low - RING_WIDTH, ring_low)] + tap_spans + [(ring_high, ring_high + RING_WIDTH)]
-        reach = max(farthest_from_ties((origin + activ[1], origin + activ[3]), ties) for origin in origins)
-        if reach <= LATCHUP_REACH:
-            break
-    else:
+        ties = [(ring_low - RING_WIDTH, ring_low)] + spans + [(ring_high, ring_high + RING_WIDTH)]
+        return max(farthest_from_ties((origin + activ[1], origin + activ[3]), ties) for origin in origins)
+
+    taps, reach = choose_taps(len(layouts), reach_of)
+    if taps is None:
         raise CellError(f"{cell.name}: a finger of {cell.unit.finger_w:g} um leaves its diffusion "
                         f"{reach / 1000:.1f} um from the nearest tap, over the {LATCHUP_REACH / 1000:g} um of "
                         f"LU.a and LU.b; use narrower fingers")
+    origins, tap_spans = stack_rows(extents, taps, ROW_GAP, TAP_CLEARANCE, RING_WIDTH)
     for item, origin in zip(layouts, origins):
         item["origin"] = origin
         item["tracks"] = [(kind, net, origin + y, w) for kind, net, y, w in item["offsets"]]

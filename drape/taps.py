@@ -44,3 +44,15 @@ def stack_rows(rows, taps, gap, clearance, height):
         origins.append(origin)
         previous_top = origin + above
     return origins, spans
+
+
+def choose_taps(count, reach_of):
+    """The first gaps of tap_choices(count) whose reach_of(gaps) is within LATCHUP_REACH, with that reach;
+    None and the least reach found when no choice is."""
+    least = None
+    for gaps in tap_choices(count):
+        reach = reach_of(gaps)
+        if reach <= LATCHUP_REACH:
+            return gaps, reach
+        least = reach if least is None else min(least, reach)
+    return None, least

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from drape.taps import LATCHUP_REACH, farthest_from_ties, stack_rows, tap_choices
+from drape.taps import LATCHUP_REACH, choose_taps, farthest_from_ties, stack_rows, tap_choices
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
@@ -48,6 +48,26 @@ def test_farthest_from_ties(span, ties, expected):
     found = farthest_from_ties(span, ties)
     print(f"span {span}, ties {ties}: {found}")
     assert found == expected
+
+
+@pytest.mark.parametrize("reaches, chosen, reach", [
+    ({(): LATCHUP_REACH}, [], LATCHUP_REACH),
+    ({(): LATCHUP_REACH + 1, (2,): LATCHUP_REACH}, [2], LATCHUP_REACH),
+    ({(): LATCHUP_REACH + 1, (2,): LATCHUP_REACH + 1, (1, 3): 9000}, [1, 3], 9000),
+    ({(): 30000, (2,): 21000, (1, 3): 25000, (1, 2, 3): 20001}, None, 20001),
+    ({(): 30000, (2,): 20001, (1, 3): 25000, (1, 2, 3): 26000}, None, 20001),
+], ids=["at_limit", "just_past", "second_choice", "none_least_last", "none_least_first"])
+def test_choose_taps_takes_the_first_within_reach(reaches, chosen, reach):
+    # four rows: no tap, the middle gap, the two outer gaps, all three
+    tried = []
+
+    def reach_of(gaps):
+        tried.append(gaps)
+        return reaches[tuple(gaps)]
+
+    found = choose_taps(4, reach_of)
+    print(f"tried {tried}: {found}")
+    assert found == (chosen, reach)
 
 
 def test_stack_rows_puts_taps_in_gaps():

@@ -42,7 +42,7 @@ Every generator but cap_cmim_array, which holds no diffusion, takes `ring = fals
 
 device_row draws one row of units. Where all its devices share a source net, the units abut and share it, as in the other cells. Where they do not, every unit, the two dummies included, stands on a diffusion island of its own, all of one length and 0.6 um apart, and the dummies have every terminal on B. The islands keep a common-centroid pattern such as `D B B A B B D` possible for devices of different sources. A device of one unit can only share a centroid with another when it is split, so the op-amp's one-unit pairs are drawn `D A B B A D` with `split = true`. The pSD of PMOS islands is joined across the gaps, which would otherwise be narrower than pSD.b.
 
-An array whose rows stand farther from the ring than the kit's latch-up distance (LU.a for P+ Activ in NWell, LU.b for N+ Activ outside it, 20 um each) gets tap rows: a strip of tap diffusion in the gap between two rows, 1 um clear of both, under the array's ThickGateOx and tied to the ring on Metal1. drape.build puts them into the fewest gaps that are symmetric about the array's middle (the middle gap of an even row count, the two middle gaps of an odd one), so the pattern keeps its centroid. The distance is judged across the rows only, as if the ring's sides were far away, because a cell drawn with `ring = false` may stand in an island much wider than itself, and a finger too long for any tap row to reach (about 38 um) is refused. device_array_tall is the case that needs one; without it, its inner rows reach 23.8 um and 26.0 um from the nearest n-well tie, and the kit's LU.a flags both (the own latch-up check on the planted fault tap_row_removed in CI, and signoff's drc once on the same drawing, from a configuration that is not kept, on the tree of commit COMMIT1).
+An array whose rows stand farther from the ring than the kit's latch-up distance (LU.a for P+ Activ in NWell, LU.b for N+ Activ outside it, 20 um each) gets tap rows: a strip of tap diffusion in the gap between two rows, 1 um clear of both, under the array's ThickGateOx and tied to the ring on Metal1. drape.build puts them into the fewest gaps that are symmetric about the array's middle (the middle gap of an even row count, the two middle gaps of an odd one), so the pattern keeps its centroid. The distance is judged across the rows only, as if the ring's sides were far away, because a cell drawn with `ring = false` may stand in an island much wider than itself, and a finger too long for any tap row to reach (about 38 um) is refused. device_array_tall is the case that needs one; without it, its inner rows reach 23.8 um and 26.0 um from the nearest n-well tie, and the kit's LU.a flags both (the own latch-up check on the planted fault tap_row_removed in CI, and signoff's drc once on the same drawing, from a configuration that is not kept, on the tree of commit fee8765).
 
 The defaults are the units that the op-amp's sizing starts from. Its input pairs scale them for the hand-over offset step (see Op-amp): the NMOS pair 1.5 times wider and twice as long, the PMOS pair twice as wide. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell with a ring calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
 
@@ -83,7 +83,7 @@ laygo2 imports numpy and matplotlib without declaring them, so its environment i
 
 | step | command | writes |
 | --- | --- | --- |
-| catalogue | `klayout -zz -r layout/catalogue.py -rd cells="CELL NAME=VALUE ...;CELL ..."` | build/catalogue/VARIANT.json: outline, diffusion strips and gates of each MOS variant that the named cells use, the MIM, Metal5 and TopMetal1 boxes of each cap_cmim, and the body and Metal1 heads of each rppd |
+| catalogue | `klayout -zz -r layout/catalogue.py -rd cells="CELL NAME=VALUE ...;CELL ..."` | build/catalogue/VARIANT.json: outline, diffusion strips, gates and pSD of each MOS variant that the named cells use, the MIM, Metal5 and TopMetal1 boxes of each cap_cmim, and the body and Metal1 heads of each rppd |
 | place and route | `.venv-laygo2/bin/python -m drape.build CELL` | build/layout/CELL.json: devices with PCell parameters and transforms, wires, vias, labels |
 | realise | `klayout -zz -r layout/realize.py` | build/gds/CELL.gds |
 | netlist | `.venv/bin/python -m drape.netlist CELL` | build/netlist/CELL.spice, which sign-off reads |
