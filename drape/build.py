@@ -34,6 +34,7 @@ THICK_OXIDE_MARGIN = 340  # TGO.c over GatPoly
 RING_CLEARANCE = 1000
 RING_WIDTH = 700
 RING_METAL_WIDTH = 500
+RING_METAL_INSET = (RING_WIDTH - RING_METAL_WIDTH) // 2
 RING_IMPLANT_MARGIN = 200
 NWELL_ENCLOSURE = 300
 ROW_GAP = 1000
@@ -154,6 +155,23 @@ def via_template(name):
     return NativeInstanceTemplate(libname="drape", cellname=name)
 
 
+def ring_metal(drawing, inner, net):
+    """The Metal1 loop of a ring around the inner box, inset from its diffusion; returns the ring's outline."""
+    x0, y0, x1, y1 = inner
+    w, inset = RING_WIDTH, RING_METAL_INSET
+    for side in ((x0 - w + inset, y0 - w + inset, x1 + w - inset, y0 - inset),
+                 (x0 - w + inset, y1 + inset, x1 + w - inset, y1 + w - inset),
+                 (x0 - w + inset, y0 - w + inset, x0 - inset, y1 + w - inset),
+                 (x1 + inset, y0 - w + inset, x1 + w - inset, y1 + w - inset)):
+        drawing.rect("Metal1", side, net)
+    return (x0 - w, y0 - w, x1 + w, y1 + w)
+
+
+def nwell_under(drawing, outer):
+    margin = NWELL_ENCLOSURE
+    drawing.rect("NWell", (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin))
+
+
 def ring(drawing, inner, net, implant=None):
     """Closed tap ring around the inner box: Activ, implant, contacts and Metal1."""
     x0, y0, x1, y1 = inner
@@ -164,26 +182,19 @@ def ring(drawing, inner, net, implant=None):
         (x0 - w, y0, x0, y1),
         (x1, y0, x1 + w, y1),
     ]
-    inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
     for side in sides:
         drawing.rect("Activ", side, net)
         if implant:
             drawing.rect(implant, (side[0] - RING_IMPLANT_MARGIN, side[1] - RING_IMPLANT_MARGIN,
                                    side[2] + RING_IMPLANT_MARGIN, side[3] + RING_IMPLANT_MARGIN))
-    metal = [
-        (x0 - w + inset, y0 - w + inset, x1 + w - inset, y0 - inset),
-        (x0 - w + inset, y1 + inset, x1 + w - inset, y1 + w - inset),
-        (x0 - w + inset, y0 - w + inset, x0 - inset, y1 + w - inset),
-        (x1 + inset, y0 - w + inset, x1 + w - inset, y1 + w - inset),
-    ]
-    for side in metal:
-        drawing.rect("Metal1", side, net)
+    outer = ring_metal(drawing, inner, net)
+
     # fill contacts; the long sides run over the corners and the short sides stop short of them
     drawing.fill("cont", sides[0], net)
     drawing.fill("cont", sides[1], net)
     drawing.fill("cont", (sides[2][0], y0 + RING_WIDTH // 2, sides[2][2], y1 - RING_WIDTH // 2), net)
     drawing.fill("cont", (sides[3][0], y0 + RING_WIDTH // 2, sides[3][2], y1 - RING_WIDTH // 2), net)
-    return (x0 - w, y0 - w, x1 + w, y1 + w)
+    return outer
 
 
 def ring_substrate(drawing, inner, net):
@@ -194,9 +205,7 @@ def ring_substrate(drawing, inner, net):
 def ring_nwell(drawing, inner, net):
     """ntap ring of a PMOS cell, with the n-well under the whole cell."""
     outer = ring(drawing, inner, net)
-    x0, y0, x1, y1 = outer
-    margin = NWELL_ENCLOSURE
-    drawing.rect("NWell", (x0 - margin, y0 - margin, x1 + margin, y1 + margin))
+    nwell_under(drawing, outer)
     return outer
 
 
@@ -205,18 +214,9 @@ RINGS = {"substrate": ring_substrate, "nwell": ring_nwell}
 
 def frame(drawing, inner, net, nwell):
     """The Metal1 of a ring without its diffusion, on the ring's net, and the n-well of a PMOS cell."""
-    x0, y0, x1, y1 = inner
-    w = RING_WIDTH
-    inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
-    for side in ((x0 - w + inset, y0 - w + inset, x1 + w - inset, y0 - inset),
-                 (x0 - w + inset, y1 + inset, x1 + w - inset, y1 + w - inset),
-                 (x0 - w + inset, y0 - w + inset, x0 - inset, y1 + w - inset),
-                 (x1 + inset, y0 - w + inset, x1 + w - inset, y1 + w - inset)):
-        drawing.rect("Metal1", side, net)
-    outer = (x0 - w, y0 - w, x1 + w, y1 + w)
+    outer = ring_metal(drawing, inner, net)
     if nwell:
-        margin = NWELL_ENCLOSURE
-        drawing.rect("NWell", (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin))
+        nwell_under(drawing, outer)
     return outer
 
 
@@ -225,7 +225,7 @@ def island_ring(drawing, outline, kind, net):
     x0, y0, x1, y1 = outline
     inner = (x0 - ISLAND_SPACE, y0 - ISLAND_SPACE, x1 + ISLAND_SPACE, y1 + ISLAND_SPACE)
     outer = RINGS[kind](drawing, inner, net)
-    inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
+    inset = RING_METAL_INSET
     half = ISLAND_STRAP // 2
     middle_x, middle_y = (x0 + x1) // 2, (y0 + y1) // 2
     drawing.rect("Metal1", (middle_x - half, inner[1] - inset, middle_x + half, y0 + inset), net)
@@ -460,8 +460,8 @@ def build_array(cell, catalogue):
     # join the implants of units on islands, whose gaps would be narrower than pSD.b
     if islands:
         for item in layouts:
+            first, last = int(item["units"][0][1].xy[0]), int(item["units"][-1][1].xy[0])
             for box in entry["implant"]:
-                first, last = int(item["units"][0][1].xy[0]), int(item["units"][-1][1].xy[0])
                 drawing.rect("pSD", (first + box[0], item["origin"] + box[1], last + box[2], item["origin"] + box[3]))
 
     # cover devices, straps and tap rows with thick gate oxide
@@ -469,7 +469,7 @@ def build_array(cell, catalogue):
 
     # draw the tap rows inside the oxide, tied to the ring on Metal1
     implant = "pSD" if cell.ring == "substrate" else None
-    inset = (RING_WIDTH - RING_METAL_WIDTH) // 2
+    inset = RING_METAL_INSET
     for low, high in tap_spans:
         tap = (oxide[0] + TAP_OXIDE_MARGIN, low, oxide[2] - TAP_OXIDE_MARGIN, high)
         drawing.rect("Activ", tap, cell.ring_net)

@@ -162,7 +162,7 @@ class Array:
             return drain, gate, self.source_of(slot)
         # a dummy beside a device shares its source diffusion; one on an island or in a row of dummies is on the ring
         if any(other != DUMMY for other in row) and not self.unit_islands:
-            return self.source_of(self.devices[0][0]), self.ring_net, self.source_of(self.devices[0][0])
+            return self.source, self.ring_net, self.source
         return self.ring_net, self.ring_net, self.ring_net
 
 
