@@ -11,7 +11,7 @@ space := $(subst ,, )
 
 # The kit's PCell library writes fixed names under TMPDIR, so parallel runs must not share it.
 KLAYOUT := TMPDIR=$$(mktemp -d) klayout
-CELLS := pair_abba pair_abba_4units pair_cc2d mirror_n1to4 mirror_p1to4 device_array device_array_tall device_row device_row_pair_p pair_abba_island pair_cc2d_island cap_cmim_array cap_cmim_array_decoupling rppd_array rppd_array_bias
+CELLS := pair_abba pair_abba_4units pair_cc2d mirror_n1to4 mirror_p1to4 device_array device_array_tall device_row device_row_pair_p device_array_lean_n device_array_short device_array_tall_short device_array_abc_p pair_cc2d_short pair_abba_island pair_cc2d_island cap_cmim_array cap_cmim_array_decoupling rppd_array rppd_array_bias
 
 SIZING := sizing/opamp_r2r.toml
 CATALOGUE := build/catalogue/.done

@@ -41,6 +41,7 @@ ROW_GAP = 1000
 COLUMN_WIDTH = 400
 COLUMN_PITCH = 1000
 LABEL_OFFSET = 2000
+LABEL_INSET = 100
 ISLAND_GAP = 600  # Activ space between units of different sources
 TAP_CLEARANCE = 1000
 TAP_OXIDE_MARGIN = 300  # TGO.a over the tap row's Activ
@@ -505,13 +506,14 @@ def build_array(cell, catalogue):
         for y, width in places[net]:
             drawing.fill("via2", (x - half, y - width // 2, x + half, y + width // 2), net)
 
-    # label the ports on the lowest track of each net, and the ring's net on the ring
+    # label the ports on the lowest track of each net, left of the columns but never off the track's end
+    label_x = max(x_middle - COLUMN_PITCH * (len(joined) + 1) // 2 - LABEL_OFFSET, xs[0] - strip_center + LABEL_INSET)
     for net in cell.ports:
         if net == cell.ring_net:
             drawing.label("Metal1", net, (x_middle, inner[3] + RING_WIDTH // 2))
         elif net in places:
             y, _ = min(places[net])
-            drawing.label("Metal2", net, (x_middle - COLUMN_PITCH * (len(joined) + 1) // 2 - LABEL_OFFSET, y))
+            drawing.label("Metal2", net, (label_x, y))
         else:
             raise CellError(f"{cell.name}: port {net} has no track")
 

@@ -391,6 +391,12 @@ CELLS = {
     "device_row": (device_row, {}),
     "device_row_pair_p": (device_row, {"device": "sg13_hv_pmos", "w": 96.8, "l": 1.0, "ng": 8, "pattern": "AB",
                                        "nets": "A=XP,XP,XP1 B=GN,XP,GP", "split": True}),
+    # short channels, where the tracks of a narrow row run below it
+    "device_array_lean_n": (device_array, {"w": 2.2, "l": 0.5}),
+    "device_array_short": (device_array, {"l": 0.45}),
+    "device_array_tall_short": (device_array, {"device": "sg13_hv_pmos", "w": 20.0, "l": 0.4, "rows": "ABBA/BAAB"}),
+    "device_array_abc_p": (device_array, {"device": "sg13_hv_pmos", "l": 0.4, "rows": "ABC/CBA"}),
+    "pair_cc2d_short": (pair_cc2d, {"w": 4.0, "l": 0.4, "ng": 2}),
     "pair_abba_island": (island, {"cell": "pair_abba"}),
     "pair_cc2d_island": (island, {"cell": "pair_cc2d"}),
 }
