@@ -192,3 +192,64 @@ the crossing corners do not bear on them. The stretch rows at the crossing
 corners: pair_abba_hd3 from -54.03 dBc (ss_cold) to -52.65 dBc
 (ff_hot_low_supply), its excess over the square law from 4.1 dB to 5.5 dB,
 and IM3 over HD3 from 9.54 dB to 9.60 dB.
+
+The passive arrays were run once at the same four corners, outside CI, on
+the tree of commit 67e4c42, on the netlists that signoff extracts with
+capacitance only. Each of the two benches ran with the following command,
+with cap_cmim_array_value or rppd_array_value as BENCH:
+
+``signoff sim signoff/primitives_crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 -j 1``
+
+A corner that names no res or cap section takes the typical one.
+cap_cmim_array_c and rppd_array_r are measured rows without a limit in
+signoff/primitives.limits.toml, so no limit applies at any of the four
+corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - res/cap section
+     - capacitance (cap_cmim_array_c)
+     - resistance (rppd_array_r)
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - typ/typ
+     - 2.5394 pF
+     - 4094.82 ohm
+   * - ff_hot_low_supply
+     - ff
+     - 3.0 V
+     - 125 C
+     - typ/typ
+     - 2.5409 pF
+     - 4206.01 ohm
+   * - ss_low_passives
+     - ss
+     - 3.3 V
+     - 27 C
+     - bcs/bcs
+     - 2.2880 pF
+     - 3723.38 ohm
+   * - ff_high_passives
+     - ff
+     - 3.3 V
+     - 27 C
+     - wcs/wcs
+     - 2.7920 pF
+     - 4535.24 ohm
+
+Between ss_cold and ff_hot_low_supply only the temperature moves the values,
+by 0.06 % for the capacitor and 2.7 % for the resistor, so the res and cap
+sections set the spread. At ss_low_passives, drape.bench.passives gives
+2.2811 pF and 3723.36 ohm from the kit's model cards. The capacitor reads
+6.84 fF (0.30 %) above its hand value, which is the wiring capacitance that
+Magic's extraction adds between PLUS and MINUS, and the resistor reads
+0.02 ohm above its own. The tool reads its corners from a limits file that
+must hold tt, so it was run with ``--limits`` on a scratch file that holds
+tt and the four crossing corners.
