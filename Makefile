@@ -46,7 +46,7 @@ $(LAYGO_VENV)/.done: requirements-laygo2.txt
 
 catalogue: $(CATALOGUE)
 
-$(CATALOGUE): layout/catalogue.py drape/cells.py drape/opamp.py $(SIZING)
+$(CATALOGUE): layout/catalogue.py $(SOURCES) $(SIZING)
 	mkdir -p build/catalogue
 	$(KLAYOUT) -zz -r layout/catalogue.py -rd root=. -rd out=build/catalogue -rd "cells=$(subst $(space),;,$(CELLS))" -rd sizing=$(SIZING)
 	touch $@
@@ -63,8 +63,9 @@ build/gds/%.gds: build/layout/%.json layout/realize.py
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: $(SOURCES) $(VENV)/.done
-	$(VENV)/bin/python -m drape.netlist --out build/netlist $*
+# the catalogue lets the netlist step refuse every size that the place-and-route step refuses
+build/netlist/%.spice: $(CATALOGUE) $(SOURCES) $(VENV)/.done
+	$(VENV)/bin/python -m drape.netlist --catalogue build/catalogue --out build/netlist $*
 
 # the op-amp's netlist from the committed sizing file, which the build never rewrites
 build/netlist/opamp_r2r.spice: $(SIZING) $(SOURCES) $(VENV)/.done

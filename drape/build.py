@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,71 +15,34 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect
 from laygo2.object.template import NativeInstanceTemplate
 
-from drape.cells import CELLS, DUMMY, CellError, make_cell
+from drape.cells import DUMMY, CellError
+from drape.library import CELLS, make_cell
 from drape.passives import CapArray, ResArray
-from drape.taps import LATCHUP_REACH, choose_taps, farthest_from_ties, stack_rows
+from drape.plan import (GATE_BAR_ENCLOSURE, RING_CLEARANCE, RING_WIDTH, ROW_GAP, STUB_WIDTH, THICK_OXIDE_MARGIN,
+                        check_plate, plan_cell)
 
 # drawing distances, nm
-STRAP_HEIGHT = 440
-CONTACT = 160
-GATE_BAR_ENCLOSURE = 90
-TRACK_WIDTH_SD = 1500
-TRACK_SPACE_SD = 400
-TRACK_WIDTH_MIN = 300  # Via1 with its Metal2 end cover
-TRACK_DROP = 600
-TRACK_WIDTH_G = 500
-TRACK_SPACE_G = 400
-STUB_WIDTH = 300
 STRIP_VIA_WIDTH = 210  # Via1 of 190 nm with 10 nm of Metal1 on its sides
-THICK_OXIDE_MARGIN = 340  # TGO.c over GatPoly
-RING_CLEARANCE = 1000
-RING_WIDTH = 700
 RING_METAL_WIDTH = 500
 RING_METAL_INSET = (RING_WIDTH - RING_METAL_WIDTH) // 2
 RING_IMPLANT_MARGIN = 200
 NWELL_ENCLOSURE = 300
-ROW_GAP = 1000
 COLUMN_WIDTH = 400
 COLUMN_PITCH = 1000
 LABEL_OFFSET = 2000
 LABEL_INSET = 100
-ISLAND_GAP = 600  # Activ space between units of different sources
-TAP_CLEARANCE = 1000
 TAP_OXIDE_MARGIN = 300  # TGO.a over the tap row's Activ
 ISLAND_SPACE = 3000  # frame of a cell to the island's ring
 ISLAND_STRAP = 1000
 
-
-MOS_KEYS = ("library", "pcell", "params", "activ", "gates", "strips", "finger_pitch", "bbox", "implant")
-CAP_KEYS = ("library", "pcell", "params", "bbox", "mim", "metal5", "topmetal1")
-RES_KEYS = ("library", "pcell", "params", "bbox", "body", "pads")
-
 # capacitor arrays, nm: MIM gaps, the TopMetal1 bus between rows and the kit's TopMetal1 space (TM1.b)
 CAP_GAP = 1200
 CAP_BUS_WIDTH = 2000
-TOP_METAL_WIDTH = 1640
 TOP_METAL_SPACE = 1640
 CAP_LABEL_INSET = 300
 
 # resistor arrays, nm: gap between neighbouring bodies
 RES_GAP = 1000
-
-
-def load_catalogue(folder, variant, keys=MOS_KEYS):
-    path = Path(folder) / f"{variant}.json"
-    if not path.is_file():
-        raise CellError(
-            f"catalogue entry {path} is missing; run the catalogue step first with the same cells "
-            f"and settings (klayout -zz -r layout/catalogue.py -rd out={folder} -rd cells=\"CELL NAME=VALUE ...\")"
-        )
-    try:
-        entry = json.loads(path.read_text())
-    except ValueError as error:
-        raise CellError(f"catalogue entry {path} is not valid JSON: {error}") from None
-    for key in keys:
-        if key not in entry:
-            raise CellError(f"catalogue entry {path} has no {key!r}")
-    return entry
 
 
 def unit_template(entry):
@@ -236,263 +200,218 @@ def island_ring(drawing, outline, kind, net):
     return outer
 
 
-def row_tracks(cell, row):
-    """Metal2 nets over the diffusion and above the gate strap of one row, bottom first."""
-    diffusion, gates = [], []
-    for slot in row:
-        drain, gate, source = cell.nets(slot, row)
-        if slot == DUMMY and cell.unit_islands:
-            continue
-        for net in (source, drain):
-            if net not in diffusion:
-                diffusion.append(net)
-        if slot != DUMMY and gate not in gates:
-            gates.append(gate)
-    return diffusion, gates
-
-
-def build_array(cell, catalogue):
-    """Rows of units with Metal2 tracks, joined across rows on Metal3, inside a closed ring."""
-    entry = load_catalogue(catalogue, cell.unit.variant)
+def place_rows(drawing, plan):
+    """Place every unit of every row, abutted or one island each; returns each row's units, top row first."""
+    entry = plan.entry
     template = unit_template(entry)
-    pitch = entry["finger_pitch"]
-    ng = cell.unit.ng
-    activ = entry["activ"]
-    strips = entry["strips"]
-    gates = entry["gates"]
-    bbox = entry["bbox"]
-    strip_center = (strips[0][0] + strips[0][2]) // 2
-    height = activ[3] - activ[1]
-    islands = cell.unit_islands
-
-    # abutted units share a diffusion; units of different sources stand apart, one island each
-    step = activ[2] - activ[0] + ISLAND_GAP if islands else ng * pitch
-    columns = {}
-    for slot_index in range(max(len(row) for row in cell.rows)):
-        for finger in range(ng + 1):
-            columns[slot_index, finger] = slot_index * step + strip_center + finger * pitch
-    xs = sorted(set(columns.values()))
-    column = {key: xs.index(x) for key, x in columns.items()}
-    last_column = len(xs) - 1
-
-    # lay out each row's tracks, gate strap and gate tracks, bottom first
-    strap_y0 = gates[0][3]
-    strap_y1 = strap_y0 + STRAP_HEIGHT
-    contact_y0 = strap_y0 + (STRAP_HEIGHT - CONTACT) // 2
-    bar_y0 = contact_y0 - GATE_BAR_ENCLOSURE
-    bar_y1 = contact_y0 + CONTACT + GATE_BAR_ENCLOSURE
-    layouts = []
-    for row in reversed(cell.rows):
-        diffusion, gate_nets = row_tracks(cell, row)
-        offsets = []
-        if diffusion:
-            band = height // len(diffusion) // 20 * 20
-            width = min(TRACK_WIDTH_SD, band - TRACK_SPACE_SD)
-
-            # source and drain tracks over the diffusion, or below the row where the finger is too narrow
-            if width >= TRACK_WIDTH_MIN:
-                offsets = [("sd", net, activ[1] + band * index + band // 2, width) for index, net in enumerate(diffusion)]
-            else:
-                offsets = [("sd", net, activ[1] - TRACK_DROP - TRACK_WIDTH_G // 2 - index * (TRACK_WIDTH_G + TRACK_SPACE_G),
-                            TRACK_WIDTH_G) for index, net in enumerate(diffusion)]
-                offsets.reverse()
-                offsets.append(("strip", None, (activ[1] + activ[3]) // 2, STUB_WIDTH))
-        offsets.append(("bar", None, (bar_y0 + bar_y1) // 2, bar_y1 - bar_y0))
-        y = bar_y1 + TRACK_SPACE_G + TRACK_WIDTH_G // 2
-        for net in gate_nets:
-            offsets.append(("gate", net, y, TRACK_WIDTH_G))
-            y += TRACK_WIDTH_G + TRACK_SPACE_G
-        below = max(-bbox[1], -(offsets[0][2] - offsets[0][3] // 2))
-        above = offsets[-1][2] + offsets[-1][3] // 2
-        layouts.append({"row": row, "offsets": offsets, "below": below, "above": above})
-
-    # put tap rows into the fewest symmetric gaps that keep every Activ within reach of a tie
-    extents = [(item["below"], item["above"]) for item in layouts]
-
-    def reach_of(taps):
-        origins, spans = stack_rows(extents, taps, ROW_GAP, TAP_CLEARANCE, RING_WIDTH)
-        ring_low = origins[0] - layouts[0]["below"] - RING_CLEARANCE
-        ring_high = max(origins[-1] + layouts[-1]["above"],
-                        origins[-1] + strap_y1 + THICK_OXIDE_MARGIN) + RING_CLEARANCE
-        ties = [(ring_low - RING_WIDTH, ring_low)] + spans + [(ring_high, ring_high + RING_WIDTH)]
-        return max(farthest_from_ties((origin + activ[1], origin + activ[3]), ties) for origin in origins)
-
-    taps, reach = choose_taps(len(layouts), reach_of)
-    if taps is None:
-        raise CellError(f"{cell.name}: a finger of {cell.unit.finger_w:g} um leaves its diffusion "
-                        f"{reach / 1000:.1f} um from the nearest tap, over the {LATCHUP_REACH / 1000:g} um of "
-                        f"LU.a and LU.b; use narrower fingers")
-    origins, tap_spans = stack_rows(extents, taps, ROW_GAP, TAP_CLEARANCE, RING_WIDTH)
-    for item, origin in zip(layouts, origins):
-        item["origin"] = origin
-        item["tracks"] = [(kind, net, origin + y, w) for kind, net, y, w in item["offsets"]]
-        item["top"] = origin + item["above"]
-        item["bottom"] = origin - item["below"]
-    layouts.reverse()
-    extent = layouts[0]["top"] + ROW_GAP
-
-    # place the units, abutted or one island each
     placement = PlacementGrid(
         name="units",
-        vgrid=OneDimGrid(name="x", scope=[0, step], elements=[0]),
-        hgrid=OneDimGrid(name="y", scope=[0, extent], elements=sorted(item["origin"] for item in layouts)),
+        vgrid=OneDimGrid(name="x", scope=[0, plan.step], elements=[0]),
+        hgrid=OneDimGrid(name="y", scope=[0, plan.rows[0].top + ROW_GAP],
+                         elements=sorted(item.origin for item in plan.rows)),
     )
-    drawing = Drawing(cell.name)
-    counts = {}
-    for row_index, item in enumerate(layouts):
-        item["units"] = []
-        level = len(layouts) - 1 - row_index
-        for slot_index, slot in enumerate(item["row"]):
+    counts, units = {}, []
+    for row_index, item in enumerate(plan.rows):
+        placed = []
+        level = len(plan.rows) - 1 - row_index
+        for slot_index, slot in enumerate(item.row):
             counts[slot] = counts.get(slot, 0) + 1
             inst = template.generate(name=f"{slot}{counts[slot]}",
                                      params={"pcell": entry["params"], "variant": entry["variant"]})
             drawing.design.place(inst=inst, grid=placement, mn=[slot_index, level])
-            item["units"].append((slot, inst))
+            placed.append((slot, inst))
+        units.append(placed)
+    return units
 
-    # one routing grid holds the tracks of every row
-    heights = [y for item in reversed(layouts) for _, _, y, _ in item["tracks"]]
-    widths = [w for item in reversed(layouts) for _, _, _, w in item["tracks"]]
-    via = via_template("via1")
-    routing = RoutingGrid(
-        name="m1m2",
-        vgrid=OneDimGrid(name="x", scope=[0, xs[-1] + pitch], elements=xs),
-        hgrid=OneDimGrid(name="y", scope=[0, extent], elements=heights),
-        vwidth=CM([STUB_WIDTH] * len(xs)),
-        hwidth=CM(widths),
-        vextension=CM([0] * len(xs)),
-        hextension=CM([strip_center] * len(heights)),
-        vlayer=CM([["Metal1", "drawing"]] * len(xs), dtype=object),
-        hlayer=CM([["Metal2", "drawing"]] * len(heights), dtype=object),
-        pin_vlayer=CM([["Metal1", "pin"]] * len(xs), dtype=object),
-        pin_hlayer=CM([["Metal2", "pin"]] * len(heights), dtype=object),
-        viamap=CMA(elements=[[via] * len(heights)] * len(xs), dtype=object),
-        primary_grid="horizontal",
-    )
-    for item in layouts:
-        base = heights.index(item["tracks"][0][2])
-        item["index"] = {(kind, net): base + offset for offset, (kind, net, _, _) in enumerate(item["tracks"])}
 
-    def add_via(column, track, half_width, net):
-        placed = drawing.design.via(grid=routing, mn=[column, track])
+class Routing:
+    """One laygo2 routing grid that holds the Metal1 stubs and Metal2 tracks of every row."""
+
+    def __init__(self, drawing, plan):
+        self.drawing = drawing
+        heights = [y for item in reversed(plan.rows) for _, _, y, _ in item.tracks]
+        self.widths = [w for item in reversed(plan.rows) for _, _, _, w in item.tracks]
+        xs = plan.xs
+        via = via_template("via1")
+        self.grid = RoutingGrid(
+            name="m1m2",
+            vgrid=OneDimGrid(name="x", scope=[0, xs[-1] + plan.pitch], elements=xs),
+            hgrid=OneDimGrid(name="y", scope=[0, plan.rows[0].top + ROW_GAP], elements=heights),
+            vwidth=CM([STUB_WIDTH] * len(xs)),
+            hwidth=CM(self.widths),
+            vextension=CM([0] * len(xs)),
+            hextension=CM([plan.strip_center] * len(heights)),
+            vlayer=CM([["Metal1", "drawing"]] * len(xs), dtype=object),
+            hlayer=CM([["Metal2", "drawing"]] * len(heights), dtype=object),
+            pin_vlayer=CM([["Metal1", "pin"]] * len(xs), dtype=object),
+            pin_hlayer=CM([["Metal2", "pin"]] * len(heights), dtype=object),
+            viamap=CMA(elements=[[via] * len(heights)] * len(xs), dtype=object),
+            primary_grid="horizontal",
+        )
+
+        # number each row's tracks on the grid
+        self.index = []
+        for item in plan.rows:
+            base = heights.index(item.tracks[0][2])
+            self.index.append({(kind, net): base + offset for offset, (kind, net, _, _) in enumerate(item.tracks)})
+
+    def route(self, start, end):
+        self.drawing.design.route(grid=self.grid, mn=[list(start), list(end)])
+
+    def via(self, column, track, half_width, net):
+        placed = self.drawing.design.via(grid=self.grid, mn=[column, track])
         placed = placed[0] if isinstance(placed, list) else placed
         x, y = (int(v) for v in placed.xy)
-        half_height = widths[track] // 2
+        half_height = self.widths[track] // 2
         placed.params = {"box": [x - half_width, y - half_height, x + half_width, y + half_height], "net": net}
 
-    # inner edge of the ring, around the thick oxide and the top row's gate tracks
-    first_origin = int(layouts[-1]["units"][0][1].xy[0])
-    last_origin = max(int(item["units"][-1][1].xy[0]) for item in layouts)
-    oxide = (first_origin + bbox[0], layouts[-1]["origin"] + bbox[1],
-             last_origin + bbox[2], layouts[0]["origin"] + strap_y1 + THICK_OXIDE_MARGIN)
-    inner = (oxide[0] - RING_CLEARANCE, layouts[-1]["bottom"] - RING_CLEARANCE,
-             oxide[2] + RING_CLEARANCE, max(oxide[3], layouts[0]["top"]) + RING_CLEARANCE)
-    ring_left = inner[0] - RING_WIDTH // 2
-    ring_right = inner[2] + RING_WIDTH // 2
+
+@dataclass(frozen=True)
+class Enclosure:
+    """The thick oxide over the devices and the inner edge of the ring around it, with the ring's centre lines."""
+
+    oxide: tuple
+    inner: tuple
+
+    @property
+    def ring_left(self):
+        return self.inner[0] - RING_WIDTH // 2
+
+    @property
+    def ring_right(self):
+        return self.inner[2] + RING_WIDTH // 2
+
+
+def enclose(plan, units):
+    """Thick oxide around every unit and the top row's gate strap; the ring clears it and the top row's tracks."""
+    first_origin = int(units[-1][0][1].xy[0])
+    last_origin = max(int(placed[-1][1].xy[0]) for placed in units)
+    bbox, rows = plan.bbox, plan.rows
+    oxide = (first_origin + bbox[0], rows[-1].origin + bbox[1],
+             last_origin + bbox[2], rows[0].origin + plan.strap_y1 + THICK_OXIDE_MARGIN)
+    inner = (oxide[0] - RING_CLEARANCE, rows[-1].bottom - RING_CLEARANCE,
+             oxide[2] + RING_CLEARANCE, max(oxide[3], rows[0].top) + RING_CLEARANCE)
+    return Enclosure(oxide, inner)
+
+
+def route_tracks(drawing, routing, plan, row_index, enclosure):
+    """Run one row's Metal2 tracks across the row; a row of dummies ties its track to the ring on both sides."""
+    item, index = plan.rows[row_index], routing.index[row_index]
     tie = STUB_WIDTH // 2
+    for kind, net, y, width in item.tracks:
+        if kind in ("bar", "strip"):
+            continue
+        if item.active:
+            track = index[kind, net]
+            routing.route((0, track), (len(plan.xs) - 1, track))
+        else:
+            drawing.rect("Metal2", (enclosure.ring_left - tie, y - width // 2, enclosure.ring_right + tie,
+                                    y + width // 2), net)
+            for x in (enclosure.ring_left, enclosure.ring_right):
+                drawing.fill("via1", (x - tie, y - width // 2, x + tie, y + width // 2), net)
 
-    for item in layouts:
-        row, index, units = item["row"], item["index"], item["units"]
-        active = any(slot != DUMMY for slot in row)
 
-        # run the tracks; a row of dummies ties its track to the ring on both sides
-        for kind, net, y, width in item["tracks"]:
-            if kind in ("bar", "strip"):
+def connect_strips(drawing, routing, plan, row_index, units):
+    """Connect the diffusion strips of one row to their tracks, or a dummy's island to its own gate bar."""
+    cell, item, index = plan.cell, plan.rows[row_index], routing.index[row_index]
+    strips, y_origin = plan.strips, item.origin
+    for slot_index, (slot, inst) in enumerate(units):
+        drain, gate, source = cell.nets(slot, item.row)
+        x_origin = int(inst.xy[0])
+        for finger in range(plan.ng + 1):
+            if slot_index > 0 and finger == 0 and not plan.islands:
                 continue
-            if active:
-                track = index[kind, net]
-                drawing.design.route(grid=routing, mn=[[0, track], [last_column, track]])
-            else:
-                drawing.rect("Metal2", (ring_left - tie, y - width // 2, ring_right + tie, y + width // 2), net)
-                for x in (ring_left, ring_right):
-                    drawing.fill("via1", (x - tie, y - width // 2, x + tie, y + width // 2), net)
+            net = source if finger % 2 == 0 else drain
+            place = plan.column[slot_index, finger]
+            if slot == DUMMY and plan.islands:
+                strip = strips[finger]
+                drawing.rect("Metal1", (x_origin + strip[0], y_origin + strip[3],
+                                        x_origin + strip[2], y_origin + plan.bar_y0 + GATE_BAR_ENCLOSURE), net)
+                continue
+            if ("strip", None) in index:
+                routing.route((place, index["strip", None]), (place, index["sd", net]))
+            routing.via(place, index["sd", net], STRIP_VIA_WIDTH // 2, net)
 
-        # connect the diffusion strips to their tracks, or a dummy's island to its own gate bar
-        y_origin = item["origin"]
-        for slot_index, (slot, inst) in enumerate(units):
-            drain, gate, source = cell.nets(slot, row)
-            x_origin = int(inst.xy[0])
-            for finger in range(ng + 1):
-                if slot_index > 0 and finger == 0 and not islands:
-                    continue
-                net = source if finger % 2 == 0 else drain
-                place = column[slot_index, finger]
-                if slot == DUMMY and islands:
-                    strip = strips[finger]
-                    drawing.rect("Metal1", (x_origin + strip[0], y_origin + strip[3],
-                                            x_origin + strip[2], y_origin + bar_y0 + GATE_BAR_ENCLOSURE), net)
-                    continue
-                if ("strip", None) in index:
-                    drawing.design.route(grid=routing, mn=[[place, index["strip", None]], [place, index["sd", net]]])
-                add_via(place, index["sd", net], STRIP_VIA_WIDTH // 2, net)
 
-        # strap and contact the gates of every unit
-        spans = {}
-        middle = ng // 2
-        for slot_index, (slot, inst) in enumerate(units):
-            drain, gate, source = cell.nets(slot, row)
-            x_origin = int(inst.xy[0])
-            x0 = x_origin + gates[0][0]
-            x1 = x_origin + gates[-1][2]
-            drawing.rect("GatPoly", (x0, y_origin + strap_y0, x1, y_origin + strap_y1), gate)
-            drawing.fill("cont", (x0, y_origin + strap_y0, x1, y_origin + strap_y1), gate)
-            bar = [x0 + GATE_BAR_ENCLOSURE, y_origin + bar_y0, x1 - GATE_BAR_ENCLOSURE, y_origin + bar_y1]
-            if slot == DUMMY:
-                # hold a dummy off by running its gate bar into the ring beside it
-                if islands:
-                    bar[0] = min(bar[0], x_origin + strips[0][0])
-                    bar[2] = max(bar[2], x_origin + strips[-1][2])
-                if slot_index == 0 or not active:
-                    bar[0] = ring_left - tie
-                if slot_index == len(units) - 1 or not active:
-                    bar[2] = ring_right + tie
-                if 0 < slot_index < len(units) - 1 and active:
-                    raise CellError(f"{cell.name}: a dummy inside a row of devices has no way to the ring")
-            drawing.rect("Metal1", bar, gate)
-            if slot != DUMMY:
-                place = column[slot_index, middle]
-                drawing.design.route(grid=routing, mn=[[place, index["bar", None]], [place, index["gate", gate]]])
-                add_via(place, index["gate", gate], STUB_WIDTH // 2, gate)
-                spans.setdefault(gate, []).append(place)
-        for net, places in spans.items():
-            if len(places) > 1:
-                track = index["gate", net]
-                drawing.design.route(grid=routing, mn=[[min(places), track], [max(places), track]])
+def strap_gates(drawing, routing, plan, row_index, units, enclosure):
+    """Strap and contact the gates of every unit of one row and join each gate net along its track."""
+    cell, item, index = plan.cell, plan.rows[row_index], routing.index[row_index]
+    gates, y_origin = plan.gates, item.origin
+    tie = STUB_WIDTH // 2
+    spans = {}
+    middle = plan.ng // 2
+    for slot_index, (slot, inst) in enumerate(units):
+        drain, gate, source = cell.nets(slot, item.row)
+        x_origin = int(inst.xy[0])
+        x0 = x_origin + gates[0][0]
+        x1 = x_origin + gates[-1][2]
+        drawing.rect("GatPoly", (x0, y_origin + plan.strap_y0, x1, y_origin + plan.strap_y1), gate)
+        drawing.fill("cont", (x0, y_origin + plan.strap_y0, x1, y_origin + plan.strap_y1), gate)
+        bar = [x0 + GATE_BAR_ENCLOSURE, y_origin + plan.bar_y0, x1 - GATE_BAR_ENCLOSURE, y_origin + plan.bar_y1]
+        if slot == DUMMY:
+            # hold a dummy off by running its gate bar into the ring beside it
+            if plan.islands:
+                bar[0] = min(bar[0], x_origin + plan.strips[0][0])
+                bar[2] = max(bar[2], x_origin + plan.strips[-1][2])
+            if slot_index == 0 or not item.active:
+                bar[0] = enclosure.ring_left - tie
+            if slot_index == len(units) - 1 or not item.active:
+                bar[2] = enclosure.ring_right + tie
+            if 0 < slot_index < len(units) - 1 and item.active:
+                raise CellError(f"{cell.name}: a dummy inside a row of devices has no way to the ring")
+        drawing.rect("Metal1", bar, gate)
+        if slot != DUMMY:
+            place = plan.column[slot_index, middle]
+            routing.route((place, index["bar", None]), (place, index["gate", gate]))
+            routing.via(place, index["gate", gate], STUB_WIDTH // 2, gate)
+            spans.setdefault(gate, []).append(place)
+    for net, places in spans.items():
+        if len(places) > 1:
+            track = index["gate", net]
+            routing.route((min(places), track), (max(places), track))
 
-    # join the implants of units on islands, whose gaps would be narrower than pSD.b
-    if islands:
-        for item in layouts:
-            first, last = int(item["units"][0][1].xy[0]), int(item["units"][-1][1].xy[0])
-            for box in entry["implant"]:
-                drawing.rect("pSD", (first + box[0], item["origin"] + box[1], last + box[2], item["origin"] + box[3]))
 
-    # cover devices, straps and tap rows with thick gate oxide
-    drawing.rect("ThickGateOx", oxide)
+def join_implants(drawing, plan, units):
+    """Join the pSD of units on islands, whose gaps would be narrower than pSD.b."""
+    for item, placed in zip(plan.rows, units):
+        first, last = int(placed[0][1].xy[0]), int(placed[-1][1].xy[0])
+        for box in plan.entry["implant"]:
+            drawing.rect("pSD", (first + box[0], item.origin + box[1], last + box[2], item.origin + box[3]))
 
-    # draw the tap rows inside the oxide, tied to the ring on Metal1
+
+def draw_tap_rows(drawing, plan, enclosure):
+    """Draw the tap rows inside the thick oxide, tied to the ring on Metal1."""
+    cell, oxide = plan.cell, enclosure.oxide
     implant = "pSD" if cell.ring == "substrate" else None
     inset = RING_METAL_INSET
-    for low, high in tap_spans:
+    for low, high in plan.tap_spans:
         tap = (oxide[0] + TAP_OXIDE_MARGIN, low, oxide[2] - TAP_OXIDE_MARGIN, high)
         drawing.rect("Activ", tap, cell.ring_net)
         if implant:
             drawing.rect(implant, (tap[0] - RING_IMPLANT_MARGIN, low - RING_IMPLANT_MARGIN,
                                    tap[2] + RING_IMPLANT_MARGIN, high + RING_IMPLANT_MARGIN))
         drawing.fill("cont", tap, cell.ring_net)
-        drawing.rect("Metal1", (ring_left, low + inset, ring_right, high - inset), cell.ring_net)
+        drawing.rect("Metal1", (enclosure.ring_left, low + inset, enclosure.ring_right, high - inset), cell.ring_net)
 
-    # close the ring around everything, or draw its Metal1 alone as the frame that the block's ring ties
+
+def close_ring(drawing, cell, inner):
+    """Close the ring around everything, or draw its Metal1 alone as the frame that a block's ring ties."""
     if cell.with_ring:
-        outer = RINGS[cell.ring](drawing, inner, cell.ring_net)
-    else:
-        outer = frame(drawing, inner, cell.ring_net, cell.ring == "nwell")
-        if cell.in_island:
-            outer = island_ring(drawing, outer, cell.ring, cell.ring_net)
+        return RINGS[cell.ring](drawing, inner, cell.ring_net)
+    outer = frame(drawing, inner, cell.ring_net, cell.ring == "nwell")
+    if cell.in_island:
+        outer = island_ring(drawing, outer, cell.ring, cell.ring_net)
+    return outer
 
-    # join the tracks of a net that has more than one, on Metal3 columns near the middle
+
+def join_nets(drawing, plan, inner):
+    """Join the tracks of a net that has more than one on Metal3 columns near the middle; returns each net's
+    tracks as (y, width) and the nets joined."""
+    cell = plan.cell
     x_middle = (inner[0] + inner[2]) // 2
     places = {}
-    for item in layouts:
-        for kind, net, y, width in item["tracks"]:
+    for item in plan.rows:
+        for kind, net, y, width in item.tracks:
             if kind in ("sd", "gate") and net != cell.ring_net:
                 places.setdefault(net, []).append((y, width))
     joined = [net for net in cell.ports if len(places.get(net, [])) > 1]
@@ -505,9 +424,16 @@ def build_array(cell, catalogue):
         drawing.rect("Metal3", (x - half, low, x + half, high), net)
         for y, width in places[net]:
             drawing.fill("via2", (x - half, y - width // 2, x + half, y + width // 2), net)
+    return places, joined
 
-    # label the ports on the lowest track of each net, left of the columns but never off the track's end
-    label_x = max(x_middle - COLUMN_PITCH * (len(joined) + 1) // 2 - LABEL_OFFSET, xs[0] - strip_center + LABEL_INSET)
+
+def label_ports(drawing, plan, inner, places, joined):
+    """Label each port on the lowest track of its net, left of the columns but never off the track's end, and
+    the ring's net on the ring."""
+    cell = plan.cell
+    x_middle = (inner[0] + inner[2]) // 2
+    label_x = max(x_middle - COLUMN_PITCH * (len(joined) + 1) // 2 - LABEL_OFFSET,
+                  plan.xs[0] - plan.strip_center + LABEL_INSET)
     for net in cell.ports:
         if net == cell.ring_net:
             drawing.label("Metal1", net, (x_middle, inner[3] + RING_WIDTH // 2))
@@ -517,6 +443,25 @@ def build_array(cell, catalogue):
         else:
             raise CellError(f"{cell.name}: port {net} has no track")
 
+
+def build_array(cell, plan):
+    """Rows of units with Metal2 tracks, joined across rows on Metal3, inside a closed ring."""
+    drawing = Drawing(cell.name)
+    units = place_rows(drawing, plan)
+    routing = Routing(drawing, plan)
+    enclosure = enclose(plan, units)
+    for row_index, placed in enumerate(units):
+        route_tracks(drawing, routing, plan, row_index, enclosure)
+        connect_strips(drawing, routing, plan, row_index, placed)
+        strap_gates(drawing, routing, plan, row_index, placed, enclosure)
+    if plan.islands:
+        join_implants(drawing, plan, units)
+    drawing.rect("ThickGateOx", enclosure.oxide)
+    draw_tap_rows(drawing, plan, enclosure)
+    outer = close_ring(drawing, cell, enclosure.inner)
+    places, joined = join_nets(drawing, plan, enclosure.inner)
+    label_ports(drawing, plan, enclosure.inner, places, joined)
+
     groups = {letter: [gate, drain, cell.source_of(letter)] for letter, drain, gate in cell.devices}
     extra = {
         "ports": list(cell.ports),
@@ -524,7 +469,7 @@ def build_array(cell, catalogue):
         "rows": ["".join(row) for row in cell.rows],
         "outline": [int(v) for v in outer],
         "groups": groups,
-        "tap_rows": len(tap_spans),
+        "tap_rows": len(plan.tap_spans),
     }
     return drawing.to_json(cell, extra)
 
@@ -555,19 +500,12 @@ def shifted(box, origin):
     return [box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1]]
 
 
-def build_cap(cell, catalogue):
+def build_cap(cell, entry):
     """cap_cmim units on a grid over one Metal5 sheet (MINUS), their top plates joined on TopMetal1."""
-    entry = load_catalogue(catalogue, cell.unit.variant, CAP_KEYS)
     mim, plate = entry["mim"], entry["topmetal1"]
     levels = len(cell.rows)
     two = len(cell.letters) > 1
-
-    # The kit's PCell draws a top plate narrower than TopMetal1's least width for the smallest units.
-    plate_w, plate_h = plate[2] - plate[0], plate[3] - plate[1]
-    if min(plate_w, plate_h) < TOP_METAL_WIDTH:
-        raise CellError(f"{cell.name}: the kit draws the top plate of a {cell.unit.w:g} by {cell.unit.l:g} um "
-                        f"cap_cmim {plate_w / 1000:g} by {plate_h / 1000:g} um, narrower than the least TopMetal1 "
-                        f"width of {TOP_METAL_WIDTH / 1000:g} um (TM1.a); use larger units")
+    plate_w, plate_h = check_plate(cell, entry)
 
     # space the units so that the top plates keep TM1.b, with room for a bus between rows of two capacitors
     gap_y = 2 * TOP_METAL_SPACE + CAP_BUS_WIDTH if two else TOP_METAL_SPACE
@@ -660,9 +598,8 @@ def build_cap(cell, catalogue):
     return drawing.to_json(cell, extra)
 
 
-def build_res(cell, catalogue):
+def build_res(cell, entry):
     """rppd segments side by side in series from P to N, a dummy on B at each end, in a ptap ring."""
-    entry = load_catalogue(catalogue, cell.unit.variant, RES_KEYS)
     body, pads, bbox = entry["body"], entry["pads"], entry["bbox"]
     pitch = body[2] - body[0] + RES_GAP
     names = ["D1"] + [f"R{index}" for index in range(1, cell.count + 1)] + ["D2"]
@@ -710,11 +647,12 @@ def build_res(cell, catalogue):
 
 def build_cell(cell, catalogue):
     """Layout JSON of any cell of the library."""
+    plan = plan_cell(cell, catalogue)
     if isinstance(cell, CapArray):
-        return build_cap(cell, catalogue)
+        return build_cap(cell, plan)
     if isinstance(cell, ResArray):
-        return build_res(cell, catalogue)
-    return build_array(cell, catalogue)
+        return build_res(cell, plan)
+    return build_array(cell, plan)
 
 
 def main(argv=None):

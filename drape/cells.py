@@ -1,8 +1,7 @@
 """Cell parameters"""
 
-import inspect
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from fractions import Fraction
 
 KIT = "ihp-sg13g2"
@@ -28,6 +27,11 @@ DEVICES = {
 
 def um_to_nm(value):
     return int(round(value * 1000))
+
+
+def figure(value):
+    """A number with enough digits to tell it from a limit, such as 0.29995 against 0.3."""
+    return f"{value:.15g}"
 
 
 def spice_length(value):
@@ -87,14 +91,14 @@ def make_unit(device, w, l, ng):
     finger_w = w / ng
     if not finger_w >= kind.min_finger_w:
         raise CellError(
-            f"finger width {finger_w:.4g} um (w = {w} um over {ng} fingers) is below "
+            f"finger width {figure(finger_w)} um (w = {w} um over {ng} fingers) is below "
             f"the minimum of {kind.min_finger_w} um for {device}"
         )
     # Refuse sizes off the 10 nm grid, because the PCell draws such a finger without contacts.
     for name, value in (("finger width", finger_w), ("l", l)):
         nm = value * 1000
         if abs(nm - round(nm / 10) * 10) > 1e-6:
-            raise CellError(f"{name} {value:.6g} um is not a multiple of 10 nm")
+            raise CellError(f"{name} {figure(value)} um is not a multiple of 10 nm")
     return Unit(device, float(w), float(l), ng)
 
 
@@ -196,10 +200,10 @@ PAIR_DEVICES = (("A", "D1", "G1"), ("B", "D2", "G2"))
 
 def abba_pattern(units_per_side):
     if not isinstance(units_per_side, int) or isinstance(units_per_side, bool):
-        raise CellError(f"units per side {units_per_side!r} is not a whole number")
+        raise CellError(f"units_per_side {units_per_side!r} is not a whole number")
     if units_per_side < 2 or units_per_side % 2:
         raise CellError(
-            f"units per side = {units_per_side}: an ABBA pair needs an even count of 2 or more"
+            f"units_per_side = {units_per_side}: an ABBA pair needs an even count of 2 or more"
         )
     body = ["A", "B", "B", "A"] * (units_per_side // 2)
     return tuple([DUMMY] + body + [DUMMY])
@@ -214,10 +218,10 @@ def pair_abba(device="sg13_hv_nmos", w=60.0, l=1.8, ng=8, units_per_side=2, ring
 
 def cc2d_rows(units_per_side):
     if not isinstance(units_per_side, int) or isinstance(units_per_side, bool):
-        raise CellError(f"units per side {units_per_side!r} is not a whole number")
+        raise CellError(f"units_per_side {units_per_side!r} is not a whole number")
     if units_per_side < 2 or units_per_side % 2:
         raise CellError(
-            f"units per side = {units_per_side}: a cross-coupled pair needs an even count of 2 or more"
+            f"units_per_side = {units_per_side}: a cross-coupled pair needs an even count of 2 or more"
         )
     top = ("A", "B") * (units_per_side // 2)
     return ((DUMMY,) + top + (DUMMY,), (DUMMY,) + top[::-1] + (DUMMY,))
@@ -257,36 +261,68 @@ def mirror(device="sg13_hv_nmos", w=4.0, l=4.0, ng=2, ratio=4, reference_units=1
     name = f"mirror_{polarity}"
     unit = unit_of_polarity(name, device, w, l, ng, polarity, kit)
     whole_number("ratio", ratio, 1)
-    whole_number("reference units", reference_units, 1)
+    whole_number("reference_units", reference_units, 1)
     counts = {"A": reference_units, "B": ratio * reference_units}
     body = palindrome(counts)
     if body is None:
         raise CellError(
-            f"ratio = {ratio} with {reference_units} reference units gives {counts['A']} and {counts['B']} "
-            f"units, which no common-centroid row holds; use an even count of reference units"
+            f"ratio = {ratio} with reference_units = {reference_units} gives {counts['A']} and {counts['B']} "
+            f"units, which no common-centroid row holds; give reference_units an even count"
         )
     devices = (("A", "IN", "IN"), ("B", "OUT", "IN"))
     return Array(name, unit, ((DUMMY,) + body + (DUMMY,),), devices, ("IN", "OUT", "S", "B"),
                  with_ring=flag("ring", ring))
 
 
-def device_array(device="sg13_hv_nmos", w=10.0, l=1.0, ng=2, rows="AB/BA", ring=True, kit=KIT):
+def grid_centroids(inner):
+    """Mean row and mean column of every device of a grid of slots."""
+    places = {}
+    for row, slots in enumerate(inner):
+        for column, slot in enumerate(slots):
+            places.setdefault(slot, []).append((Fraction(row), Fraction(column)))
+    return {letter: (sum(row for row, _ in found) / len(found), sum(column for _, column in found) / len(found))
+            for letter, found in places.items()}
+
+
+def array_rows(rows):
+    """The slots of each row of device_array's rows, spaces ignored."""
+    if not isinstance(rows, str):
+        raise CellError(f"rows {rows!r} is not a string of device letters")
+    return tuple(tuple(row.replace(" ", "")) for row in rows.split("/"))
+
+
+def common_centroid(rows):
+    """True when every device of device_array's rows has the same mean row and mean column."""
+    return len(set(grid_centroids(array_rows(rows)).values())) <= 1
+
+
+def device_array(device="sg13_hv_nmos", w=10.0, l=1.0, ng=2, rows="AB/BA", matched=True, ring=True, kit=KIT):
     """Devices on a grid of units, with a dummy row above and below and a dummy at each row end."""
     polarity = DEVICES[device].polarity if device in DEVICES else "n"
     unit = unit_of_polarity("device_array", device, w, l, ng, polarity, kit)
-    inner = tuple(tuple(row.strip()) for row in rows.split("/"))
+    inner = array_rows(rows)
     if not inner or not all(inner) or len({len(row) for row in inner}) != 1:
         raise CellError(f"rows = {rows!r}: give rows of equal length, separated by /")
     letters = sorted({slot for row in inner for slot in row})
     bad = [letter for letter in letters if not ("A" <= letter <= "Z") or letter == DUMMY]
     if bad:
         raise CellError(f"rows = {rows!r}: devices are the capital letters other than {DUMMY}, not {bad}")
+
+    # refuse a declared group whose centroids differ in rows or columns
+    if flag("matched", matched) and len(letters) > 1:
+        centroids = grid_centroids(inner)
+        if len(set(centroids.values())) > 1:
+            where = ", ".join(f"{letter} at row {float(centroids[letter][0]) + 1:g} and column "
+                              f"{float(centroids[letter][1]) + 1:g}" for letter in letters)
+            raise CellError(f"rows = {rows!r} draws {' / '.join(''.join(row) for row in inner)}, whose devices have no "
+                            f"common centroid ({where} of the body); arrange them about the middle, or give "
+                            f"matched = false")
     columns = len(inner[0]) + 2
     full = (DUMMY,) * columns
     grid = (full,) + tuple((DUMMY,) + row + (DUMMY,) for row in inner) + (full,)
     devices = tuple((letter, f"D{letter}", f"G{letter}") for letter in letters)
     ports = tuple(net for letter in letters for net in (f"D{letter}", f"G{letter}")) + ("S", "B")
-    return Array("device_array", unit, grid, devices, ports, with_ring=flag("ring", ring))
+    return Array("device_array", unit, grid, devices, ports, declared=matched, with_ring=flag("ring", ring))
 
 
 def row_letters(pattern):
@@ -312,9 +348,23 @@ def parse_nets(text, letters, ring_net):
                             f"separated by spaces or /, not {item!r}")
         if letter in nets:
             raise CellError(f"nets = {text!r}: device {letter} is given twice")
-        if ring_net in terminals:
-            raise CellError(f"nets = {text!r}: {ring_net} is the ring's net, and no device terminal may be on it")
+        # signoff's LVS takes names without case, so b is the ring's net B
+        for name in terminals:
+            if name.lower() == ring_net.lower():
+                raise CellError(f"nets = {text!r}: {name} is the ring's net {ring_net} (case does not count), "
+                                f"and no device terminal may be on it")
         nets[letter] = terminals
+
+    # refuse two spellings of one net
+    spellings = {}
+    for name in (name for terminals in nets.values() for name in terminals):
+        spellings.setdefault(name.lower(), [])
+        if name not in spellings[name.lower()]:
+            spellings[name.lower()].append(name)
+    for names in spellings.values():
+        if len(names) > 1:
+            raise CellError(f"nets = {text!r}: {' and '.join(names)} differ only in case, which signoff's LVS "
+                            f"does not tell apart; give them different names")
     missing = sorted(set(letters) - set(nets))
     extra = sorted(set(nets) - set(letters))
     if missing or extra:
@@ -367,89 +417,3 @@ def device_row(device="sg13_hv_nmos", w=19.8, l=4.0, ng=2, pattern="BBABB", nets
                 ports.append(net)
     return Array("device_row", unit, ((DUMMY,) + body + (DUMMY,),), devices, tuple(ports) + ("B",),
                  source=sources[0][1], sources=sources, declared=matched, with_ring=flag("ring", ring))
-
-
-def island(cell="pair_abba"):
-    """A library cell drawn without its ring and placed inside a ring of its own kind, apart from its frame."""
-    if cell not in CELLS or cell.endswith("_island"):
-        raise CellError(f"cell = {cell!r}: give a MOS cell of the library")
-    inner = make_cell(cell, ["ring=false"])
-    if not isinstance(inner, Array):
-        raise CellError(f"cell = {cell!r}: only a MOS cell is drawn inside an island")
-    return replace(inner, name=f"{cell}_island", in_island=True)
-
-
-# cell name: generator and the parameters that differ from its defaults
-CELLS = {
-    "pair_abba": (pair_abba, {}),
-    "pair_abba_4units": (pair_abba, {"units_per_side": 4}),
-    "pair_cc2d": (pair_cc2d, {}),
-    "mirror_n1to4": (mirror, {"device": "sg13_hv_nmos", "w": 6.0, "l": 4.0}),
-    "mirror_p1to4": (mirror, {"device": "sg13_hv_pmos", "w": 12.0, "l": 4.0}),
-    "device_array": (device_array, {}),
-    "device_array_tall": (device_array, {"device": "sg13_hv_pmos", "w": 20.0, "l": 4.0, "rows": "ABBA/BAAB"}),
-    "device_row": (device_row, {}),
-    "device_row_pair_p": (device_row, {"device": "sg13_hv_pmos", "w": 96.8, "l": 1.0, "ng": 8, "pattern": "AB",
-                                       "nets": "A=XP,XP,XP1 B=GN,XP,GP", "split": True}),
-    # short channels, where the tracks of a narrow row run below it
-    "device_array_lean_n": (device_array, {"w": 2.2, "l": 0.5}),
-    "device_array_short": (device_array, {"l": 0.45}),
-    "device_array_tall_short": (device_array, {"device": "sg13_hv_pmos", "w": 20.0, "l": 0.4, "rows": "ABBA/BAAB"}),
-    "device_array_abc_p": (device_array, {"device": "sg13_hv_pmos", "l": 0.4, "rows": "ABC/CBA"}),
-    "pair_cc2d_short": (pair_cc2d, {"w": 4.0, "l": 0.4, "ng": 2}),
-    "pair_abba_island": (island, {"cell": "pair_abba"}),
-    "pair_cc2d_island": (island, {"cell": "pair_cc2d"}),
-}
-
-# The passive cells register themselves in CELLS from drape.passives, which imports this module.
-from drape import passives  # noqa: E402,F401
-
-
-def parse_value(generator, name, text):
-    """Read one parameter as its default's type; a length may carry the suffix u."""
-    parameters = inspect.signature(generator).parameters
-    if name not in parameters:
-        known = ", ".join(parameters)
-        raise CellError(f"unknown parameter {name!r} of {generator.__name__}; known parameters: {known}")
-    default = parameters[name].default
-    if isinstance(default, bool):
-        words = {"true": True, "false": False}
-        if text.lower() not in words:
-            raise CellError(f"{name} = {text!r} is not true or false")
-        return words[text.lower()]
-    if isinstance(default, int):
-        try:
-            return int(text)
-        except ValueError:
-            raise CellError(f"{name} = {text!r} is not a whole number") from None
-    if isinstance(default, float):
-        number = text[:-1] if text.endswith("u") else text
-        try:
-            value = float(number)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CellError(f"{name} = {text!r} is not a length in um (a number, with or without the suffix u)")
-        return value
-    return text
-
-
-def parse_setting(text):
-    """Split NAME=VALUE from the command line."""
-    if "=" not in text:
-        raise CellError(f"setting {text!r} is not NAME=VALUE")
-    name, value = text.split("=", 1)
-    return name.strip(), value.strip()
-
-
-def make_cell(name, settings=()):
-    """The named cell with NAME=VALUE settings applied over its own size."""
-    if name not in CELLS:
-        known = ", ".join(sorted(CELLS))
-        raise CellError(f"unknown cell {name!r}; known cells: {known}")
-    generator, preset = CELLS[name]
-    parameters = dict(preset)
-    for text in settings:
-        key, value = parse_setting(text)
-        parameters[key] = parse_value(generator, key, value)
-    return replace(generator(**parameters), name=name)

@@ -4,7 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from drape.cells import CELLS, Array, CellError, make_cell, spice_length
+from drape.cells import Array, CellError, spice_length
+from drape.library import CELLS, make_cell
+from drape.plan import plan_cell
 
 def cell_lines(cell):
     """Subcircuit of a cell, one instance per unit slot, dummies included."""
@@ -41,11 +43,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="change a parameter of the cells from its default")
+    parser.add_argument("--catalogue", default="build/catalogue",
+                        help="the catalogue that drape.build reads, so that a size it refuses is refused here too")
     parser.add_argument("--out", default="build/netlist", help="output folder")
     args = parser.parse_args(argv)
     names = args.cells or sorted(CELLS)
     try:
         cells = [make_cell(name, args.set) for name in names]
+        for cell in cells:
+            plan_cell(cell, args.catalogue)
     except CellError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

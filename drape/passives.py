@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from drape.cells import CELLS, KIT, CellError, check_kit, flag, spice_length
+from drape.cells import KIT, CellError, check_kit, figure, flag, spice_length
 
 # the kit's cap_cmim and rppd bounds that the arrays keep to, in um
 CAP_MIN_SIDE = 1.14
@@ -19,7 +19,7 @@ def check_length(cell, name, value, least):
         raise CellError(f"{cell}: {name} = {value!r} is not a length of {least} um or more")
     nm = value * 1000
     if abs(nm - round(nm / GRID_NM) * GRID_NM) > 1e-6:
-        raise CellError(f"{cell}: {name} = {value:.6g} um is not a multiple of {GRID_NM} nm")
+        raise CellError(f"{cell}: {name} = {figure(value)} um is not a multiple of {GRID_NM} nm")
 
 
 def check_count(cell, name, count, least=1):
@@ -176,8 +176,8 @@ def cap_cmim_array(w=20.0, l=21.0, count=4, columns=2, capacitors=1, ring=True, 
     for key, value in (("w", w), ("l", l)):
         check_length(name, key, value, CAP_MIN_SIDE)
     if w * l < CAP_MIN_AREA - 1e-9:
-        raise CellError(f"{name}: a unit of {w:g} by {l:g} um has {w * l:.4g} um2 of MIM, below the kit's least "
-                        f"{CAP_MIN_AREA} um2 (MIM.f)")
+        raise CellError(f"{name}: a unit of {figure(w)} by {figure(l)} um has {figure(w * l)} um2 of MIM, below the "
+                        f"kit's least {CAP_MIN_AREA} um2 (MIM.f)")
     check_count(name, "count", count)
     check_count(name, "columns", columns)
     if capacitors not in (1, 2) or isinstance(capacitors, bool):
@@ -204,13 +204,3 @@ def rppd_array(w=1.0, l=15.8, count=1, ring=True, kit=KIT, name="rppd_array"):
     check_count(name, "count", count)
     return ResArray(name, PassiveUnit("rppd", "rppd", float(w), float(l)), count, with_ring=flag("ring", ring))
 
-
-# cell name: generator and the parameters that differ from its defaults
-CELLS.update({
-    "cap_cmim_array": (cap_cmim_array, {}),
-    # two of the op-amp's decoupling capacitors that share VSS (bias_decoupling_n and startup_decoupling)
-    "cap_cmim_array_decoupling": (cap_cmim_array, {"count": 4, "columns": 4, "capacitors": 2}),
-    "rppd_array": (rppd_array, {}),
-    # the body of the op-amp's bias resistor (64.6 um) folded into four segments
-    "rppd_array_bias": (rppd_array, {"l": 16.15, "count": 4}),
-})

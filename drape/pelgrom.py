@@ -104,7 +104,7 @@ def mismatch(device, models=None):
 
 
 def check_size(w, l, units_per_side):
-    for name, value in (("w", w), ("l", l), ("units per side", units_per_side)):
+    for name, value in (("w", w), ("l", l), ("units_per_side", units_per_side)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise PelgromError(f"{name} = {value!r} is not a positive number")
 

@@ -10,7 +10,8 @@ root = os.path.abspath(globals().get("root", "."))
 out = os.path.abspath(globals().get("out", os.path.join(root, "build", "catalogue")))
 sys.path.insert(0, root)
 
-from drape.cells import CELLS, CellError, make_cell  # noqa: E402
+from drape.cells import CellError  # noqa: E402
+from drape.library import CELLS, make_cell  # noqa: E402
 
 LIBRARY = "SG13_dev"
 
@@ -120,8 +121,10 @@ def requested_cells():
     requests = [part.split() for part in text.split(";") if part.strip()]
     if not requests:
         requests = [[name] for name in sorted(CELLS)]
+
+    # hand the settings over as one text, which make_cell reads as drape.build reads a --set
     try:
-        return [make_cell(request[0], request[1:]) for request in requests]
+        return [make_cell(request[0], [" ".join(request[1:])] if request[1:] else []) for request in requests]
     except CellError as error:
         fail(str(error))
 

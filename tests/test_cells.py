@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import CellError, make_cell, pair_abba
+from drape.cells import CellError, pair_abba
+from drape.library import make_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 
 REJECTED = {
-    "three_units_per_side": ({"units_per_side": 3}, "units per side = 3: an ABBA pair needs an even count"),
-    "one_unit_per_side": ({"units_per_side": 1}, "units per side = 1: an ABBA pair needs an even count"),
+    "three_units_per_side": ({"units_per_side": 3}, "units_per_side = 3: an ABBA pair needs an even count"),
+    "one_unit_per_side": ({"units_per_side": 1}, "units_per_side = 1: an ABBA pair needs an even count"),
     "narrow_finger": ({"w": 2.32, "ng": 8}, "finger width 0.29 um (w = 2.32 um over 8 fingers) is below the minimum of 0.3 um"),
     "short_length": ({"l": 0.44}, "l = 0.44 um is below the minimum of 0.45 um for sg13_hv_nmos"),
     "unknown_device": ({"device": "sg13_lv_nmos"}, "unknown device 'sg13_lv_nmos'"),
@@ -97,7 +98,7 @@ def test_python_caller_gets_cell_error():
 
 @pytest.mark.parametrize("python, arguments, message", [
     (".venv/bin/python", ["-m", "drape.netlist", "--set", "units_per_side=3"],
-     "units per side = 3: an ABBA pair needs an even count"),
+     "units_per_side = 3: an ABBA pair needs an even count"),
     (".venv-laygo2/bin/python", ["-m", "drape.build", "--catalogue", "build/catalogue", "--set", "kit=nokit"],
      "kit 'nokit' is not supported"),
     (".venv/bin/python", ["-m", "drape.netlist", "--set", "w=abc"],

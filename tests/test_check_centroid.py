@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import CELLS, make_cell
+from drape.library import CELLS, make_cell
 from drape.checks import centroid
 from drape.checks.__main__ import not_applicable
 from drape.checks.gds import CheckError, Gds

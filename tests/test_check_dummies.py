@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import CELLS
+from drape.library import CELLS
 from drape.checks import dummies
 from drape.checks.__main__ import not_applicable
 from drape.checks.gds import CheckError, Gds

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import CELLS, Array, CellError, device_array, device_row, make_cell, mirror, pair_cc2d
+from drape.cells import Array, CellError, device_array, device_row, mirror, pair_cc2d
+from drape.library import CELLS, make_cell
 from drape.netlist import cell_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,10 +57,11 @@ def test_mirror_ratio(ratio, reference_units, pattern):
 
 
 @pytest.mark.parametrize("settings, message", [
-    ({"ratio": 1}, "ratio = 1 with 1 reference units gives 1 and 1 units, which no common-centroid row holds"),
-    ({"ratio": 3}, "ratio = 3 with 1 reference units gives 1 and 3 units"),
+    ({"ratio": 1}, "ratio = 1 with reference_units = 1 gives 1 and 1 units, which no common-centroid row holds; "
+                   "give reference_units an even count"),
+    ({"ratio": 3}, "ratio = 3 with reference_units = 1 gives 1 and 3 units"),
     ({"ratio": 0}, "ratio = 0: a count of 1 or more is needed"),
-    ({"reference_units": 0}, "reference units = 0: a count of 1 or more is needed"),
+    ({"reference_units": 0}, "reference_units = 0: a count of 1 or more is needed"),
     ({"device": "sg13_hv_pmos", "ng": 3}, "ng = 3: a unit needs an even finger count"),
     ({"kit": "nokit"}, "kit 'nokit' is not supported"),
 ])
@@ -71,7 +73,7 @@ def test_mirror_refused(settings, message):
 
 @pytest.mark.parametrize("generator, settings, message", [
     (pair_cc2d, {"device": "sg13_hv_nmos"}, "pair_cc2d is drawn with PMOS devices; sg13_hv_nmos is not PMOS"),
-    (pair_cc2d, {"units_per_side": 3}, "units per side = 3: a cross-coupled pair needs an even count"),
+    (pair_cc2d, {"units_per_side": 3}, "units_per_side = 3: a cross-coupled pair needs an even count"),
     (device_array, {"rows": "AB/B"}, "rows = 'AB/B': give rows of equal length"),
     (device_array, {"rows": "AD/DA"}, "devices are the capital letters other than D, not ['D']"),
     (device_array, {"rows": "ab/ba"}, "not ['a', 'b']"),
@@ -83,6 +85,80 @@ def test_array_refused(generator, settings, message):
     print(f"refused {settings}: {error.value}")
 
 
+@pytest.mark.parametrize("rows, message", [
+    ("AB/AB", "rows = 'AB/AB' draws AB / AB, whose devices have no common centroid (A at row 1.5 and column 1, "
+              "B at row 1.5 and column 2 of the body); arrange them about the middle, or give matched = false"),
+    ("BA/BA", "(A at row 1.5 and column 2, B at row 1.5 and column 1 of the body)"),
+    ("AAB/ABB", "(A at row 1.33333 and column 1.33333, B at row 1.66667 and column 2.66667 of the body)"),
+    ("ABA/BAB", "(A at row 1.33333 and column 2, B at row 1.66667 and column 2 of the body)"),
+    ("BAB/ABA", "(A at row 1.66667 and column 2, B at row 1.33333 and column 2 of the body)"),
+    ("ABBA/ABAB", "(A at row 1.5 and column 2.25, B at row 1.5 and column 2.75 of the body)"),
+    ("ABBA/BABA", "(A at row 1.5 and column 2.75, B at row 1.5 and column 2.25 of the body)"),
+], ids=["columns_apart", "columns_apart_mirrored", "both_apart", "rows_apart", "rows_apart_mirrored",
+        "one_slot_off", "one_slot_off_mirrored"])
+def test_device_array_without_centroid_refused(rows, message):
+    # one slot off a centroid either way, and a pattern whose columns agree while its rows do not
+    with pytest.raises(CellError, match=re.escape(message)) as error:
+        device_array(rows=rows)
+    print(f"refused {rows}: {error.value}")
+
+    # the same rows are drawn as an unmatched array
+    cell = device_array(rows=rows, matched=False)
+    print(f"{rows} unmatched: {cell.pattern_text}, not applicable {sorted(cell.not_applicable)}")
+    assert cell.matched == ()
+    assert cell.not_applicable["centroid"] == "no matched group is declared"
+
+
+@pytest.mark.parametrize("rows", ["AB/BA", "ABBA/BAAB", "ABAB/BABA", "ABC/CBA", "A B/B A", "AAAA", "A"])
+def test_device_array_with_centroid_drawn(rows):
+    cell = device_array(rows=rows)
+    letters = sorted(set(cell.pattern) - {"D"})
+    centres = {letter: centroid(cell, letter) for letter in letters}
+    print(f"{rows}: {cell.pattern_text}, centroids {centres}")
+    assert len(set(centres.values())) == 1
+    assert cell.matched == (tuple((f"G{letter}", f"D{letter}", "S") for letter in letters) if len(letters) > 1 else ())
+
+
+def test_device_array_spaces_ignored():
+    # spaces inside a row are ignored, as in device_row's pattern
+    assert device_array(rows="A B/B A").rows == device_array(rows="AB/BA").rows
+    assert device_array(rows=" ABBA / BAAB ").rows == device_array(rows="ABBA/BAAB").rows
+    with pytest.raises(CellError, match=re.escape("rows = 'AB/ /BA': give rows of equal length, separated by /")):
+        device_array(rows="AB/ /BA")
+
+
+@pytest.mark.parametrize("value, message", [
+    ("maybe", "matched = 'maybe' is not true or false"),
+    (1, "matched = 1 is not true or false"),
+])
+def test_device_array_matched_flag(value, message):
+    with pytest.raises(CellError, match=re.escape(message)):
+        device_array(rows="A", matched=value)
+
+
+@pytest.mark.parametrize("nets, message", [
+    ("A=DA,G,S/B=da,G,S", "nets = 'A=DA,G,S/B=da,G,S': DA and da differ only in case, which signoff's LVS does not "
+                          "tell apart; give them different names"),
+    ("A=da,G,S/B=DA,G,S", "nets = 'A=da,G,S/B=DA,G,S': da and DA differ only in case"),
+    ("A=X,G,S B=Y,g,S", "G and g differ only in case"),
+    ("A=X,G,S B=Y,G,s", "S and s differ only in case"),
+    ("A=X,G,b B=Y,G,S", "nets = 'A=X,G,b B=Y,G,S': b is the ring's net B (case does not count), and no device "
+                        "terminal may be on it"),
+    ("A=X,G,S B=B,G,S", "B is the ring's net B (case does not count)"),
+], ids=["upper_first", "lower_first", "gate", "source", "ring_lower", "ring_upper"])
+def test_device_row_nets_apart_in_case_refused(nets, message):
+    with pytest.raises(CellError, match=re.escape(message)) as error:
+        device_row(pattern="ABBA", nets=nets)
+    print(f"refused {nets}: {error.value}")
+
+
+def test_device_row_nets_of_one_spelling_drawn():
+    # one net named twice in one spelling is a shared net, not a clash
+    cell = device_row(pattern="ABBA", nets="A=DA,G,S/B=DB,G,S")
+    print(f"{cell.pattern_text}: ports {cell.ports}")
+    assert cell.ports == ("DA", "G", "S", "DB", "B")
+
+
 def test_cc2d_rows_cross():
     # four units per side alternate in each row and cross between the rows
     cell = pair_cc2d(units_per_side=4)
@@ -92,7 +168,7 @@ def test_cc2d_rows_cross():
 
 
 def test_device_array_ports_and_dummy_rows():
-    cell = device_array(rows="ABC/CBA/BCA")
+    cell = device_array(rows="ABC/BCA/CAB")
     print(f"{cell.pattern_text}: ports {cell.ports}")
     assert cell.ports == ("DA", "GA", "DB", "GB", "DC", "GC", "S", "B")
     assert cell.rows[0] == cell.rows[-1] == ("D",) * 5
@@ -161,7 +237,8 @@ def test_device_row_patterns(settings, pattern, unit):
     ({"nets": "A=NB,NB,VSS B=PB,NB,RS C=X,Y,Z"}, "C is not in the pattern"),
     ({"nets": "A=NB,NB B=PB,NB,RS"}, "give LETTER=DRAIN,GATE,SOURCE for every device, separated by spaces or /, not 'A=NB,NB'"),
     ({"nets": "A=NB,NB,VSS A=PB,NB,RS"}, "device A is given twice"),
-    ({"nets": "A=NB,NB,B B=PB,NB,RS"}, "B is the ring's net, and no device terminal may be on it"),
+    ({"nets": "A=NB,NB,B B=PB,NB,RS"},
+     "B is the ring's net B (case does not count), and no device terminal may be on it"),
     ({"split": "yes"}, "split = 'yes' is not true or false"),
     ({"ring": 0}, "ring = 0 is not true or false"),
     ({"kit": "nokit"}, "kit 'nokit' is not supported"),

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import CellError, make_cell
+from drape.cells import CellError
+from drape.library import make_cell
 from drape.netlist import cell_lines
 from drape.passives import cap_cmim_array, centroid_rows, rppd_array
 
@@ -26,7 +27,7 @@ def centroid(rows, letter):
     (cap_cmim_array, {"l": float("nan")}, r"l = nan is not a length"),
     (cap_cmim_array, {"w": True}, r"w = True is not a length"),
     (cap_cmim_array, {"w": 20.003}, r"w = 20.003 um is not a multiple of 5 nm"),
-    (cap_cmim_array, {"w": 1.14, "l": 1.14}, r"1.14 by 1.14 um has 1.3 um2 of MIM, below the kit's least 1.3 um2"),
+    (cap_cmim_array, {"w": 1.14, "l": 1.14}, r"1\.14 by 1\.14 um has 1\.2996 um2 of MIM, below the kit's least 1\.3 um2 \(MIM\.f\)"),
     (cap_cmim_array, {"count": 0}, r"count = 0 is not a whole number of 1 or more"),
     (cap_cmim_array, {"columns": 0}, r"columns = 0 is not a whole number of 1 or more"),
     (cap_cmim_array, {"capacitors": 3}, r"capacitors = 3: an array holds 1 capacitor or 2"),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from drape.cells import make_cell
+from drape.library import make_cell
 from drape.pelgrom import (CARDS, DEVICE_MODELS, PAIRS, PelgromError, agrees, main, mismatch, models_folder,
                            sigma_band, sigma_beta, sigma_pair, sigma_vt)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from drape.cells import make_cell
+from drape.library import make_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZE = ["w=30u", "l=2", "units_per_side=4"]
@@ -88,3 +88,54 @@ def test_build_refuses_bad_catalogue(tmp_path, settings, entry, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert not out.exists()
+
+
+def netlist(catalogue, out, settings, cell):
+    command = [str(ROOT / ".venv/bin/python"), "-m", "drape.netlist", "--catalogue", str(catalogue),
+               "--out", str(out), cell]
+    for setting in settings:
+        command += ["--set", setting]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+# sizes either side of what the catalogue's geometry allows: the tap rows' reach and the kit's top plate
+EDGES = [
+    ("device_array_tall", ["w=70u", "ng=2"], None),
+    ("device_array_tall", ["w=70.2u", "ng=2"], "a finger of 35.1 um leaves its diffusion 20.045 um from the nearest tap"),
+    ("device_array_tall", ["w=80u", "ng=2"], "a finger of 40 um leaves its diffusion 22.495 um from the nearest tap"),
+    ("device_array", ["w=70.2u", "ng=2"], None),
+    ("device_array", ["w=70.4u", "ng=2"], "a finger of 35.2 um leaves its diffusion 20.045 um from the nearest tap"),
+    ("device_row", ["w=72u"], None),
+    ("device_row", ["w=72.2u"], "a finger of 36.1 um leaves its diffusion 20.045 um from the nearest tap"),
+    ("cap_cmim_array", ["w=2.5u", "l=2.5u"], None),
+    ("cap_cmim_array", ["w=2u", "l=2u"], "narrower than the least TopMetal1 width of 1.64 um (TM1.a)"),
+]
+
+
+def test_netlist_refuses_what_build_refuses(tmp_path, catalogue_step):
+    # describe every size in one catalogue run
+    requests = [" ".join([name, *settings]) for name, settings, _ in EDGES]
+    catalogue = tmp_path / "catalogue"
+    assert catalogue_step(requests, catalogue).returncode == 0
+
+    # both steps take or refuse each size, with one message
+    for index, (name, settings, message) in enumerate(EDGES):
+        built = build(catalogue, tmp_path / f"layout{index}", settings, name)
+        written = netlist(catalogue, tmp_path / f"netlist{index}", settings, name)
+        print(f"{name} {settings}: build exit {built.returncode}, netlist exit {written.returncode}, "
+              f"{built.stderr.strip() or 'drawn'}")
+        if message is None:
+            assert built.returncode == written.returncode == 0, built.stderr + written.stderr
+            continue
+        assert built.returncode == written.returncode == 2
+        assert message in built.stderr
+        assert built.stderr == written.stderr
+        assert not (tmp_path / f"layout{index}").exists() and not (tmp_path / f"netlist{index}").exists()
+
+
+def test_netlist_refuses_a_missing_catalogue(tmp_path):
+    written = netlist(tmp_path / "none", tmp_path / "out", [], "pair_abba")
+    print(f"exit {written.returncode}: {written.stderr.strip()}")
+    assert written.returncode == 2
+    assert "is missing; run the catalogue step first" in written.stderr
+    assert not (tmp_path / "out").exists()

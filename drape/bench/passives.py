@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from drape.cells import make_cell
+from drape.library import make_cell
 from drape.pelgrom import models_folder
 
 LIMITS = "signoff/primitives.limits.toml"

@@ -4,7 +4,7 @@ import argparse
 import importlib
 import sys
 
-from drape.checks.gds import CheckError, Gds
+from drape.checks.gds import LAYERS, CheckError, Gds
 
 CHECKS = ("centroid", "dummies", "ring", "latchup", "spacing")
 
@@ -25,25 +25,49 @@ def parse_groups(texts):
     return groups
 
 
-def library_cell(name):
-    """The library's cell of this name, or None for a cell that the library does not know."""
-    from drape.cells import CELLS, make_cell
+def library_cell(name, settings=()):
+    """The library's cell of this name at the given settings, or None for a cell that the library does not know."""
+    from drape.cells import CellError
+    from drape.library import CELLS, make_cell
 
-    return make_cell(name) if name in CELLS else None
+    if name not in CELLS:
+        if settings:
+            raise CheckError(f"{name} is not a cell of the library, so --set does not apply to it")
+        return None
+    try:
+        return make_cell(name, settings)
+    except CellError as error:
+        raise CheckError(str(error)) from None
 
 
-def declared_groups(name):
+def declared_groups(name, settings=()):
     """The matched group that the library declares for a cell of this name, or none."""
-    cell = library_cell(name)
+    cell = library_cell(name, settings)
     if cell is None or not cell.matched:
         return []
     return [cell.matched]
 
 
-def not_applicable(name):
+def not_applicable(name, settings=()):
     """The checks that do not apply to a library cell, with the reason; none for other cells."""
-    cell = library_cell(name)
+    cell = library_cell(name, settings)
     return dict(getattr(cell, "not_applicable", {}))
+
+
+def port_labels(gds):
+    """Every label text of the GDS, on any metal."""
+    return {text for layer in LAYERS if layer.endswith(".text") for text, _, _ in gds.texts(layer)}
+
+
+def foreign_labels(gds, cell, settings):
+    """Why the library's declaration does not describe this GDS, or None when its labels are the cell's ports."""
+    found = port_labels(gds)
+    if cell is None or found == set(cell.ports):
+        return None
+    size = f"with --set {' --set '.join(settings)}" if settings else "at its own size"
+    return (f"{gds.name}: the GDS is labelled {' '.join(sorted(found)) or 'nowhere'}, but the library's {gds.name} "
+            f"{size} has the ports {' '.join(cell.ports)}; give the settings that it was drawn with (--set "
+            f"NAME=VALUE) or its matched group (--group)")
 
 
 def main(argv=None):
@@ -53,16 +77,22 @@ def main(argv=None):
                         help="run only these checks, also on a cell that they do not apply to")
     parser.add_argument("--group", action="append", default=[], metavar="G/D/S,G/D/S|P1/N,P2/N|PLUS_A,PLUS_B",
                         help="a matched group for the centroid check, in place of the library's declaration")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="a parameter of the library cells named by the GDS files, as drape.build takes it")
     args = parser.parse_args(argv)
 
     failed = broken = skipped = 0
     for path in args.gds:
-        # read the file once; when it cannot be read, every check reports why
+        # read the file and make its library cell once; when either fails, every check reports why
         try:
             gds, problem = Gds(path), None
+            cell = library_cell(gds.name, args.set)
         except CheckError as error:
-            gds, problem = None, error
-        exempt = not_applicable(gds.name) if gds and not args.check else {}
+            gds, cell, problem = None, None, error
+
+        # a GDS labelled otherwise than the library cell gets neither its declaration nor its exemptions
+        foreign = foreign_labels(gds, cell, args.set) if gds else None
+        exempt = dict(getattr(cell, "not_applicable", {})) if gds and not foreign and not args.check else {}
 
         for name in args.check or CHECKS:
             if name in exempt:
@@ -73,7 +103,12 @@ def main(argv=None):
             try:
                 if problem:
                     raise problem
-                groups = parse_groups(args.group) if args.group else declared_groups(gds.name)
+                if args.group:
+                    groups = parse_groups(args.group)
+                elif foreign and name == "centroid":
+                    raise CheckError(foreign)
+                else:
+                    groups = [cell.matched] if cell is not None and cell.matched else []
                 violations = importlib.import_module(f"drape.checks.{name}").check(gds, groups)
             except CheckError as error:
                 print(f"CANNOT RUN {name}: {error}")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from drape import opamp, runner
 from drape.bench import passives
+from drape.cells import common_centroid
 from drape.sizing import step, tables
 from drape.sizing.tables import SizingError
 
@@ -64,7 +65,8 @@ SAME_UNIT = {
     "output_n": "class_ab_ref_n_outer",
 }
 
-# arrangement of the units: rows of a device array, or ratio and reference units of a mirror
+# arrangement of the units: rows of a device array, or ratio and reference units of a mirror; a device array
+# whose devices have no common centroid, such as the current sources, is written matched = false
 ROWS = {
     "bias_core_n_ref": "A",
     "bias_core_n_wide": "AAAA",
@@ -179,6 +181,8 @@ def device_roles(tabs):
             entry["ratio"], entry["reference_units"] = MIRRORS[role]
         elif entry["primitive"] == "device_array":
             entry["rows"] = ROWS[role]
+            if not common_centroid(ROWS[role]):
+                entry["matched"] = False
     return roles
 
 
@@ -362,6 +366,7 @@ def toml_text(roles, summary):
     for role in opamp.ROLES:
         lines.append(f"[roles.{role}]")
         for key, value in roles[role].items():
-            lines.append(f"{key} = {value!r}".replace("'", '"'))
+            text = str(value).lower() if isinstance(value, bool) else repr(value).replace("'", '"')
+            lines.append(f"{key} = {text}")
         lines.append("")
     return "\n".join(lines)
