@@ -6,7 +6,7 @@ one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the findings of *Review of the
 op-amp's layout plan* (rows 16 and 17, and rows 21 and 22, which a crossing
 run and a fresh draw made), the project's own
-findings (rows P1 to P11) and the cases of *Cases from a second review of the
+findings (rows P1 to P16) and the cases of *Cases from a second review of the
 plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -470,6 +470,69 @@ that holds it, and the row stays open until that key leaves the pending list.
        own Metal1 strip, and every ring is 0.7 um wide all round.
      - tests/test_check_ring.py (an inner strip inside, poking out, and a
        second ring).
+   * - P12 Port labels off their tracks in short multi-row cells (project's own, issue 33)
+     - drape.build put each Metal2 port label a fixed distance left of the
+       Metal3 columns. In an array narrower than that distance, such as
+       device_array at w = 2.2 um, l = 0.5 um, ng = 2 (the plan's NMOS lean
+       unit) or at l = 0.45 um, the label landed left of its track: signoff's
+       drc reported Pin.f_M2 and its lvs found 11 nets against 6, and
+       drape.checks could not run centroid (commit 67e4c42, sizes tried as a
+       new user would).
+     - high
+     - The label stays left of the columns but never past the start of its
+       track. Every default cell's layout is unchanged byte for byte.
+     - The five short cells device_array_lean_n, device_array_short,
+       device_array_tall_short, device_array_abc_p and pair_cc2d_short in
+       signoff/primitives.toml (drc, lvs, pex); tests/test_drawn_sizes.py
+       (nine sizes through every own check, and the planted fault
+       label_off_track, which must make the checks fail).
+   * - P13 A matched device_array without a common centroid (project's own, issue 33)
+     - ``device_array rows=AB/AB`` and ``rows=AAB/ABB`` were built although
+       their devices are declared one matched group; the own centroid check
+       put A and B 2.76 um apart.
+     - medium
+     - device_array refuses rows whose devices differ in mean row or mean
+       column while ``matched = true``, naming rows, and takes
+       ``matched = false``. The op-amp's sources_p and sources_n, which
+       are not common-centroid, say ``matched = false`` in the sizing file.
+     - tests/test_generators.py (a pattern one slot off a centroid and its
+       mirror, misses in rows only and in columns only, matched = false).
+   * - P14 Net names that differ only in case (project's own, issue 33)
+     - device_row took ``nets=A=DA,G,S/B=da,G,S`` and a source named ``b``
+       beside the ring's B. signoff's lvs, which folds case, then stopped on
+       a subcircuit that names a port twice.
+     - medium
+     - Every generator that takes nets refuses two nets that differ only in
+       case and a net that is B in any case, naming nets.
+     - tests/test_generators.py (both orders of each spelling).
+   * - P15 Four readers of settings, and checks held to the default size (project's own, issue 33)
+     - The catalogue step split its settings on spaces while drape.build
+       took a value with spaces, so ``pattern=B A B`` and
+       ``nets=A=X,G,S1 B=Y,G,S2`` passed one step and failed the other.
+       drape.checks took no settings and judged a two-capacitor
+       cap_cmim_array by the one-capacitor default, printing N/A centroid
+       with exit 0.
+     - medium
+     - One reader (drape.library.read_settings) serves the catalogue step,
+       drape.build, drape.netlist and drape.checks, and a value may hold
+       spaces in all four. drape.checks takes ``--set``, and a GDS whose
+       labels are not the library cell's ports at those settings gets no
+       N/A and no declared group, so centroid cannot run on it without
+       ``--group``.
+     - tests/test_settings.py (the same refusal from all four, and three
+       spaced values through every step); tests/test_check_applies.py.
+   * - P16 The netlist step wrote sizes that the layout step refuses (project's own, issue 33)
+     - drape.netlist wrote device_array_tall at w = 80 um, whose 40 um
+       finger drape.build refuses at the tap rows' reach, and the messages
+       printed 20.0 um against 20 um and 1.3 um2 against 1.3 um2.
+     - low
+     - The refusals that need the catalogue (the tap rows' reach and the
+       cap_cmim top plate) live in drape.plan.plan_cell, which drape.build
+       and drape.netlist both call. Messages print every digit that a value
+       has (20.045 um, 1.2996 um2).
+     - tests/test_sizes.py (sizes either side of three reach edges and of
+       the top plate, with one message from both steps; a missing
+       catalogue).
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a

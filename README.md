@@ -15,6 +15,11 @@ drape-cells is a library of analog layout primitives on the thick-oxide devices 
 | device_array_tall | sg13_hv_pmos, devices A and B on a 4 by 2 grid of 10 um fingers (w = 20 um, l = 4 um, 2 fingers a unit), about 41 um of rows with a tap row through the middle, as the op-amp's sources_p needs | `D D D D D D / D A B B A D / D B A A B D / D D D D D D` | DA GA DB GB S B |
 | device_row | sg13_hv_nmos, the bias core's 1:4 pair: A (drain and gate NB, source VSS) and B (drain PB, gate NB, source RS), w = 19.8 um, l = 4 um, 2 fingers a unit, every unit on a diffusion island of its own | `D B B A B B D` | NB VSS PB RS B |
 | device_row_pair_p | sg13_hv_pmos, two devices of one unit of w = 96.8 um, l = 1 um, 8 fingers, each split into two units of 4 fingers: A (drain and gate XP, source XP1) and B (drain GN, gate XP, source GP), the class-AB reference and the device that it mirrors | `D A B B A D` | XP XP1 GN GP B |
+| device_array_lean_n | sg13_hv_nmos, devices A and B on a 2 by 2 grid, w = 2.2 um, l = 0.5 um, 2 fingers a unit, whose fingers of 1.1 um are too narrow for their source and drain tracks, so those run below each row | `D D D D / D A B D / D B A D / D D D D` | DA GA DB GB S B |
+| device_array_short | sg13_hv_nmos, device_array at the least length, w = 10 um, l = 0.45 um, 2 fingers a unit | `D D D D / D A B D / D B A D / D D D D` | DA GA DB GB S B |
+| device_array_tall_short | sg13_hv_pmos, device_array_tall at the least length, w = 20 um, l = 0.4 um, 2 fingers a unit, with its tap row through the middle | `D D D D D D / D A B B A D / D B A A B D / D D D D D D` | DA GA DB GB S B |
+| device_array_abc_p | sg13_hv_pmos, devices A, B and C on a 3 by 2 grid, w = 10 um, l = 0.4 um, 2 fingers a unit | `D D D D D / D A B C D / D C B A D / D D D D D` | DA GA DB GB DC GC S B |
+| pair_cc2d_short | sg13_hv_pmos, pair_cc2d with 2 units per side in two rows, w = 4 um, l = 0.4 um, 2 fingers a unit, whose fingers of 2 um put the source and drain tracks below each row, as in device_array_lean_n | `D A B D / D B A D` | G1 G2 D1 D2 S B |
 | pair_abba_island | pair_abba drawn with `ring = false`, inside a ptap ring drawn by ring_substrate 3 um outside its frame | `D A B B A D` | G1 G2 D1 D2 S B |
 | pair_cc2d_island | pair_cc2d drawn with `ring = false`, inside an ntap ring drawn by ring_nwell 3 um outside its frame | `D A B D / D B A D` | G1 G2 D1 D2 S B |
 | cap_cmim_array | cap_cmim, 4 units of 20 um by 21 um in parallel on a 2 by 2 grid (the op-amp's Miller capacitor) | `A A / A A` | PLUS MINUS |
@@ -31,8 +36,8 @@ NMOS cells sit in a closed ptap ring and PMOS cells in a closed ntap ring inside
 | pair_abba | device, w, l, ng, units_per_side | NMOS only; units_per_side even |
 | pair_cc2d | device, w, l, ng, units_per_side | PMOS only; each row holds units_per_side units, A and B alternating and crossed between the rows |
 | mirror | device, w, l, ng, ratio, reference_units | A is the diode-connected reference (drain and gate on IN), B the outputs (drain OUT, gate IN); the row is symmetric about its middle, so the reference and output counts cannot both be odd (1:1 takes `reference_units=2`, `D B A A B D`) |
-| device_array | device, w, l, ng, rows, ring | rows such as `AB/BA`, capital letters other than D; a full row of dummies is added above and below; device L has ports DL and GL |
-| device_row | device, w, l, ng, pattern, nets, split, matched, ring | one row such as `BBABB`, with a dummy added at each end; nets gives each device's drain, gate and source as `A=DRAIN,GATE,SOURCE B=...` (spaces or `/` between devices), and the ports are those nets and B; `split = true` draws each unit as two of half the width and fingers and mirrors the row, so `AB` becomes `D A B B A D`; with `matched = true` (the default) the devices are one matched group and a pattern without a common centroid is refused |
+| device_array | device, w, l, ng, rows, matched, ring | rows such as `AB/BA`, capital letters other than D, spaces ignored; a full row of dummies is added above and below; device L has ports DL and GL; with `matched = true` (the default) the devices are one matched group, and rows in which they do not share the mean row and the mean column of their slots are refused |
+| device_row | device, w, l, ng, pattern, nets, split, matched, ring | one row such as `BBABB`, with a dummy added at each end; nets gives each device's drain, gate and source as `A=DRAIN,GATE,SOURCE B=...` (spaces or `/` between devices), and the ports are those nets and B; two nets that differ only in case, or a net that is B in any case, are refused, because signoff's LVS does not tell such names apart; `split = true` draws each unit as two of half the width and fingers and mirrors the row, so `AB` becomes `D A B B A D`; with `matched = true` (the default) the devices are one matched group and a pattern without a common centroid is refused |
 | cap_cmim_array | w, l, count, columns, capacitors, ring | count units to each capacitor, in rows of `columns` units; one capacitor may leave its last row short; two need an even count and a full grid; no ring in either case |
 | rppd_array | w, l, count, ring | count segments of w by l um in series |
 
@@ -42,7 +47,18 @@ Every generator but cap_cmim_array, which holds no diffusion, takes `ring = fals
 
 device_row draws one row of units. Where all its devices share a source net, the units abut and share it, as in the other cells. Where they do not, every unit, the two dummies included, stands on a diffusion island of its own, all of one length and 0.6 um apart, and the dummies have every terminal on B. The islands keep a common-centroid pattern such as `D B B A B B D` possible for devices of different sources. A device of one unit can only share a centroid with another when it is split, so the op-amp's one-unit pairs are drawn `D A B B A D` with `split = true`. The pSD of PMOS islands is joined across the gaps, which would otherwise be narrower than pSD.b.
 
-An array whose rows stand farther from the ring than the kit's latch-up distance (LU.a for P+ Activ in NWell, LU.b for N+ Activ outside it, 20 um each) gets tap rows: a strip of tap diffusion in the gap between two rows, 1 um clear of both, under the array's ThickGateOx and tied to the ring on Metal1. drape.build puts them into the fewest gaps that are symmetric about the array's middle (the middle gap of an even row count, the two middle gaps of an odd one), so the pattern keeps its centroid. The distance is judged across the rows only, as if the ring's sides were far away, because a cell drawn with `ring = false` may stand in an island much wider than itself, and a finger too long for any tap row to reach (about 38 um) is refused. device_array_tall is the case that needs one; without it, its inner rows reach 23.8 um and 26.0 um from the nearest n-well tie, and the kit's LU.a flags both (the own latch-up check on the planted fault tap_row_removed in CI, and signoff's drc once on the same drawing, from a configuration that is not kept, on the tree of commit fee8765).
+An array whose rows stand farther from the ring than the kit's latch-up distance (LU.a for P+ Activ in NWell, LU.b for N+ Activ outside it, 20 um each) gets tap rows: a strip of tap diffusion in the gap between two rows, 1 um clear of both, under the array's ThickGateOx and tied to the ring on Metal1. drape.build puts them into the fewest gaps that are symmetric about the array's middle (the middle gap of an even row count, the two middle gaps of an odd one), so the pattern keeps its centroid. The distance is judged across the rows only, as if the ring's sides were far away, because a cell drawn with `ring = false` may stand in an island much wider than itself. device_array_tall is the case that needs one; without it, its inner rows reach 23.8 um and 26.0 um from the nearest n-well tie, and the kit's LU.a flags both (the own latch-up check on the planted fault tap_row_removed in CI, and signoff's drc once on the same drawing, from a configuration that is not kept, on the tree of commit fee8765).
+
+A finger too long for any tap row to reach is refused by drape.build and drape.netlist alike, with its distance from the nearest tie in the message. The gate tracks above a row add to that distance, so the longest finger differs from cell to cell. With two fingers a unit:
+
+| cell | longest finger drawn | the next 0.1 um is refused at |
+| --- | --- | --- |
+| device_array, NMOS, `AB/BA` | 35.1 um | 20.045 um |
+| device_array, PMOS, `AB/BA` | 35.0 um | 20.045 um |
+| device_row, NMOS, the default `BBABB` | 36.0 um | 20.045 um |
+| device_row, PMOS, `AB` with `split = true` | 35.9 um | 20.045 um |
+
+The figures come from drape.plan.plan_cell on catalogue entries of each width in steps of 0.1 um at l = 1 um, on the tree of commit 5a5cefb. The length does not move them: the NMOS device_row reads the same at l = 4 um. tests/test_sizes.py builds and netlists the device_array and the NMOS device_row on both sides of their edges, and device_array_tall (PMOS, `ABBA/BAAB`) at 35.0 um and 35.1 um.
 
 The defaults are the units that the op-amp's sizing starts from. Its input pairs scale them for the hand-over offset step (see Op-amp): the NMOS pair 1.5 times wider and twice as long, the PMOS pair twice as wide. The mirror and device_array sizes are first choices that the sizing code of the op-amp will revisit. The rings are drawn by ring_substrate and ring_nwell in drape/build.py, which every cell with a ring calls. They are not cells of their own, because a ring alone holds no device and signoff's LVS refuses a schematic without one.
 
@@ -86,10 +102,10 @@ laygo2 imports numpy and matplotlib without declaring them, so its environment i
 | catalogue | `klayout -zz -r layout/catalogue.py -rd cells="CELL NAME=VALUE ...;CELL ..."` | build/catalogue/VARIANT.json: outline, diffusion strips, gates and pSD of each MOS variant that the named cells use, the MIM, Metal5 and TopMetal1 boxes of each cap_cmim, and the body and Metal1 heads of each rppd |
 | place and route | `.venv-laygo2/bin/python -m drape.build CELL` | build/layout/CELL.json: devices with PCell parameters and transforms, wires, vias, labels |
 | realise | `klayout -zz -r layout/realize.py` | build/gds/CELL.gds |
-| netlist | `.venv/bin/python -m drape.netlist CELL` | build/netlist/CELL.spice, which sign-off reads |
+| netlist | `.venv/bin/python -m drape.netlist CELL` | build/netlist/CELL.spice, which sign-off reads; the step reads the catalogue (`--catalogue`, build/catalogue by default) only to refuse every size that the place-and-route step refuses |
 | sign-off | `signoff run signoff/primitives.toml` | build/signoff/primitives/report.json |
 
-`--set NAME=VALUE` changes a parameter of drape.build and drape.netlist from the cell's own size, for example `--set units_per_side=4` or `--set w=30u`. A length is given in um, with or without the suffix u. A value that is not a number where one belongs, an unknown parameter, or a size that the kit cannot draw (an odd unit count, a finger below 0.30 um or off the 10 nm grid, a length below the device's minimum, an unknown device or kit) stops the step with an error that names the parameter, and nothing is written.
+`--set NAME=VALUE` changes a parameter of drape.build, drape.netlist and drape.checks from the cell's own size, for example `--set units_per_side=4` or `--set w=30u`. A length is given in um, with or without the suffix u. A value may hold spaces. Each word that does not begin with a lower-case NAME and = is taken as part of the value before it, joined by one space, so `--set "nets=A=X,G,S1 B=Y,G,S2"`, `--set "pattern=B A B"` and `--set "rows=A B/B A"` are read alike by the three commands and by the catalogue step in `-rd "cells=device_row nets=A=X,G,S1 B=Y,G,S2"`. Each `--set` is read on its own, so one value cannot run on into the next `--set`. A value that is not a number where one belongs, an unknown parameter, or a size that the kit cannot draw (an odd unit count, a finger below 0.30 um or off the 10 nm grid, a length below the device's minimum, an unknown device or kit) stops the step with an error that names the parameter, and nothing is written.
 
 The catalogue step describes the unit variants of the cells that it is asked for, at any size, so a size of your own takes the same settings in both steps:
 
@@ -98,7 +114,7 @@ klayout -zz -r layout/catalogue.py -rd out=build/catalogue -rd "cells=pair_abba 
 .venv-laygo2/bin/python -m drape.build --set w=30u --set l=2u pair_abba
 ```
 
-From Python, `drape.cells.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_cell(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size, and with `-rd sizing=sizing/opamp_r2r.toml` for the unit of every role of the op-amp, so each role can be drawn at its size.
+From Python, `drape.library.make_cell("pair_abba", ["w=30u"])` or `drape.cells.pair_abba(w=30.0)` gives the cell, and `drape.build.build_cell(cell, "build/catalogue")` its layout, once the catalogue holds the variant. `make` asks the catalogue for every cell in the Makefile's CELLS, each at its own size, and with `-rd sizing=sizing/opamp_r2r.toml` for the unit of every role of the op-amp, so each role can be drawn at its size.
 
 The netlists that sign-off reads are written to build/netlist/. Their committed copies in cells/ are for users of the library, and signoff's rebuilt check holds each equal to the one just written, so a generator change must come with `make cells`, which copies the new netlists into cells/.
 
@@ -160,7 +176,7 @@ drape.checks reads a primitive's GDS with klayout.db and checks what the generat
 | latchup | every part of N+ Activ outside NWell lies within 20 um of a substrate tie (rule LU.b), and every part of P+ Activ in NWell within 20 um of an n-well tie (rule LU.a). The distance is measured in a straight line, while the kit's deck grows n-well ties inside NWell only, so the check is the looser of the two where an NWell is not convex |
 | spacing | wide-metal spacing: 0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, each over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um |
 
-The matched group of a library cell is the set of its devices (`matched` of the cell in drape.cells and drape.passives), and `--group` gives one for any other GDS, each MOS device as GATE/DRAIN/SOURCE, each resistor as its two terminals (P/N) and each capacitor as its PLUS net. A library cell also names the checks that do not apply to it, with the reason (`not_applicable`): a capacitor array has no diffusion, so no ring, dummies or latch-up, a single capacitor and a resistor in series have no matched group. Without `--check`, the command prints an `N/A` line for each of those and runs the rest; a check named with `--check` always runs. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
+The matched group of a library cell is the set of its devices (`matched` of the cell in drape.cells and drape.passives) at the size given by `--set NAME=VALUE`, which drape.checks reads as drape.build does and applies to every GDS named, and `--group` gives one for any other GDS, each MOS device as GATE/DRAIN/SOURCE, each resistor as its two terminals (P/N) and each capacitor as its PLUS net. A library cell also names the checks that do not apply to it, with the reason (`not_applicable`): a capacitor array has no diffusion, so no ring, dummies or latch-up, a single capacitor and a resistor in series have no matched group. Without `--check`, the command prints an `N/A` line for each of those and runs the rest; a check named with `--check` always runs. The library's group and reasons are taken only when the labels of the GDS are the ports of the library cell at those settings. A GDS drawn at another size is otherwise judged as a cell that the library does not know, and the centroid check cannot run on it without `--group`: a two-capacitor array named cap_cmim_array, for example, needs `--set capacitors=2`, and its message names the labels found and the ports expected. Each check prints what it read and every violation with its place. The command exits with 1 on a violation and with 2 when a check cannot run (a missing, empty or unreadable GDS, or one without the labels or layers that the check needs).
 
 Planted faults show that the checks catch what they are for. Each is a patch in tests/faults/ that is applied to a copy of the generators: the pair drawn `D A A B B D` (pair_aabb) and a tap ring with one side left out (ring_opened) are faults of signoff/primitives.toml, which must make `make checks` fail, and the mirror drawn `D A B B B B D`, the pair without its right-hand dummy, the two capacitors of cap_cmim_array_decoupling drawn `A A B B` (and `A A A A / B B B B`) (cap_aabb) rppd_array without its right-hand dummy (rppd_dummy_removed), device_array_tall without its tap row (tap_row_removed, caught by LU.a) and device_row_pair_p drawn `D A B A B D` (split_unmirrored) are cases of tests/test_layout_faults.py.
 
