@@ -29,6 +29,17 @@ HELD_OUTPUT_V = 1.64989
 UNHELD = ["no_hold", "supply_moved"]
 
 
+STEP_PYTHON = {"drape.build": ".venv-laygo2/bin/python", "drape.netlist": ".venv/bin/python"}
+
+
+def run_step(module, catalogue, out, cell, settings, cwd=ROOT):
+    """Run drape.build or drape.netlist on one cell with --set settings, from the package in cwd."""
+    command = [str(ROOT / STEP_PYTHON[module]), "-m", module, "--catalogue", str(catalogue), "--out", str(out), cell]
+    for setting in settings:
+        command += ["--set", setting]
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=300)
+
+
 @pytest.fixture(scope="session")
 def kit_library():
     """Register the kit's SG13_dev library, so a GDS read restores its PCells."""

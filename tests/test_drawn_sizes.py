@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_step
 
 CHECKS = ("centroid", "dummies", "ring", "latchup", "spacing")
 RESULTS = ("PASS", "FAIL", "VIOLATION", "N/A", "CANNOT RUN")
@@ -38,11 +38,7 @@ def catalogue(tmp_path_factory, catalogue_step):
 
 def draw(package, catalogue, out, cell, settings, realise):
     """Place and route one size with the drape package in a folder, then realise it."""
-    command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build", "--catalogue", str(catalogue),
-               "--out", str(out), cell]
-    for setting in settings:
-        command += ["--set", setting]
-    built = subprocess.run(command, cwd=package, capture_output=True, text=True, timeout=300)
+    built = run_step("drape.build", catalogue, out, cell, settings, cwd=package)
     print(f"{cell} {' '.join(settings)}: {built.stdout.strip() or built.stderr.strip()}")
     assert built.returncode == 0, built.stdout + built.stderr
     done = realise(out / f"{cell}.json", out / f"{cell}.gds")

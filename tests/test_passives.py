@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import run_step
 from drape.cells import CellError
 from drape.library import make_cell
 from drape.netlist import cell_lines
@@ -110,11 +111,7 @@ def test_resistor_netlist_runs_from_p_to_n():
 
 
 def build(catalogue, out, cell, settings):
-    command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build", "--catalogue", str(catalogue),
-               "--out", str(out), cell]
-    for setting in settings:
-        command += ["--set", setting]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return run_step("drape.build", catalogue, out, cell, settings)
 
 
 SWEEP = [

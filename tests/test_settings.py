@@ -2,11 +2,11 @@
 
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import run_step
 from drape import netlist
 from drape.cells import CellError, device_array, device_row
 from drape.checks import __main__ as checks
@@ -65,9 +65,7 @@ def catalogue(catalogue_step, requests, out):
 
 
 def build(cell, setting, catalogue_folder, out):
-    command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build", "--catalogue", str(catalogue_folder),
-               "--out", str(out), "--set", setting, cell]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    result = run_step("drape.build", catalogue_folder, out, cell, [setting])
     print(f"build {cell} --set {setting!r}: exit {result.returncode}, {result.stdout.strip()} {result.stderr.strip()}")
     return result
 

@@ -1,12 +1,12 @@
 """Cells at sizes other than their defaults"""
 
 import json
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import run_step
 from drape.library import make_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,11 +14,11 @@ SIZE = ["w=30u", "l=2", "units_per_side=4"]
 
 
 def build(catalogue, out, settings, cell="pair_abba"):
-    command = [str(ROOT / ".venv-laygo2/bin/python"), "-m", "drape.build",
-               "--catalogue", str(catalogue), "--out", str(out), cell]
-    for setting in settings:
-        command += ["--set", setting]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return run_step("drape.build", catalogue, out, cell, settings)
+
+
+def netlist(catalogue, out, settings, cell):
+    return run_step("drape.netlist", catalogue, out, cell, settings)
 
 
 def test_two_sizes_in_one_run(tmp_path, catalogue_step):
@@ -88,14 +88,6 @@ def test_build_refuses_bad_catalogue(tmp_path, settings, entry, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert not out.exists()
-
-
-def netlist(catalogue, out, settings, cell):
-    command = [str(ROOT / ".venv/bin/python"), "-m", "drape.netlist", "--catalogue", str(catalogue),
-               "--out", str(out), cell]
-    for setting in settings:
-        command += ["--set", setting]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
 # sizes either side of what the catalogue's geometry allows: the tap rows' reach and the kit's top plate
