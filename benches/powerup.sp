@@ -5,12 +5,9 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Ein inp 0 vdd 0 0.5
 Xop inp out out vdd 0 opamp_r2r
 
-* the trapezoidal default rings on the start-up edges of the bias core; gear at a tighter reltol does not.
-* With the class-AB drain diode the buffer rings while the supply passes 1.3 V to 1.5 V in the 1 ms ramp at
-* -40 C, where the class-AB references have no headroom yet. At the default abstol, vntol and trtol ngspice
-* stopped there with "timestep too small" at NB (tt, ff_cold, ff_hot and fs at -40 C and 3.0 V, in turns
-* as the sizing moved); the tolerances below ran every case through.
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
+* The start-up edges of the bias core need gear at a reltol of 1e-4: with the trapezoidal default, or with
+* gear at the default reltol, ngspice stops with "timestep too small" at NB within the first 10 us.
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -27,6 +24,7 @@ print fast_error_mv
 * 1 ms ramp from zero again, output read 200 us after it
 alter @Vdd[pwl] = [ 0 0 1m $supply ]
 tran 1u 1.2m 0 5u uic
+write powerup_slow.raw v(out) v(inp) v(vdd)
 meas tran out_slow find v(out) at=1.2m
 meas tran in_slow find v(inp) at=1.2m
 let slow_error_mv = abs(out_slow - in_slow) * 1000

@@ -43,7 +43,7 @@ ROLES = {
     "startup_decoupling": ("cap_cmim_array", {"PLUS": "SU", "MINUS": "VSS"}),
     # current sources from the bias lines
     "sources_p": ("device_array", {"DC": "NC", "GC": "PB", "DL": "A1", "GL": "PB", "DR": "A2", "GR": "PB",
-                                   "DT": "TP", "GT": "PB", "DW": "SW", "GW": "PB", "DX": "XN", "GX": "PB",
+                                   "DT": "TQ", "GT": "PB", "DW": "SW", "GW": "PB", "DX": "XN", "GX": "PB",
                                    "S": "VDD", "B": "VDD"}),
     "sources_n": ("device_array", {"DP": "PC", "GP": "NB", "DY": "XP", "GY": "NB", "S": "VSS", "B": "VSS"}),
     # cascode and hand-over references
@@ -55,6 +55,9 @@ ROLES = {
     "input_n": ("pair_abba", {"G1": "INP", "G2": "INN", "D1": "A2", "D2": "A1", "S": "TN", "B": "VSS"}),
     "input_p": ("pair_cc2d", {"G1": "INP", "G2": "INN", "D1": "B2", "D2": "B1", "S": "TP", "B": "VDD"}),
     "switch": ("device_array", {"DA": "ST", "GA": "SW", "S": "TP", "B": "VDD"}),
+    # The tail reaches the pairs only once the NMOS class-AB reference has pulled XN well below the supply.
+    # Below that supply the output stage cannot be biased, and a working input stage made the loop unstable.
+    "tail_enable": ("device_array", {"DA": "TP", "GA": "XN", "S": "TQ", "B": "VDD"}),
     "steering_mirror": ("mirror", {"IN": "ST", "OUT": "TN", "S": "VSS", "B": "VSS"}),
     # folded cascode summing circuit
     "cascode_p_left": ("device_array", {"DA": "L", "GA": "PC", "S": "A1", "B": "VDD"}),

@@ -77,6 +77,7 @@ ROWS = {
     "switch_ref_upper": "A",
     "switch_ref_lower": "A",
     "switch": "A",
+    "tail_enable": "A",
     "cascode_p_left": "A",
     "cascode_p_right": "A",
     "summing_mirror_n": "AB/BA",
@@ -103,6 +104,11 @@ STARTUP = {
     "startup_sense": (NMOS, 10.0, 1.0, 2),
     "startup_kick": (NMOS, 4.0, 1.0, 2),
 }
+
+# the switch in the PMOS tail that holds the input stage off at low supply: device, W (um), L (um), fingers.
+# Its drop takes headroom from the tail source where the NMOS pair works alone at 3.0 V; at 120 um by 1 um
+# that cost 0.3 % of ugbw at ss_hot, at this size 0.06 %, and a wider one adds capacitance and costs more
+TAIL_ENABLE = (PMOS, 180.0, 0.4, 6)
 
 # unit MIM capacitor, the plan's density and capacitances
 CAP_UNIT_UM = (20.0, 21.0)
@@ -173,6 +179,8 @@ def device_roles(tabs):
                        "l": round(unit.l * length, 2), "ng": round(unit.ng * fingers), "units_per_side": units}
     pair = roles["input_p"]
     roles["switch"] = {"primitive": "device_array", "device": PMOS, "w": pair["w"], "l": pair["l"], "ng": pair["ng"]}
+    device, width, length, fingers = TAIL_ENABLE
+    roles["tail_enable"] = {"primitive": "device_array", "device": device, "w": width, "l": length, "ng": fingers}
 
     # arrange the units
     for role, entry in roles.items():
