@@ -4,8 +4,8 @@ Design review
 This table keeps the findings of *Design review of the plan* (rows 1 to 10,
 one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the findings of *Review of the
-op-amp's layout plan* (rows 16 and 17, and rows 21 and 22, which a crossing
-run and a fresh draw made), the project's own
+op-amp's layout plan* (rows 16 and 17, rows 21 and 22, which a crossing
+run and a fresh draw made, and row 31, which a review measurement made), the project's own
 findings (rows P1 to P16) and the cases of *Cases from a second review of the
 plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
@@ -329,6 +329,43 @@ that holds it, and the row stays open until that key leaves the pending list.
        --samples 300 --seed 20261226`` read 0.637 mV on the same netlist, a
        score and not a gate. The extracted op-amp is open under
        ``opamp:spec:handover_step_sigma``.
+   * - 31 The buffer oscillates while the supply ramps (*Review of the
+       op-amp's layout plan*, section 31)
+     - On commit 67e4c42 the powerup bench's 1 ms ramp rang at about
+       3.3 MHz while the supply passed 1.40 V to 1.75 V at fs, -40 C and
+       3.0 V, and 1.37 V to 1.50 V at tt, which was most of the bench's
+       time steps. Cause, from scratch loop-gain and operating-point runs on
+       the schematic of commit 9235bfd (the same op-amp): below about 1.7 V
+       at tt and 2.0 V at ss, -40 C each two-diode class-AB reference no
+       longer fits under the supply, its current source falls into triode
+       and the floating NMOS is off, so the output devices fall into weak
+       inversion (2.6 uA each at 1.5 V and tt against 79 uA at 3.3 V). The
+       output pole then falls below the crossover and the nulling zero moves
+       into the right half-plane, while the PMOS pair still works: the least
+       margin is -16.2 deg at 1.5 V (tt) and -61.3 deg at 1.75 V (ss,
+       -40 C). The main loop is the unstable one; a charge kicked into GN
+       with the loop open died out within 1 us.
+     - high
+     - The role tail_enable, a PMOS switch in the PMOS tail with its gate on
+       XN, gives the input stage no current until the NMOS reference has
+       pulled XN below the supply, so the loop has no gain while the output
+       stage cannot be biased. Eight Miller units a side were tried and not
+       kept (-18 deg at 1.5 V, 4.84 MHz of ugbw at ss_hot). powerup's
+       abstol, vntol and trtol are back at ngspice's defaults; gear at a
+       reltol of 1e-4 stays, because the start-up edges need it. The iq deck
+       integrates with gear, because after the transient fallback at ss,
+       -40 C and 3.0 V the trapezoidal rule left the first point of the hold
+       20 % high. README, "Start-up at low supply".
+     - The rows ringing and ringing_cold (at most 100 mV over every 5 us
+       window of the 1 ms ramp after the supply passes 1.2 V) at the six
+       corners and at -40 C and 3.0 V for every process, and at the four
+       crossing corners (on the tree of commit 2290740); tests/test_powerup.py for the window
+       search. Before the fix the row read 379.19 mV at fs, -40 C and 3.0 V,
+       which ngspice's own reading of the saved waveform put at 379.23 mV.
+       powerup's twelve runs took 79 s on two cores against 920 s before
+       (side-by-side sign-off runs of commits 2290740 and 203dac2, README,
+       "Sign-off and open items"). The extracted op-amp is open under
+       ``opamp:spec:ringing``.
    * - P1 The kit's LU.b rule is weaker than the rule (project's own)
      - The kit's KLayout deck (ihp-sg13g2.drc, which signoff's drc runs)
        flags an N+ area only when the whole shape lies beyond 20 um of a

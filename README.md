@@ -158,6 +158,28 @@ The holds of the operating points (see Op-amp, Operating points) were timed the 
 
 Other simulations shared the machine during all four runs (the runs of 1235de1 and f421115 side by side on cores 0-1 and 2-3), so a figure moves by some 10 % between runs: powerup, whose deck none of these commits changes, read 912 s to 1087 s. The hold adds one operating point to each common mode of loopgain, which cost 43 % on f421115; with the lighter operating points loopgain is back within 2 % of its time before the holds, and the benches other than powerup take 1409 s against 1467 s. The whole sign-off on f199867 took 30 min 5 s against the plan's 30 minutes, of which powerup's 1087 s is the largest part, as before. Commit e4d76ca, the sizing for the hand-over step, took 27 min 17 s on cores 6 and 7 (`taskset -c 6,7 signoff run signoff/opamp.toml`), while four crossing runs (and, at its start, a 300-sample offset draw) shared the machine for its first part, so offset (166 s) and loopgain (541 s) read longer than before and powerup shorter; its decks are those of f199867. The op-amp's figures of f421115 and f199867 agree with those of commit 208c2e5 to six significant digits at every corner and sample, the precision to which the decks now echo them, except gm_variation on f199867, which the shunt of gm_cm moves by at most 0.0005 percentage points. Those of 1235de1, the commit that moved the post scripts into drape.bench, agree with 208c2e5's to the last digit.
 
+The tail switch of commit 2290740 (see Op-amp, Start-up at low supply) was timed against commit 203dac2, the design before it, in two runs side by side on cores 0-1 (203dac2) and 2-3 (2290740), with nothing else running but each other. Each figure is a bench's wall time summed over its runs (drape.bench.times):
+
+| bench | runs | 203dac2 | 2290740 |
+| --- | --- | --- | --- |
+| iq | 6 | 10 s | 12 s |
+| offset | 30 | 94 s | 127 s |
+| gm_cm | 6 | 279 s | 463 s |
+| loopgain | 6 | 490 s | 628 s |
+| hd3 | 36 | 364 s | 345 s |
+| swing | 6 | 14 s | 18 s |
+| slew | 6 | 41 s | 53 s |
+| steps | 6 | 77 s | 94 s |
+| psrr | 6 | 30 s | 30 s |
+| cmrr | 6 | 20 s | 22 s |
+| noise | 6 | 26 s | 25 s |
+| powerup | 12 | 920 s | 79 s |
+| rows, whole | | 1186 s | 952 s |
+| faults, whole | | 496 s | 663 s |
+| sign-off, whole | | 28 min 3 s | 26 min 57 s |
+
+powerup no longer integrates through an oscillation, and its twelve runs take 79 s instead of 920 s. The switch costs time elsewhere: the common-mode sweeps of loopgain and gm_cm, which find an operating point at every common mode, took 28 % and 66 % longer, and so did the faulted loopgain run of miller_cap_halved (1319 s against 985 s), so the whole sign-off gained only 4 %. Why those operating points take longer with the switch was not looked into; it is the next lever for the extracted sign-off.
+
 ## Layout checks
 
 drape.checks reads a primitive's GDS with klayout.db and checks what the generator meant against what was drawn. `make checks` runs every check that applies on every GDS of CELLS, and `make test` calls it, so a violation fails CI. To run them on a GDS of your own:
@@ -225,7 +247,7 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 | bench | set-up | figures |
 | --- | --- | --- |
 | iq | the buffer at half the supply, no load | iq_a |
-| powerup | the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp; drape.bench.powerup prints the larger error | vout_error_mv |
+| powerup | the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp; drape.bench.powerup prints the larger error and the ringing of the 1 ms ramp (see Start-up at low supply) | vout_error_mv, ringing_mv |
 | offset | the buffer at 0.2 V, half the supply and the supply less 0.2 V | vos_low_v, vos_mid_v, vos_high_v, handover_step_v |
 | gm_cm | the open-loop gain at 50 kHz to 200 kHz times 2 pi f Cc, with the output held at half the supply by a DC-only servo, over common modes from 0 V to the supply in 0.1 V steps; drape.bench.gm_cm picks the greatest and least | gm_dev_pct, gm_max_s, gm_min_s |
 | loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.bench.loopgain picks the least | ugbw_hz, pm_deg, a0_db |
@@ -255,15 +277,19 @@ signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corn
 
 | row | limit | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
 | --- | --- | --- | --- | --- | --- |
-| iq | at most 400 uA | 179.1 uA | 253.5 uA | 246.2 uA | 188.4 uA |
+| iq | at most 400 uA | 179.4 uA | 253.5 uA | 246.2 uA | 188.4 uA |
 | startup | at most 10 mV | 0.062 mV | 0.446 mV | 0.077 mV | 0.071 mV |
-| startup_cold (-40 C, 3.0 V) | at most 10 mV | 0.062 mV | 0.078 mV | 0.062 mV | 0.079 mV |
-| gm_variation | at most 20 % | 16.44 % | 9.66 % | 12.27 % | 9.44 % |
-| ugbw (least of the sweep) | at least 5 MHz | 8.57 MHz | 8.44 MHz | 10.97 MHz | 7.94 MHz |
-| phase_margin (least of the sweep) | at least 55 deg | 77.8 deg | 75.2 deg | 71.2 deg | 82.4 deg |
+| startup_cold (-40 C, 3.0 V) | at most 10 mV | 0.062 mV | 0.078 mV | 0.061 mV | 0.079 mV |
+| ringing | at most 100 mV | 18.4 mV | 0.0001 mV | 19.5 mV | 31.3 mV |
+| ringing_cold (-40 C, 3.0 V) | at most 100 mV | 18.4 mV | 16.2 mV | 20.5 mV | 16.7 mV |
+| gm_variation | at most 20 % | 16.77 % | 9.66 % | 12.27 % | 9.44 % |
+| ugbw (least of the sweep) | at least 5 MHz | 8.50 MHz | 8.44 MHz | 10.97 MHz | 7.93 MHz |
+| phase_margin (least of the sweep) | at least 55 deg | 78.1 deg | 75.4 deg | 71.4 deg | 82.6 deg |
 | open_loop_gain (stretch) | at least 90 dB | 105.8 dB | 79.3 dB, missed | 103.7 dB | 103.2 dB |
 
-Every figure comes from commit e4d76ca (`signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER` for iq, gm_cm, loopgain and powerup). On the sizing before it (commits f199867 and f421115) the same rows held as well, with a least margin of 62.5 deg at ss_low_passives and open_loop_gain at 77.4 dB at ff_hot_low_supply. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
+These figures come from commit 2290740, the tail switch's (`signoff sim signoff/opamp_crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_low_passives,ff_high_passives` for iq, gm_cm, loopgain and powerup). On commit e4d76ca, before the switch, the rows that it moves read 179.1 uA of iq, 16.44 % of gm_variation and 8.57 MHz of ugbw at ss_cold, where the switch has the least drive, and a margin 0.2 deg to 0.3 deg lower at every corner; the ringing rows were not run.
+
+On the sizing before commit e4d76ca (commits f199867 and f421115) the same rows held as well, with a least margin of 62.5 deg at ss_low_passives and open_loop_gain at 77.4 dB at ff_hot_low_supply. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
@@ -314,7 +340,59 @@ The sizing was changed for these rows in drape.sizing: the PMOS pair at four uni
 
 At ff_cold the loop gain was negative at DC for common modes from 1.9 V to 2.5 V, and an open-loop AC run there showed the differential gain itself reversed. A current injected at the output gates read a negative conductance of about 8 nS at 2.2 V (scratch AC runs on the netlist of commit 67ddd04). With the kit's hv models copied to /tmp and impact ionisation switched off in every hv device (swimpact = 0), the gain's sign came back. The currents at the output gates, read through zero-volt sources, left a residue at the floating pair, and its NMOS runs at 2.3 V drain-source, where the hv NMOS's impact ionisation is largest of the devices at those nodes: its impact-ionisation current follows its drain current, which swings with the output gates, and this outweighed the cascodes' conductance of a few nS. The role class_ab_n_drain, a diode-connected NMOS of the same unit in series with its drain, takes a gate-source voltage off that drain-source voltage, and with it alone added the reversal was gone at every common mode of ff_cold; with the sizing of commit 2991c4f ff_cold reads 60.6 deg at 2.0 V. The earlier reading that the floating pair's gm_p - gm_n caused it was wrong: that term cancels in the output gates' common conductance.
 
-The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default ngspice stopped with "timestep too small" on the start-up edges of the bias core at some cold corners. Since the class-AB drain diode, the buffer rings while the 1 ms ramp passes 1.3 V to 1.5 V at -40 C, where the class-AB references have no headroom yet, and ngspice stopped there at NB until the bench tightened abstol to 1e-13, vntol to 1e-7 and trtol to 1; all twelve cases then run through. Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
+The powerup bench integrates with gear at a reltol of 1e-4, because with the trapezoidal default, or with gear at the default reltol, ngspice stops with "timestep too small" at NB on the start-up edges of the bias core within the first 10 us (see Start-up at low supply). Decoupling capacitors on the core's gate lines and on the start-up node are part of the design for the same reason: without them the kick and the core relaxed against each other while the supply ramped through about 1.5 V. The output devices and their references were widened for a third reason: with references a quarter as wide, the class-AB control shorted both output gates while the supply ramped through about 1.5 V, the buffer oscillated there and ngspice stopped, which the wider devices removed in the same powerup runs.
+
+### Start-up at low supply
+
+While the supply ramps up, the class-AB control runs out of headroom long before the input stage does. Each translinear reference is a stack of two diode-connected devices fed from the bias lines (XN from sources_p, XP from sources_n), and the stack needs about 1.5 V to 1.6 V. Below about 1.7 V at tt and 2.0 V at ss, -40 C it no longer fits under the supply, its current source falls into triode, and the floating NMOS of the control is off. The output devices then sit in weak inversion, at 2.6 uA each at 1.5 V and tt against 79 uA at 3.3 V, and the output stage's gm falls by a factor of 20. The output pole (about gm2 / (2 pi 10 pF)) drops below the crossover, and the nulling resistor, sized at four times (1 + CL/Cc)/gm2 of the normal operating point, now exceeds 1/gm2 and moves the zero into the right half-plane. The PMOS input pair still works at 1.5 V (227 uS a side), so the main loop through the Miller capacitors is unstable there. A charge kicked into GN with the loop open died out within 1 us, so the translinear loops, the bias core and the current switch are stable on their own; with the loop closed the same kick grew into a limit cycle at OUT. The least phase margin of the loopgain bench on the schematic before the fix:
+
+| supply | 1.4 V | 1.5 V | 1.6 V | 1.75 V | 1.8 V | 2.0 V | 3.0 V |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -70.9 deg | -16.2 deg | 33.7 deg | 68.5 deg | | 73.6 deg | 77.0 deg |
+| ss_cold (ss, -40 C) | -95.9 deg | -96.4 deg | -95.5 deg | -61.3 deg | -23.0 deg | 69.3 deg | 77.8 deg |
+
+These are scratch runs of `signoff sim signoff/opamp.toml loopgain --at vdd=V --schematic` (ss_cold from signoff/opamp_crossings.toml) and of operating-point decks on the schematic of commit 9235bfd, whose op-amp is that of commit 67e4c42; below 2.0 V at ss_cold several holds moved, so those margins were read from the runs' raw files without the hold.
+
+The role tail_enable mends it: a PMOS switch of 180 um by 0.4 um in series with the PMOS tail (sources_p's tail now drains into TQ, and the switch joins TQ to TP), with its gate on XN. XN stays near the supply until the NMOS reference is biased, so the input stage gets no tail current, and the loop no gain, while the supply cannot bias the output stage. While the tail is off the output sags below the input (by 0.39 V at most at tt and 0.49 V at ss, -40 C), and it rejoins the input in one edge as the tail turns on: the output stays within 10 mV of the input from a supply of 2.00 V on at tt, 2.11 V at fs and -40 C and 2.34 V at ss, -40 C, each above the supply at which the margin returns and below the 3.0 V where the specification starts (the 1 ms ramps of powerup on commit 2290740). A supply detector was chosen over the other remedies because a compensation for the low-supply operating point (eight Miller units a side) left -18 deg at 1.5 V and cost ugbw at ss_hot (4.84 MHz), and a class-AB control with less headroom would still need a supply of VGSp + VGSn for the output devices, about 1.3 V, where the PMOS pair already works. The switch's drop takes headroom from the tail source where the NMOS pair works alone at 3.0 V: at 120 um by 1 um it cost 0.3 % of ugbw at ss_hot, and at 180 um by 0.4 um 0.06 % (loopgain at ss_hot on scratch netlists of each size); a wider switch adds capacitance and costs more.
+
+The row ringing (and ringing_cold at -40 C and 3.0 V) holds the start-up to it. drape.bench.powerup reads the 1 ms ramp's waveform, which the deck writes to powerup_slow.raw, and takes every 5 us window that starts after the supply first passes 1.2 V. In each window it takes the peak-to-peak of the output less the input and subtracts the net change across the window, so a monotonic start-up reads zero and an oscillation about its full swing; ringing_mv is the largest over the windows. The limit is 100 mV at every corner. tests/test_powerup.py holds the search to a monotonic start-up (zero), bursts of 99 mV and 101 mV, two bursts of 150 mV and 60 mV in both orders, a burst that ends before the supply reaches 1.2 V, and records without the supply, too short or unreadable, which must fail.
+
+| run | before (commit 203dac2's op-amp) | after (commit 2290740) |
+| --- | --- | --- |
+| ringing, six corners | not run at the six corners | 8.8 mV (ss_hot) to 26.8 mV (fs), 0.0001 mV at ff_hot |
+| ringing_cold, six processes at -40 C and 3.0 V | 358.45 mV (tt) and 379.19 mV (fs); the other four not run | 13.7 mV (sf) to 27.2 mV (fs) |
+| crossing corners, ringing and ringing_cold | | 0.0001 mV to 31.3 mV (ff_high_passives) |
+
+The before figures come from `signoff sim signoff/opamp.toml powerup --corner fs,tt --at temp=-40 --at vdd=3.0` with the new deck and post on the working tree of commit 5db6bcc, the after figures from `signoff run signoff/opamp.toml` and `signoff sim signoff/opamp_crossings.toml powerup` on commit 2290740. At fs, -40 C and 3.0 V the worst window starts at 466.06 us, as the supply passes 1.398 V. ngspice read the same saved waveform (`load powerup_slow.raw`, `meas tran pp` of v(out) - v(inp) from 466.06 us to 471.06 us, less the change between its ends) as 379.23 mV, against the post's 379.19 mV. The oscillation settles to 0.30 V to 0.32 V peak to peak in 10 us steps of the record, and the 0.34 V that a reading of the same case on commit 67e4c42 gave lies between the two. The 14 mV to 31 mV that remain after the fix come from windows where the supply passes 1.28 V to 1.49 V, while the input stage is still held off, so they do not come from the loop.
+
+Every binding row holds at all six corners with the switch. At the corner that binds each row, from `signoff run signoff/opamp.toml` on commit 203dac2 (before) and on commit 2290740:
+
+| row | limit | before | after | corner |
+| --- | --- | --- | --- | --- |
+| ugbw | at least 5 MHz | 6.9078 MHz | 6.9035 MHz | ss_hot |
+| phase_margin | at least 55 deg | 69.15 deg | 69.33 deg | ff_hot |
+| iq | at most 400 uA | 327.293 uA | 327.296 uA | ff_hot |
+| gm_variation | at most 20 % | 12.9257 % | 12.9258 % | ff_cold |
+| hd3 | at most -66 dBc | -77.158 dBc | -77.151 dBc | ff_hot |
+| startup | at most 10 mV | 0.182 mV | 0.182 mV | ff_hot |
+| startup_cold | at most 10 mV | 0.078 mV | 0.078 mV | ff_cold, -40 C, 3.0 V |
+| offset_sigma | at most 2 mV | 0.827 mV | 0.727 mV | tt, 30 samples |
+| offset_sigma_cm_low | at most 2 mV | 0.823 mV | 0.725 mV | tt, 30 samples |
+| offset_sigma_cm_high | at most 2 mV | 0.580 mV | 0.558 mV | tt, 30 samples |
+| handover_step_sigma | at most 0.8 mV | 0.5805 mV | 0.5673 mV | tt, 30 samples |
+
+Four rows did not keep their margin to the last digit. ugbw lost 0.06 % (the switch's drop, see above), hd3 0.006 dB, iq 0.003 uA and gm_variation 0.0001 percentage points. The mismatch rows read a new draw rather than a better design, because the added device moves every later instance's draw of the fixed seeds. The three planted faults are caught on the new netlist (faults 3 of 3 in both runs).
+
+The bench's tolerances were set to run through that oscillation. With it gone, abstol, vntol and trtol are back at ngspice's defaults, which the start-up edges do not need. Each setting was run at the six corners and at -40 C and 3.0 V for every process on the schematic of commit 2290740 (`signoff sim` with a copy of the deck, on two cores):
+
+| integration | runs through | startup figures | ringing figures | powerup time, 12 runs |
+| --- | --- | --- | --- | --- |
+| gear, reltol 1e-4, abstol 1e-13, vntol 1e-7, trtol 1 (before) | 12 of 12 | 0.040 mV to 0.182 mV | 0.001 mV to 27.35 mV | 133 s |
+| gear, reltol 1e-4 (kept) | 12 of 12 | the same to 0.001 mV | within 0.55 mV of the row above | 92 s |
+| gear at the default reltol | 11 of 12: "timestep too small" at NB at 9 us at tt, -40 C | the same where it ran | within 2.2 mV | 95 s |
+| trapezoidal default | 7 of 12: the same at NB at five cases | up to 0.81 mV on the 1 us ramp | within 3.3 mV | 93 s |
+
+The iq deck integrates with gear as well. After ngspice's transient fallback, which every stepping method leaves to it at ss, -40 C and 3.0 V, the trapezoidal rule left the supply current ringing at the tail switch in the first point of the hold, 215.5 uA against the 179.4 uA that the state settles to, and the hold refused the run; with gear the hold reads 179.43 uA at both ends. A fallback with a supply ramp instead (`optran ... 10u`) cleared the same case, but ngspice then left every later operating point of the run with its sources at zero, so the AC analysis of loopgain read no loop; it was not kept.
 
 ### Sizing for the hand-over step
 
