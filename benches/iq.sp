@@ -21,9 +21,9 @@ option gminfactor=30
 * from zero; its default 10 us left the buffer at 780 uA at ss, -40 C and 3.0 V, so it runs 100 us.
 optran 0 1 1 100n 100u 0
 
-* integrate the fallback and the hold with gear: after the fallback the trapezoidal rule left the supply current
-* ringing at the tail switch (tail_enable), and the first point of the hold, which iq_a is read from, 20 % above
-* the state at ss, -40 C and 3.0 V
+* integrate the fallback and the hold with gear: since the tail switch (tail_enable), the trapezoidal rule put
+* the first point of the hold after the fallback, which iq_a is read from, 20 % above the state at ss, -40 C
+* and 3.0 V, with every node voltage already at that state
 option method=gear
 
 * hold the operating point for 10 us; drape.bench.state rejects a state that moves

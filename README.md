@@ -363,7 +363,7 @@ The row ringing (and ringing_cold at -40 C and 3.0 V) holds the start-up to it. 
 | ringing_cold, six processes at -40 C and 3.0 V | 358.45 mV (tt) and 379.19 mV (fs); the other four not run | 13.7 mV (sf) to 27.2 mV (fs) |
 | crossing corners, ringing and ringing_cold | | 0.0001 mV to 31.3 mV (ff_high_passives) |
 
-The before figures come from `signoff sim signoff/opamp.toml powerup --corner fs,tt --at temp=-40 --at vdd=3.0` with the new deck and post on the working tree of commit 5db6bcc, the after figures from `signoff run signoff/opamp.toml` and `signoff sim signoff/opamp_crossings.toml powerup` on commit 2290740. At fs, -40 C and 3.0 V the worst window starts at 466.06 us, as the supply passes 1.398 V. ngspice read the same saved waveform (`load powerup_slow.raw`, `meas tran pp` of v(out) - v(inp) from 466.06 us to 471.06 us, less the change between its ends) as 379.23 mV, against the post's 379.19 mV. The oscillation settles to 0.30 V to 0.32 V peak to peak in 10 us steps of the record, and the 0.34 V that a reading of the same case on commit 67e4c42 gave lies between the two. The 14 mV to 31 mV that remain after the fix come from windows where the supply passes 1.28 V to 1.49 V, while the input stage is still held off, so they do not come from the loop.
+The before figures come from `signoff sim signoff/opamp.toml powerup --corner fs,tt --at temp=-40 --at vdd=3.0` with the new deck and post on the working tree of commit 203dac2, the after figures from `signoff run signoff/opamp.toml` and `signoff sim signoff/opamp_crossings.toml powerup` on commit 2290740. At fs, -40 C and 3.0 V the worst window starts at 466.06 us, as the supply passes 1.398 V. ngspice read the same saved waveform (`load powerup_slow.raw`, `meas tran pp` of v(out) - v(inp) from 466.06 us to 471.06 us, less the change between its ends) as 379.23 mV, against the post's 379.19 mV. The oscillation settles to 0.30 V to 0.32 V peak to peak in 10 us steps of the record, and the 0.34 V that a reading of the same case on commit 67e4c42 gave lies between the two. The 14 mV to 31 mV that remain after the fix come from windows where the supply passes 1.28 V to 1.49 V, while the input stage is still held off, so they do not come from the loop.
 
 Every binding row holds at all six corners with the switch. At the corner that binds each row, from `signoff run signoff/opamp.toml` on commit 203dac2 (before) and on commit 2290740:
 
@@ -392,7 +392,7 @@ The bench's tolerances were set to run through that oscillation. With it gone, a
 | gear at the default reltol | 11 of 12: "timestep too small" at NB at 9 us at tt, -40 C | the same where it ran | within 2.2 mV | 95 s |
 | trapezoidal default | 7 of 12: the same at NB at five cases | up to 0.81 mV on the 1 us ramp | within 3.3 mV | 93 s |
 
-The iq deck integrates with gear as well. After ngspice's transient fallback, which every stepping method leaves to it at ss, -40 C and 3.0 V, the trapezoidal rule left the supply current ringing at the tail switch in the first point of the hold, 215.5 uA against the 179.4 uA that the state settles to, and the hold refused the run; with gear the hold reads 179.43 uA at both ends. A fallback with a supply ramp instead (`optran ... 10u`) cleared the same case, but ngspice then left every later operating point of the run with its sources at zero, so the AC analysis of loopgain read no loop; it was not kept.
+The iq deck integrates with gear as well. After ngspice's transient fallback, which every stepping method leaves to it at ss, -40 C and 3.0 V, the trapezoidal rule put the supply current of the hold's first point at 215.5 uA, with every node voltage already at the state that draws 179.4 uA, and the hold refused the run; with gear the hold reads 179.43 uA at both ends. Where the stray current comes from was not traced. A fallback with a supply ramp instead (`optran ... 10u`) cleared the same case, but ngspice then left every later operating point of the run with its sources at zero, so the AC analysis of loopgain read no loop; it was not kept.
 
 ### Sizing for the hand-over step
 
