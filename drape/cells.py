@@ -373,14 +373,6 @@ def parse_nets(text, letters, ring_net):
     return nets
 
 
-def row_centroids(body):
-    """Mean slot of every device of one row."""
-    places = {}
-    for index, slot in enumerate(body):
-        places.setdefault(slot, []).append(Fraction(index))
-    return {letter: sum(indexes) / len(indexes) for letter, indexes in places.items()}
-
-
 def device_row(device="sg13_hv_nmos", w=19.8, l=4.0, ng=2, pattern="BBABB", nets="A=NB,NB,VSS B=PB,NB,RS",
                split=False, matched=True, ring=True, kit=KIT):
     """One row of units with a dummy at each end, each device with its own drain, gate and source.
@@ -403,9 +395,9 @@ def device_row(device="sg13_hv_nmos", w=19.8, l=4.0, ng=2, pattern="BBABB", nets
     # refuse a declared group whose centroids differ
     letters = sorted(set(body))
     if flag("matched", matched) and len(letters) > 1:
-        centroids = row_centroids(body)
+        centroids = grid_centroids((body,))
         if len(set(centroids.values())) > 1:
-            where = ", ".join(f"{letter} at slot {float(centroids[letter]) + 1:g}" for letter in letters)
+            where = ", ".join(f"{letter} at slot {float(centroids[letter][1]) + 1:g}" for letter in letters)
             raise CellError(f"pattern = {pattern!r} draws {''.join(body)}, whose devices have no common centroid "
                             f"({where} of the body); use a symmetric pattern, split = true, or matched = false")
     devices = tuple((letter, terminals[letter][0], terminals[letter][1]) for letter in letters)

@@ -40,18 +40,24 @@ def library_cell(name, settings=()):
         raise CheckError(str(error)) from None
 
 
+def groups_of(cell):
+    """The matched group that a library cell declares, or none; none for other cells."""
+    return [cell.matched] if cell is not None and cell.matched else []
+
+
+def exemptions_of(cell):
+    """The checks that do not apply to a library cell, with the reason; none for other cells."""
+    return dict(getattr(cell, "not_applicable", {}))
+
+
 def declared_groups(name, settings=()):
     """The matched group that the library declares for a cell of this name, or none."""
-    cell = library_cell(name, settings)
-    if cell is None or not cell.matched:
-        return []
-    return [cell.matched]
+    return groups_of(library_cell(name, settings))
 
 
 def not_applicable(name, settings=()):
-    """The checks that do not apply to a library cell, with the reason; none for other cells."""
-    cell = library_cell(name, settings)
-    return dict(getattr(cell, "not_applicable", {}))
+    """The checks that do not apply to a library cell of this name, with the reason."""
+    return exemptions_of(library_cell(name, settings))
 
 
 def port_labels(gds):
@@ -92,7 +98,7 @@ def main(argv=None):
 
         # a GDS labelled otherwise than the library cell gets neither its declaration nor its exemptions
         foreign = foreign_labels(gds, cell, args.set) if gds else None
-        exempt = dict(getattr(cell, "not_applicable", {})) if gds and not foreign and not args.check else {}
+        exempt = exemptions_of(cell) if gds and not foreign and not args.check else {}
 
         for name in args.check or CHECKS:
             if name in exempt:
@@ -108,7 +114,7 @@ def main(argv=None):
                 elif foreign and name == "centroid":
                     raise CheckError(foreign)
                 else:
-                    groups = [cell.matched] if cell is not None and cell.matched else []
+                    groups = groups_of(cell)
                 violations = importlib.import_module(f"drape.checks.{name}").check(gds, groups)
             except CheckError as error:
                 print(f"CANNOT RUN {name}: {error}")
