@@ -43,14 +43,17 @@ ROLES = {
     "startup_decoupling": ("cap_cmim_array", {"PLUS": "SU", "MINUS": "VSS"}),
     # current sources from the bias lines
     "sources_p": ("device_array", {"DC": "NC", "GC": "PB", "DL": "A1", "GL": "PB", "DR": "A2", "GR": "PB",
-                                   "DT": "TQ", "GT": "PB", "DW": "SW", "GW": "PB", "DX": "XN", "GX": "PB",
+                                   "DT": "TQ", "GT": "PB", "DX": "XN", "GX": "PB",
                                    "S": "VDD", "B": "VDD"}),
-    "sources_n": ("device_array", {"DP": "PC", "GP": "NB", "DY": "XP", "GY": "NB", "S": "VSS", "B": "VSS"}),
+    "sources_n": ("device_array", {"DP": "PC", "GP": "NB", "DW": "SW", "GW": "NB", "DY": "XP", "GY": "NB",
+                                   "S": "VSS", "B": "VSS"}),
     # cascode and hand-over references
     "cascode_bias_n": ("device_array", {"DA": "NC", "GA": "NC", "S": "VSS", "B": "VSS"}),
     "cascode_bias_p": ("device_array", {"DA": "PC", "GA": "PC", "S": "VDD", "B": "VDD"}),
-    "switch_ref_upper": ("device_array", {"DA": "SW", "GA": "SW", "S": "SWM", "B": "VSS"}),
-    "switch_ref_lower": ("device_array", {"DA": "SWM", "GA": "SWM", "S": "VSS", "B": "VSS"}),
+    # SW sits one source-gate voltage of a narrow PMOS below the supply, so that the switch, which takes the
+    # whole tail at SW plus its own smaller source-gate voltage, leaves the PMOS tail in saturation at the
+    # least supply, and the hand-over follows the supply
+    "switch_ref": ("device_array", {"DA": "SW", "GA": "SW", "S": "VDD", "B": "VDD"}),
     # input pairs and the current switch that steers the PMOS tail to the NMOS pair
     "input_n": ("pair_abba", {"G1": "INP", "G2": "INN", "D1": "A2", "D2": "A1", "S": "TN", "B": "VSS"}),
     "input_p": ("pair_cc2d", {"G1": "INP", "G2": "INN", "D1": "B2", "D2": "B1", "S": "TP", "B": "VDD"}),

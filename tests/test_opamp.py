@@ -77,7 +77,7 @@ def drop_role(text, role):
     (lambda text: text.replace('[roles.input_n]\nprimitive = "pair_abba"', '[roles.input_n]\nprimitive = "mirror"'),
      "role input_n must be a pair_abba"),
     (lambda text: text.replace("[roles.output_n]", "[roles.output_n\n"), "is not TOML"),
-    (lambda text: text.replace('rows = "PYY"', 'rows = "PPP"'), "has ports"),
+    (lambda text: text.replace('rows = "PYYW"', 'rows = "PPPP"'), "has ports"),
     (lambda text: re.sub(r'(\[roles\.output_p\]\nprimitive = "device_array"\ndevice = "sg13_hv_pmos"\nw = )',
                          r"\1-", text), "role output_p"),
 ], ids=["missing_startup", "missing_output", "unknown_role", "wrong_primitive", "garbled", "wrong_ports",

@@ -37,8 +37,9 @@ SIZED = {
     "bias_core_n_ref": (NMOS, 4.0, 2, 1.0, 10.8),
     "cascode_bias_n": (NMOS, 4.0, 2, 1.0, 3.4),
     "cascode_bias_p": (PMOS, 4.0, 2, 1.0, 2.8),
-    "switch_ref_upper": (NMOS, 4.0, 2, 1.0, 7.7),
-    "switch_ref_lower": (NMOS, 4.0, 2, 1.0, 7.7),
+    # the hand-over reference in strong inversion: its source-gate voltage exceeds the switch's by the PMOS
+    # tail's headroom, about 0.27 V at ss, 3.0 V and -40 C with low-value passives
+    "switch_ref": (PMOS, 4.0, 2, 1.0, 3.0),
     "steering_mirror": (NMOS, 2.0, 2, 3.0, 9.6),
     "cascode_p_left": (PMOS, 1.0, 4, 4.0, 9.6),
     "cascode_p_right": (PMOS, 1.0, 4, 4.0, 9.6),
@@ -70,12 +71,11 @@ SAME_UNIT = {
 ROWS = {
     "bias_core_n_ref": "A",
     "bias_core_n_wide": "AAAA",
-    "sources_p": "LLLLLLRRRRRRTTTTTTTCWXX/RRRRRRLLLLLLTTTTTTTCWXX",
-    "sources_n": "PYY",
+    "sources_p": "LLLLLLRRRRRRTTTTTTTCXX/RRRRRRLLLLLLTTTTTTTCXX",
+    "sources_n": "PYYW",
     "cascode_bias_n": "A",
     "cascode_bias_p": "A",
-    "switch_ref_upper": "A",
-    "switch_ref_lower": "A",
+    "switch_ref": "A",
     "switch": "A",
     "tail_enable": "A",
     "cascode_p_left": "A",
