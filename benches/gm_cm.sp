@@ -29,10 +29,8 @@ set num_threads=1
 * print no table of the initial transient solution, which every hold would repeat
 option noinit
 
-* gmin stepping divides gmin by 30 a step instead of 10: an operating point of the iq deck then took 192
-* iterations instead of 344 at tt, 405 instead of 495 at ff_cold and 147 instead of 258 at ss_hot, to
-* the same state
-option gminfactor=30
+* gmin stepping divides gmin by 30 a step first, as the other decks do; each common mode below tries 10 and
+* then 3 where the state found does not hold
 
 * Newton starts from the nodesets above. Without that first attempt, gmin stepping put the servo's input
 * at 1.8 kV at ff_cold and 1.7 V, so it is kept here. Where every stepping method fails, ngspice falls
@@ -59,17 +57,37 @@ while $index <= $steps
   set cm = $&cm
   alter Vcm dc = $cm
 
-  * hold the operating point for 10 us, the servo frozen by its 1 F; drape.bench.state rejects a state
-  * that moves
-  tran 1u 10u 0 1u
-  let current = -i(Vdd)
-  let last = length(current) - 1
-  let supply_start = current[0]
-  let supply_end = current[last]
-  let output_start = v(out)[0]
-  let output_end = v(out)[last]
+  * Hold the operating point for 10 us, the servo frozen by its 1 F; drape.bench.state rejects a state
+  * that moves. Which state ngspice reaches depends on gmin stepping's factor: at ss, -40 C, 3.0 V and
+  * 2.8 V, 30 a step failed with low-value passives and 10 a step with typical ones, and the transient
+  * fallback left the output on the rail with the servo's trim unbalanced. So where a state moves by more
+  * than the post allows, or its output is over 1 mV from half the supply, the point is found again with
+  * 10 and then 3 a step. The AC analysis reads its operating point with the factor of the last hold, and
+  * the posts refuse the point when no factor gave a held state.
+  let held = 0
+  foreach factor 30 10 3
+    if held = 0
+      option gminfactor=$factor
+      tran 1u 10u 0 1u
+      let current = -i(Vdd)
+      let last = length(current) - 1
+      let supply_start = current[0]
+      let supply_end = current[last]
+      let output_start = v(out)[0]
+      let output_end = v(out)[last]
+      let supply_move = abs(supply_end - supply_start) / abs(supply_start)
+      let output_move = abs(output_end - output_start)
+      let out_error = output_start - v(mid)[0]
+      if supply_move <= 0.01 and output_move <= 0.5e-3 and abs(out_error) <= 1e-3
+        let held = 1
+      end
+      if held = 0 and $factor > 3
+        echo "gm_cm_retry at $cm V: the state found with gmin divided by $factor a step did not hold"
+        destroy
+      end
+    end
+  end
   echo "hold gm_cm at $cm V: window_s 10e-6 supply_a $&supply_start $&supply_end output_v $&output_start $&output_end"
-  let out_error = output_start - v(mid)[0]
   let vid = v(inp)[0] - v(inn)[0]
   set out_error = $&out_error
   set vid = $&vid

@@ -29,6 +29,12 @@ option gminfactor=30
 * from zero; its default 10 us left the buffer at 780 uA at ss, -40 C and 3.0 V, so it runs 100 us.
 optran 0 1 1 100n 100u 0
 
+* integrate the fallback and the hold with gear, as the iq deck does: at ss, -40 C, 3.0 V and 1.2 V the
+* trapezoidal rule put the supply current of the hold's first point after the fallback at 184.07 uA and its
+* last at 189.43 uA, with the node voltages already still, and the hold refused the state; with gear both
+* ends read 189.43 uA
+option method=gear
+
 * read the supply
 let supply = supply_v
 let half = supply / 2

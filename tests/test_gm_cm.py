@@ -185,3 +185,48 @@ def test_bench_against_operating_points(tmp_path):
     print(f"tt, 1.65 V: gain times frequency {min(products):.5g} Hz to {max(products):.5g} Hz from 5 kHz to 320 kHz, "
           f"spread {spread:.4f}%")
     assert spread <= 1.0
+
+
+# the bench finds a point again with gmin divided by 10 and then 3 a step where the state found does not hold
+
+HELD = "if supply_move <= 0.01 and"
+
+
+def one_point(folder, condition):
+    """The bench's per-point body at tt and 1.65 V, its hold condition replaced; the log."""
+    text = BENCH.read_text()
+    assert text.count(HELD) == 1, "the bench lacks its hold condition"
+    text = text.replace(HELD, condition)
+    circuit = text.split("\n.control", 1)[0].split("\n", 1)[1]
+    body = re.search(r"^( *alter Vcm dc = \$cm\n.*?^ *echo \"gm_cm_point [^\n]*\n)", text, re.M | re.S)
+    header = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+              f".include {ROOT / 'cells' / 'opamp_r2r.spice'}", ".temp 27", ".param vdd=3.3"]
+    control = [".control", "set num_threads=1", "option noinit", "set cm = 1.65", body[1].rstrip("\n"),
+               ".endc", ".end"]
+    return run_deck(folder, "\n".join([text.splitlines()[0], *header, circuit, *control]) + "\n")
+
+
+@pytest.fixture(scope="module")
+def held_at_once(tmp_path_factory):
+    return one_point(tmp_path_factory.mktemp("gm_held"), HELD)
+
+
+@pytest.mark.parametrize("condition, retries", [
+    (HELD, 0),
+    ("if $factor < 30 and supply_move <= 0.01 and", 1),
+    ("if $factor < 3 and supply_move <= 0.01 and", 2),
+], ids=["held_at_once", "first_refused", "every_factor_refused"])
+def test_retries_where_the_state_does_not_hold(tmp_path, held_at_once, condition, retries):
+    log = held_at_once if condition == HELD else one_point(tmp_path / "gm", condition)
+    found = re.findall(r"^gm_cm_retry at 1.65 V: the state found with gmin divided by (\d+) a step did not hold$",
+                       log, re.M)
+    print(f"{condition}: retries with {found}")
+    assert found == ["30", "10"][:retries]
+    # one hold line and one point, whatever the number of attempts, and the state holds
+    state.confirm(log, 1)
+    points = [gm_cm.read_point(line) for line in log.splitlines() if line.startswith("gm_cm_point")]
+    reference = [gm_cm.read_point(line) for line in held_at_once.splitlines() if line.startswith("gm_cm_point")]
+    assert len(points) == 1 and len(reference) == 1 and abs(points[0]["out_error"]) <= gm_cm.HOLD_MAX
+    # the AC analysis reads the same state by whichever factor held last
+    print(f"gain at 100 kHz {points[0]['gain_100k']:.7g} against {reference[0]['gain_100k']:.7g} held at once")
+    assert points[0]["gain_100k"] == pytest.approx(reference[0]["gain_100k"], rel=1e-6)
