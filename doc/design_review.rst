@@ -6,7 +6,7 @@ one for each of its sections), those of *Review of the op-amp's sizing file,
 schematic and floorplan* (rows 11 to 15), the findings of *Review of the
 op-amp's layout plan* (rows 16 and 17, rows 21 and 22, which a crossing
 run and a fresh draw made, and row 31, which a review measurement made), the project's own
-findings (rows P1 to P16) and the cases of *Cases from a second review of the
+findings (rows P1 to P17) and the cases of *Cases from a second review of the
 plan* (rows R2.1 and R2.2), each with the test or run that covers it.
 Where the cover is not built yet, the row names the key of the pending row
 that holds it, and the row stays open until that key leaves the pending list.
@@ -570,6 +570,11 @@ that holds it, and the row stays open until that key leaves the pending list.
      - tests/test_sizes.py (sizes either side of three reach edges and of
        the top plate, with one message from both steps; a missing
        catalogue).
+   * - P17 PMOS tail in triode at ss, -40 C, 3.0 V (issue 39)
+     - The switch took the tail's headroom: gm_variation 22.5 %.
+     - high
+     - SW sits one PMOS source-gate voltage below the supply.
+     - gm_cm at ss_cold_low_passives.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a
@@ -580,9 +585,9 @@ that holds it, and the row stays open until that key leaves the pending list.
        existing limits, repeated before each op-amp release.
      - signoff/opamp_crossings.toml, run with ``signoff sim`` outside CI. On
        the schematic iq, powerup (startup and startup_cold), gm_cm and
-       loopgain meet their rows at all four crossing corners (commits
-       f421115 and f199867, and again on commit e4d76ca after the sizing of
-       row 22; the README's table). The run on the extracted
+       loopgain meet their rows at all five crossing corners (the op-amp of
+       commit 62defc2 with the benches of commit eeef103; the README's
+       table). The run on the extracted
        netlist is open under ``release2:crossings:opamp``.
    * - R2.2 The loop-gain bench can miss the hand-over (second review, case 2)
      - The hand-over voltage is not tied to the three loopgain points, so at a

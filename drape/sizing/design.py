@@ -38,7 +38,7 @@ SIZED = {
     "cascode_bias_n": (NMOS, 4.0, 2, 1.0, 3.4),
     "cascode_bias_p": (PMOS, 4.0, 2, 1.0, 2.8),
     # the hand-over reference in strong inversion: its source-gate voltage exceeds the switch's by the PMOS
-    # tail's headroom, about 0.27 V at ss, 3.0 V and -40 C with low-value passives
+    # tail's headroom, 0.27 V at ss, 3.0 V and -40 C (0.28 V with low-value passives)
     "switch_ref": (PMOS, 4.0, 2, 1.0, 3.0),
     "steering_mirror": (NMOS, 2.0, 2, 3.0, 9.6),
     "cascode_p_left": (PMOS, 1.0, 4, 4.0, 9.6),

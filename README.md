@@ -228,7 +228,7 @@ The capacitor reads 0.27 % above its hand value at tt, because Magic's extractio
 
 ## Op-amp
 
-opamp_r2r is a two-stage, rail-to-rail-input, class-AB-output op-amp at 3.3 V, built only from the primitives above. A beta multiplier with an rppd resistor and a start-up branch biases it. The NMOS pair (pair_abba) and the PMOS pair (pair_cc2d) share one tail current, which a current switch steers from the PMOS pair to the NMOS pair through a 1:1 mirror above a common mode of about 1.9 V. A folded cascode adds the pair currents and drives a floating class-AB control, whose two translinear references set the quiescent current of the common-source output devices; a diode in series with its NMOS keeps that device's drain-source voltage, and with it its impact ionisation, low. Two Miller capacitors, each with an rppd nulling resistor, compensate it.
+opamp_r2r is a two-stage, rail-to-rail-input, class-AB-output op-amp at 3.3 V, built only from the primitives above. A beta multiplier with an rppd resistor and a start-up branch biases it. The NMOS pair (pair_abba) and the PMOS pair (pair_cc2d) share one tail current, which a current switch steers from the PMOS pair to the NMOS pair through a 1:1 mirror above a common mode that follows the supply. The switch's gate sits at SW, one source-gate voltage of a narrow diode-connected PMOS in strong inversion (switch_ref) below the supply. The switch's own source-gate voltage at the whole tail is smaller, and the difference is what the PMOS tail source keeps across it when the NMOS pair works: 0.27 V at ss, -40 C and 3.0 V (0.28 V with low-value passives), 0.33 V at tt and 0.47 V at ff, 125 C and 3.6 V. The hand-over is centred near 1.75 V at ss, -40 C and 3.0 V with low-value passives, 2.1 V at tt and 2.35 V at ff, 125 C and 3.6 V (DC sweeps of the buffer on the schematic of commit 62defc2, scratch runs). A folded cascode adds the pair currents and drives a floating class-AB control, whose two translinear references set the quiescent current of the common-source output devices; a diode in series with its NMOS keeps that device's drain-source voltage, and with it its impact ionisation, low. Two Miller capacitors, each with an rppd nulling resistor, compensate it.
 
 | port | function |
 | --- | --- |
@@ -269,72 +269,74 @@ hold iq: window_s 10e-6 supply_a 0.000215984 0.000215984 output_v 1.64989 1.6498
 
 The line gives the supply current and the output at the start and at the end of the hold. drape.bench.state fails the run when the supply current moved by more than 1 %, the output by more than 0.5 mV, or when a hold line is missing, extra or garbled. Its message names the bench, the corner (and the mismatch seed) and what moved, and the run gives no figure. The decks of iq, offset, swing and noise echo their measurements as `value NAME NUMBER`, and their post, `drape.bench.state --bench NAME --holds N`, prints them as figures only after the check. The other posts run the same check before their own. iq, offset, swing and gm_cm read their operating point from the first point of the hold itself. hd3, slew and steps hold the state with the stimulus off, and their hold line compares the start of the real run with the end of the hold, so it also shows that the run started where the hold did. The AC analyses of psrr, cmrr, noise, loopgain and gm_cm compute their operating point again, by the same method from the same circuit as the hold that comes just before them.
 
-A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line (`optran 0 ...`) skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). gm_cm keeps that attempt (`optran 1 ...`), because it starts from the deck's nodesets: without it, gmin stepping put the servo's input at 1.8 kV at ff_cold and 1.7 V, which the post's own check of the output refused (`signoff run signoff/opamp.toml` on commit bcee935). A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for. tests/test_operating_point.py forces a state on the way up, by cutting ngspice's transient fallback to 3 us, and the iq post must refuse it. The same case of loopgain is a listed miss since commit e4d76ca: the hold's transient from that state stops once with "timestep too small" at NB before ngspice completes it, and the test's runner refuses any such line before the post runs, although the hold in that log moved (7.08 mA to 6.94 mA) and signoff voids a run with an ngspice error.
+A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line (`optran 0 ...`) skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). gm_cm keeps that attempt (`optran 1 ...`), because it starts from the deck's nodesets: without it, gmin stepping put the servo's input at 1.8 kV at ff_cold and 1.7 V, which the post's own check of the output refused (`signoff run signoff/opamp.toml` on commit bcee935). gm_cm also divides gmin by 30 a step first, like the other decks, but where the state found moves by more than the hold allows or its output lies over 1 mV from half the supply, it finds the point again with 10 and then 3 a step, and echoes a `gm_cm_retry` line for each refused attempt. At ss, -40 C, 3.0 V and 2.8 V one factor failed with low-value passives and another with typical ones, each leaving the output on the rail with the servo's trim unbalanced (`signoff sim signoff/opamp_crossings.toml gm_cm` at ss_cold and ss_cold_low_passives on commit 62defc2 with each factor). The AC analysis reads its operating point with the factor of the last hold, and tests/test_gm_cm.py holds one, two and no refused attempts at tt to one hold line and the same gain. A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for. tests/test_operating_point.py forces a state on the way up, by cutting ngspice's transient fallback to 3 us, and the iq post must refuse it. The same case of loopgain is a listed miss since commit e4d76ca: the hold's transient from that state stops once with "timestep too small" at NB before ngspice completes it, and the test's runner refuses any such line before the post runs, although the hold in that log moved (7.08 mA to 6.94 mA) and signoff voids a run with an ngspice error.
 
 ### Crossing corners
 
-signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corners.toml to signoff/opamp.toml, and each bench runs there outside CI with `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER`. On the schematic every binding row that these benches carry holds at all four corners:
+signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corners.toml to signoff/opamp.toml, and each bench runs there outside CI with `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER`. ss_cold_low_passives is ss at -40 C and 3.0 V with low-value passives. On the schematic every binding row that these benches carry holds at all five corners:
 
-| row | limit | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
-| --- | --- | --- | --- | --- | --- |
-| iq | at most 400 uA | 179.4 uA | 253.5 uA | 246.2 uA | 188.4 uA |
-| startup | at most 10 mV | 0.062 mV | 0.446 mV | 0.077 mV | 0.071 mV |
-| startup_cold (-40 C, 3.0 V) | at most 10 mV | 0.062 mV | 0.078 mV | 0.061 mV | 0.079 mV |
-| ringing | at most 100 mV | 18.4 mV | 0.0001 mV | 19.5 mV | 31.3 mV |
-| ringing_cold (-40 C, 3.0 V) | at most 100 mV | 18.4 mV | 16.2 mV | 20.5 mV | 16.7 mV |
-| gm_variation | at most 20 % | 16.77 % | 9.66 % | 12.27 % | 9.44 % |
-| ugbw (least of the sweep) | at least 5 MHz | 8.50 MHz | 8.44 MHz | 10.97 MHz | 7.93 MHz |
-| phase_margin (least of the sweep) | at least 55 deg | 78.1 deg | 75.4 deg | 71.4 deg | 82.6 deg |
-| open_loop_gain (stretch) | at least 90 dB | 105.8 dB | 79.3 dB, missed | 103.7 dB | 103.2 dB |
+| row | limit | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives | ss_cold_low_passives |
+| --- | --- | --- | --- | --- | --- | --- |
+| iq | at most 400 uA | 190.6 uA | 268.5 uA | 261.4 uA | 195.6 uA | 222.3 uA |
+| startup | at most 10 mV | 0.062 mV | 0.508 mV | 0.078 mV | 0.103 mV | 0.061 mV |
+| startup_cold (-40 C, 3.0 V) | at most 10 mV | 0.062 mV | 0.078 mV | 0.061 mV | 0.079 mV | 0.061 mV |
+| ringing | at most 100 mV | 18.8 mV | 0.0001 mV | 18.8 mV | 30.4 mV | 21.0 mV |
+| ringing_cold (-40 C, 3.0 V) | at most 100 mV | 18.8 mV | 16.0 mV | 21.0 mV | 16.6 mV | 21.0 mV |
+| gm_variation | at most 20 % | 13.07 % | 9.99 % | 12.41 % | 10.03 % | 15.29 % |
+| ugbw (least of the sweep) | at least 5 MHz | 9.98 MHz | 8.84 MHz | 11.53 MHz | 8.35 MHz | 12.10 MHz |
+| phase_margin (least of the sweep) | at least 55 deg | 77.4 deg | 75.6 deg | 71.2 deg | 83.2 deg | 70.9 deg |
+| open_loop_gain (stretch) | at least 90 dB | 106.0 dB | 78.1 dB, missed | 103.6 dB | 100.3 dB | 106.4 dB |
 
-These figures come from commit 2290740, the tail switch's (`signoff sim signoff/opamp_crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_low_passives,ff_high_passives` for iq, gm_cm, loopgain and powerup). On commit e4d76ca, before the switch, the rows that it moves read 179.1 uA of iq, 16.44 % of gm_variation and 8.57 MHz of ugbw at ss_cold, where the switch has the least drive, and a margin 0.2 deg to 0.3 deg lower at every corner; the ringing rows were not run.
+These figures come from `signoff sim signoff/opamp_crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_low_passives,ff_high_passives,ss_cold_low_passives` on the op-amp of commit 62defc2, for iq and powerup on that commit and for gm_cm and loopgain with the decks of commit eeef103. At ss_cold_low_passives the hand-over reference of commit 18c2c3f, two NMOS gate-source voltages above ground, let the switch take the PMOS tail source's headroom, and gm_variation read 22.48 % there (design review, P17).
 
 On the sizing before commit e4d76ca (commits f199867 and f421115) the same rows held as well, with a least margin of 62.5 deg at ss_low_passives and open_loop_gain at 77.4 dB at ff_hot_low_supply. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
-Every row of signoff/opamp.limits.toml and the project's own row, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit e4d76ca:
+Every row of signoff/opamp.limits.toml and the project's own rows, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit 62defc2:
 
 | row | limit | figure | corner |
 | --- | --- | --- | --- |
-| offset_sigma | at most 2 mV | 0.827 mV | tt, 30 samples |
-| offset_sigma_cm_low | at most 2 mV | 0.823 mV | tt, 30 samples |
-| offset_sigma_cm_high | at most 2 mV | 0.580 mV | tt, 30 samples |
-| ugbw | at least 5 MHz | 6.91 MHz | ss_hot, 2.8 V |
-| phase_margin | at least 55 deg | 69.2 deg (70.4 deg at ff_cold) | ff_hot, 1.9 V |
-| iq | at most 400 uA | 327.3 uA (211.3 uA at tt) | ff_hot |
-| gm_variation | at most 20 % | 12.9 % | ff_cold |
-| hd3 | at most -66 dBc | -77.2 dBc | ff_hot |
-| startup | at most 10 mV | 0.18 mV | ff_hot |
+| offset_sigma | at most 2 mV | 0.759 mV | tt, 30 samples |
+| offset_sigma_cm_low | at most 2 mV | 0.756 mV | tt, 30 samples |
+| offset_sigma_cm_high | at most 2 mV | 0.444 mV | tt, 30 samples |
+| ugbw | at least 5 MHz | 7.27 MHz | ss_hot, 2.8 V |
+| phase_margin | at least 55 deg | 69.5 deg (70.5 deg at ff_cold) | ff_hot, 2.4 V |
+| iq | at most 400 uA | 324.7 uA (223.9 uA at tt) | ff_hot |
+| gm_variation | at most 20 % | 13.3 % | ff_cold |
+| hd3 | at most -66 dBc | -85.1 dBc | ss_hot |
+| startup | at most 10 mV | 0.75 mV | ff_hot |
 | startup_cold | at most 10 mV | 0.078 mV | ff_cold, -40 C, 3.0 V |
-| handover_step_sigma (own row) | at most 0.8 mV | 0.581 mV | tt, 30 samples |
-| hd3_mismatch (stretch) | at most -66 dBc | -75.3 dBc | tt, sample 5 of 30 |
-| open_loop_gain (stretch) | at least 90 dB | 84.3 dB, missed | ff_hot |
+| handover_step_sigma (own row) | at most 0.8 mV | 0.593 mV | tt, 30 samples |
+| ringing (own row) | at most 100 mV | 26.1 mV | fs |
+| ringing_cold (own row) | at most 100 mV | 28.0 mV | fs, -40 C, 3.0 V |
+| hd3_mismatch (stretch) | at most -66 dBc | -86.4 dBc | tt, sample 12 of 30 |
+| open_loop_gain (stretch) | at least 90 dB | 75.2 dB, missed | ff_hot |
 | swing_low (stretch) | at most 0.2 V | 4.3 mV | ss_hot |
 | swing_high (stretch) | at most 0.2 V | 9.0 mV | ss_hot |
-| psrr (stretch) | at least 70 dB | 53.7 dB, missed (67.5 dB at ff_cold) | ff_hot, negative supply |
+| psrr (stretch) | at least 70 dB | 70.02 dB | ss_hot, positive supply |
 | area (stretch) | at most 40000 um2 | not measured: no layout yet | |
-| cmrr | none | 53.3 dB least, 95.7 dB at tt | ff_hot |
-| noise_1khz | none | 97.3 nV/rtHz most, 75.3 nV/rtHz at tt | ss_hot |
-| noise_rms | none | 23.0 uV most, 17.8 uV at tt | ss_hot |
-| slew_rise | none | 5.19 V/us least, 5.31 V/us at tt | ss_hot |
-| slew_fall | none | 5.37 V/us least, 5.43 V/us at tt | fs |
-| load_step | none | 46.8 mV most, 38.3 mV at tt | ss_hot |
-| line_step | none | 6.92 mV most, 5.30 mV at tt | ss_hot |
+| cmrr | none | 69.8 dB least, 127.1 dB at tt | ss_hot |
+| noise_1khz | none | 93.1 nV/rtHz most, 75.0 nV/rtHz at tt | ss_hot |
+| noise_rms | none | 21.9 uV most, 17.5 uV at tt | ss_hot |
+| slew_rise | none | 5.35 V/us least, 5.41 V/us at tt | fs |
+| slew_fall | none | 5.67 V/us least, 5.76 V/us at tt | ss_hot |
+| load_step | none | 45.1 mV most, 37.0 mV at tt | ss_hot |
+| line_step | none | 6.66 mV most, 5.13 mV at tt | ss_hot |
 
-The sizing for the hand-over step (commit e4d76ca) moved these figures from those of commit c665298: the margin rose from 60.5 deg to 69.2 deg and ugbw fell from 8.55 MHz to 6.91 MHz with the fourth Miller unit, gm_variation fell from 17.0 % to 12.9 % with the pairs' gm closer together, and the slew rates fell by 28 % at tt with the larger Miller capacitors.
+The sizing for the hand-over step (commit e4d76ca) moved the figures of commit c665298: the margin rose from 60.5 deg to 69.2 deg and ugbw fell from 8.55 MHz to 6.91 MHz with the fourth Miller unit, gm_variation fell from 17.0 % to 12.9 % with the pairs' gm closer together, and the slew rates fell by 28 % at tt with the larger Miller capacitors.
 
-Two stretch rows are missed. open_loop_gain is 84.3 dB at ff_hot and 93.2 dB or more elsewhere (commit e4d76ca; 81.5 dB at ff_hot on commit c665298). psrr is missed on the negative supply at ff_hot (53.7 dB) and ff_cold (67.5 dB) on commit e4d76ca (52.7 dB and 67.1 dB on commit c665298): at 3.6 V, half the supply lies in the hand-over, where the negative supply's rejection follows the common-mode rejection (cmrr reads 53.3 dB there on commit e4d76ca), and a helper's common-mode sweep outside the benches (a scratch run on commit c665298's netlist) put the dip at 1.75 V at ff_hot. At ff_hot both misses come with the summing branches, whose right-hand cascodes still run below their saturation voltage there (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist); the cause at ff_cold was not looked into. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
+One stretch row is missed. open_loop_gain is 75.2 dB at ff_hot and 93.3 dB or more elsewhere (commit 62defc2). At ff_hot half the supply lies where the PMOS pair works alone, and there the summing branches' right-hand cascodes run below their saturation voltage (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist). psrr meets 70 dB at every corner, with the least margin on the positive supply at ss_hot (70.02 dB). Before commit 62defc2 half the supply lay in the hand-over at 3.6 V, where the negative supply's rejection follows the common-mode rejection, and psrr read 53.7 dB at ff_hot on commit e4d76ca. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
 
-handover_step_sigma reads 0.581 mV against its 0.8 mV (`signoff run signoff/opamp.toml` on commit e4d76ca), and Pelgrom's expectation of it is 0.591 mV (`make sizing` on the same commit), under the 0.635 mV that a 30-sample row needs (see Sizing for the hand-over step). Before that sizing, the summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 225.5 uA (`make sizing` on commit e4d76ca), against 211.3 uA simulated (iq at tt in `signoff run signoff/opamp.toml` on the same commit).
+handover_step_sigma reads 0.593 mV against its 0.8 mV (`signoff run signoff/opamp.toml` on commit 62defc2), and Pelgrom's expectation of it is 0.588 mV (`make sizing` on the same commit), under the 0.635 mV that a 30-sample row needs (see Sizing for the hand-over step). Before that sizing, the summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 239.5 uA (`make sizing` on commit 62defc2), against 223.9 uA simulated (iq at tt in `signoff run signoff/opamp.toml` on the same commit).
 
 `make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (10.65 MHz against 9.69 MHz on commit e4d76ca); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg then, the nulling zero giving 29 deg of the estimate, and 84.4 deg against 98.9 deg on commit e4d76ca), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.bench.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (6.49 V/us against 5.31 V/us at tt on commit e4d76ca; the folding source gives 5.53 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.825 at tt on commit e4d76ca), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.1 nV/rtHz simulated against 13.9 nV/rtHz at tt on commit e4d76ca).
 
 | fault | patch | caught by |
 | --- | --- | --- |
-| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (477.2 uA, commit e4d76ca); every other corner stays under 400 uA |
-| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at every run, 183 mV to 275 mV (commit e4d76ca) |
-| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 26.5 deg to 45.9 deg (commit e4d76ca) |
+| class_ab_bias_shrunk | the diode-connected reference of the NMOS-side translinear loop at a quarter of its width in sizing/opamp_r2r.toml | iq at ff_hot (449.0 uA, commit 62defc2); every other corner stays under 400 uA |
+| startup_removed | drape/opamp.py leaves the start-up branch out of the top cell | startup_cold at every run, 183 mV to 275 mV (commit 62defc2) |
+| miller_cap_halved | both Miller capacitors at half their area in sizing/opamp_r2r.toml | phase_margin at all six corners, 26.0 deg to 45.3 deg (commit 62defc2) |
 
 The sizing was changed for these rows in drape.sizing: the PMOS pair at four units a side, so that its gm on the shared tail comes near the NMOS pair's (gm_variation was 24 % to 27 % with two); the summing mirror at L = 4 um, which halves its threshold mismatch referred to the input (offset_sigma_cm_low was 2.36 mV); the NMOS pair's unit 1.5 times wider and longer (90 um by 2.7 um in 12 fingers), the same W/L at 2.25 times the area, for the hand-over step (0.929 mV with the library's unit), and since commit e4d76ca twice as long (see Sizing for the hand-over step); Miller capacitors of 1.9 pF each with nulling resistors of about 5 kohm (19.3 squares of rppd), four times (1 + CL/Cc)/gm2, for ugbw at ss_hot and the margin at the fast corners, and since commit e4d76ca of four units (2.5 pF) with 15.8 squares; a tail of 14 units; the floating NMOS class-AB device at gm/ID 10; and the output devices' references at gm/ID 13 (PMOS) and 16 (NMOS) instead of 18.5 and 23.1. With the output devices in weak inversion their gates sat at 0.42 V from VDD and 0.48 V from VSS at ff_hot, and the right-hand cascodes of the summing branches ran at 0.08 V and 0.10 V (operating points at ff_hot and 0.5 V on the netlist of commit 2991c4f, scratch runs), so the DC gain at ff_hot fell to 66 dB where the PMOS pair works alone (loopgain, same commit), and the buffer's offset stepped by 2.1 mV across the hand-over (`signoff sim signoff/opamp.toml offset --samples 0`, same commit). That step put hd3 at ff_hot at -66.04 dBc (`signoff sim signoff/opamp.toml hd3`, same commit). The narrower output devices raise both gate voltages by about 0.09 V (the same operating points on commit c665298's netlist), and hd3 at ff_hot reads -75.5 dBc, with the margin at ff_cold at 60.5 deg (sign-off on commit c665298); gm/ID 11 and 14 read -79.5 dBc but only 56.7 deg there (loopgain and hd3 benches on a scratch netlist of that sizing).
 
@@ -393,6 +395,8 @@ The bench's tolerances were set to run through that oscillation. With it gone, a
 | trapezoidal default | 7 of 12: the same at NB at five cases | up to 0.81 mV on the 1 us ramp | within 3.3 mV | 93 s |
 
 The iq deck integrates with gear as well. After ngspice's transient fallback, which every stepping method leaves to it at ss, -40 C and 3.0 V, the trapezoidal rule put the supply current of the hold's first point at 215.5 uA, with every node voltage already at the state that draws 179.4 uA, and the hold refused the run; with gear the hold reads 179.43 uA at both ends. Where the stray current comes from was not traced. A fallback with a supply ramp instead (`optran ... 10u`) cleared the same case, but ngspice then left every later operating point of the run with its sources at zero, so the AC analysis of loopgain read no loop; it was not kept.
+
+The loopgain deck integrates with gear for the same reason. At ss, -40 C, 3.0 V and 1.2 V the trapezoidal rule put the first point of the hold after the fallback at 184.07 uA and its last at 189.43 uA, with the node voltages already still, and with gear both ends read 189.43 uA (scratch runs of that point on commit 62defc2's schematic).
 
 ### Sizing for the hand-over step
 
