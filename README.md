@@ -250,7 +250,7 @@ signoff/opamp.toml holds the op-amp on its schematic until the layout is drawn, 
 | powerup | the supply ramped from 0 V in 1 us and then in 1 ms with `uic`, the output read 200 us after each ramp; drape.bench.powerup prints the larger error and the ringing of the 1 ms ramp (see Start-up at low supply) | vout_error_mv, ringing_mv |
 | offset | the buffer at 0.2 V, half the supply and the supply less 0.2 V | vos_low_v, vos_mid_v, vos_high_v, handover_step_v |
 | gm_cm | the open-loop gain at 50 kHz to 200 kHz times 2 pi f Cc, with the output held at half the supply by a DC-only servo, over common modes from 0 V to the supply in 0.1 V steps; drape.bench.gm_cm picks the greatest and least | gm_dev_pct, gm_max_s, gm_min_s |
-| loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.bench.loopgain picks the least | ugbw_hz, pm_deg, a0_db |
+| loopgain | Middlebrook's double injection at INN in the buffer loop with 10 pF, over common modes from 0.2 V to the supply less 0.2 V in 0.1 V steps with half the supply among them; drape.bench.loopgain picks the least ugbw and phase margin, and reads a0_db at half the supply | ugbw_hz, pm_deg, a0_db |
 | hd3 | the buffer with 2 Vpp at 10 kHz about half the supply into 10 kOhm to half the supply, one period to settle and two periods of record at 500 steps a period; drape.bench.hd3 reads the record's coherent FFT (drape.spectrum), and the deck also prints ngspice's fourier of the last period | hd3_dbc, hd2_dbc, fundamental_v |
 | swing | open loop, INN at half the supply and INP 100 mV below and then above it, 10 kOhm to half the supply, so that the output stage and its gate drive alone set the swing | vol_v, vdd_minus_voh_v |
 | slew | the buffer into 10 pF, a 2 V input step in 2 ns about half the supply and back; drape.bench.slew reads each edge from 20 % to 80 % of the output's own levels | sr_rise_v_us, sr_fall_v_us |
@@ -285,7 +285,7 @@ signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corn
 | gm_variation | at most 20 % | 13.07 % | 9.99 % | 12.41 % | 10.03 % | 15.29 % |
 | ugbw (least of the sweep) | at least 5 MHz | 9.98 MHz | 8.84 MHz | 11.53 MHz | 8.35 MHz | 12.10 MHz |
 | phase_margin (least of the sweep) | at least 55 deg | 77.4 deg | 75.6 deg | 71.2 deg | 83.2 deg | 70.9 deg |
-| open_loop_gain (stretch) | at least 90 dB | 106.0 dB | 78.1 dB, missed | 103.6 dB | 100.3 dB | 106.4 dB |
+| open_loop_gain (stretch), at half the supply | at least 90 dB | 106.0 dB | 78.1 dB, missed | 103.6 dB | 100.3 dB | 106.4 dB |
 
 These figures come from `signoff sim signoff/opamp_crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_low_passives,ff_high_passives,ss_cold_low_passives` on the op-amp of commit 62defc2, for iq and powerup on that commit and for gm_cm and loopgain with the decks of commit eeef103. At ss_cold_low_passives the hand-over reference of commit 18c2c3f, two NMOS gate-source voltages above ground, let the switch take the PMOS tail source's headroom, and gm_variation read 22.48 % there (design review, P17).
 
@@ -293,7 +293,7 @@ On the sizing before commit e4d76ca (commits f199867 and f421115) the same rows 
 
 handover_step_v is held by a row of the project's own, handover_step_sigma, to the plan's 0.8 mV (finding 4). The hd3 input crosses the hand-over twice a period, so with the mismatch samples of hd3_mismatch the bench sees the offset step there.
 
-Every row of signoff/opamp.limits.toml and the project's own rows, with its figure on the schematic at the worst of the six corners, from `signoff run signoff/opamp.toml` on commit 62defc2:
+Every row of signoff/opamp.limits.toml and the project's own rows, with its figure on the schematic at the worst of the six corners (signoff runs the mismatch samples at tt alone, so the three offset_sigma rows, handover_step_sigma and hd3_mismatch are figures at tt), from `signoff run signoff/opamp.toml` on commit 62defc2:
 
 | row | limit | figure | corner |
 | --- | --- | --- | --- |
@@ -311,7 +311,7 @@ Every row of signoff/opamp.limits.toml and the project's own rows, with its figu
 | ringing (own row) | at most 100 mV | 26.1 mV | fs |
 | ringing_cold (own row) | at most 100 mV | 28.0 mV | fs, -40 C, 3.0 V |
 | hd3_mismatch (stretch) | at most -66 dBc | -86.4 dBc | tt, sample 12 of 30 |
-| open_loop_gain (stretch) | at least 90 dB | 75.2 dB, missed | ff_hot |
+| open_loop_gain (stretch) | at least 90 dB | 75.2 dB at half the supply, missed | ff_hot |
 | swing_low (stretch) | at most 0.2 V | 4.3 mV | ss_hot |
 | swing_high (stretch) | at most 0.2 V | 9.0 mV | ss_hot |
 | psrr (stretch) | at least 70 dB | 70.02 dB | ss_hot, positive supply |
@@ -326,7 +326,7 @@ Every row of signoff/opamp.limits.toml and the project's own rows, with its figu
 
 The sizing for the hand-over step (commit e4d76ca) moved the figures of commit c665298: the margin rose from 60.5 deg to 69.2 deg and ugbw fell from 8.55 MHz to 6.91 MHz with the fourth Miller unit, gm_variation fell from 17.0 % to 12.9 % with the pairs' gm closer together, and the slew rates fell by 28 % at tt with the larger Miller capacitors.
 
-One stretch row is missed. open_loop_gain is 75.2 dB at ff_hot and 93.3 dB or more elsewhere (commit 62defc2). At ff_hot half the supply lies where the PMOS pair works alone, and there the summing branches' right-hand cascodes run below their saturation voltage (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist). psrr meets 70 dB at every corner, with the least margin on the positive supply at ss_hot (70.02 dB). Before commit 62defc2 half the supply lay in the hand-over at 3.6 V, where the negative supply's rejection follows the common-mode rejection, and psrr read 53.7 dB at ff_hot on commit e4d76ca. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
+One stretch row is missed. At half the supply open_loop_gain is 75.2 dB at ff_hot and 93.3 dB or more elsewhere. Away from half the supply the gain at 10 Hz is lower, and it misses 90 dB at ss_hot as well: 85.7 dB at 0.2 V in the loopgain bench's log, which prints the gain at every common mode. The least of each sweep is 68.3 dB at ff_hot and 96.3 dB or more at the four other corners, each at 0.2 V (`signoff run signoff/opamp.toml` on commit 62defc2). At ff_hot half the supply lies where the PMOS pair works alone, and there the summing branches' right-hand cascodes run below their saturation voltage (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist). psrr meets 70 dB at every corner, with the least margin on the positive supply at ss_hot (70.02 dB). Before commit 62defc2 half the supply lay in the hand-over at 3.6 V, where the negative supply's rejection follows the common-mode rejection, and psrr read 53.7 dB at ff_hot on commit e4d76ca. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
 
 handover_step_sigma reads 0.593 mV against its 0.8 mV (`signoff run signoff/opamp.toml` on commit 62defc2), and Pelgrom's expectation of it is 0.588 mV (`make sizing` on the same commit), under the 0.635 mV that a 30-sample row needs (see Sizing for the hand-over step). Before that sizing, the summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 239.5 uA (`make sizing` on commit 62defc2), against 223.9 uA simulated (iq at tt in `signoff run signoff/opamp.toml` on the same commit).
 
