@@ -77,12 +77,12 @@ def test_loopgain_reads_the_powered_up_state_at_ss_cold(tmp_path, ramped_ss_cold
 
 
 @pytest.mark.parametrize("bench, change, post, arguments", [
-    ("iq", None, state.main, ["--bench", "iq", "--holds", "1"]),
-    pytest.param("loopgain", ("foreach mode $modes", "foreach mode 1.65"), loopgain.main, [], marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: on the sizing of commit e4d76ca, the hold's transient from the forced state "
-        "stops once with 'timestep too small' at NB before ngspice completes it, and run_deck refuses any such line "
-        "before the post runs; the hold in that log moved (7.08 mA to 6.94 mA), and signoff voids a run with an "
-        "ngspice error")),
+    pytest.param("iq", None, state.main, ["--bench", "iq", "--holds", "1"], marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: on the op-amp of commit 62defc2, the hold's transient from the forced state "
+        "stops at 4.3 us with 'timestep too small' at NB before ngspice completes it, and run_deck refuses any such "
+        "line before the post runs; the hold in that log moved (7.026 mA to 7.043 mA, the output by 7.6 mV), and "
+        "signoff voids a run with an ngspice error")),
+    ("loopgain", ("foreach mode $modes", "foreach mode 1.65"), loopgain.main, []),
 ], ids=["iq", "loopgain"])
 def test_state_on_the_way_up_fails(tmp_path, monkeypatch, capsys, bench, change, post, arguments):
     # force ngspice's transient fallback and cut it short, as the default 10 us did at ss_cold

@@ -269,7 +269,7 @@ hold iq: window_s 10e-6 supply_a 0.000215984 0.000215984 output_v 1.64989 1.6498
 
 The line gives the supply current and the output at the start and at the end of the hold. drape.bench.state fails the run when the supply current moved by more than 1 %, the output by more than 0.5 mV, or when a hold line is missing, extra or garbled. Its message names the bench, the corner (and the mismatch seed) and what moved, and the run gives no figure. The decks of iq, offset, swing and noise echo their measurements as `value NAME NUMBER`, and their post, `drape.bench.state --bench NAME --holds N`, prints them as figures only after the check. The other posts run the same check before their own. iq, offset, swing and gm_cm read their operating point from the first point of the hold itself. hd3, slew and steps hold the state with the stimulus off, and their hold line compares the start of the real run with the end of the hold, so it also shows that the run started where the hold did. The AC analyses of psrr, cmrr, noise, loopgain and gm_cm compute their operating point again, by the same method from the same circuit as the hold that comes just before them.
 
-A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line (`optran 0 ...`) skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). gm_cm keeps that attempt (`optran 1 ...`), because it starts from the deck's nodesets: without it, gmin stepping put the servo's input at 1.8 kV at ff_cold and 1.7 V, which the post's own check of the output refused (`signoff run signoff/opamp.toml` on commit bcee935). gm_cm also divides gmin by 30 a step first, like the other decks, but where the state found moves by more than the hold allows or its output lies over 1 mV from half the supply, it finds the point again with 10 and then 3 a step, and echoes a `gm_cm_retry` line for each refused attempt. At ss, -40 C, 3.0 V and 2.8 V one factor failed with low-value passives and another with typical ones, each leaving the output on the rail with the servo's trim unbalanced (`signoff sim signoff/opamp_crossings.toml gm_cm` at ss_cold and ss_cold_low_passives on commit 62defc2 with each factor). The AC analysis reads its operating point with the factor of the last hold, and tests/test_gm_cm.py holds one, two and no refused attempts at tt to one hold line and the same gain. A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for. tests/test_operating_point.py forces a state on the way up, by cutting ngspice's transient fallback to 3 us, and the iq post must refuse it. The same case of loopgain is a listed miss since commit e4d76ca: the hold's transient from that state stops once with "timestep too small" at NB before ngspice completes it, and the test's runner refuses any such line before the post runs, although the hold in that log moved (7.08 mA to 6.94 mA) and signoff voids a run with an ngspice error.
+A state that ngspice reaches by a transient cut short moves at once. In scratch runs on the schematic of commit 208c2e5 at ss_cold (ss, -40 C, 3.0 V, input at 1.5 V), every stepping method of `op` failed, and ngspice's 10 us transient fallback left the buffer at 780.7 uA with its output 31 mV low. A transient from that state reached 183.4 uA within 5 us. Every deck therefore sets the fallback to 100 us (`optran 0 1 1 100n 100u 0`), and the hold refuses whatever is still moving. The same line (`optran 0 ...`) skips ngspice's first Newton attempt from the initial guess, which failed at every operating point of every bench at the six corners (the logs of commit f421115), where dynamic gmin stepping found each point; an operating point of the iq deck at tt then takes 344 iterations instead of 444 and gives the same state to seven digits (a scratch run with `rusage`). gm_cm keeps that attempt (`optran 1 ...`), because it starts from the deck's nodesets: without it, gmin stepping put the servo's input at 1.8 kV at ff_cold and 1.7 V, which the post's own check of the output refused (`signoff run signoff/opamp.toml` on commit bcee935). gm_cm also divides gmin by 30 a step first, like the other decks, but where the state found moves by more than the hold allows or its output lies over 1 mV from half the supply, it finds the point again with 10 and then 3 a step, and echoes a `gm_cm_retry` line for each refused attempt. At ss, -40 C, 3.0 V and 2.8 V one factor failed with low-value passives and another with typical ones, each leaving the output on the rail with the servo's trim unbalanced (`signoff sim signoff/opamp_crossings.toml gm_cm` at ss_cold and ss_cold_low_passives on commit 62defc2 with each factor). The AC analysis reads its operating point with the factor of the last hold, and tests/test_gm_cm.py holds one, two and no refused attempts at tt to one hold line and the same gain. A hold shows that a state is one the circuit keeps; it cannot show that no other stable state exists, which only the powerup bench's ramps from zero supply look for. tests/test_operating_point.py forces a state on the way up, by cutting ngspice's transient fallback to 3 us, and the iq and loopgain posts must refuse it. The case of iq is a listed miss since commit 62defc2: the hold's transient from that state stops at 4.3 us with "timestep too small" at NB before ngspice completes it, and the test's runner refuses any such line before the post runs, although the hold in that log moved (7.026 mA to 7.043 mA, the output by 7.6 mV) and signoff voids a run with an ngspice error. The case of loopgain, a listed miss of the same kind from commit e4d76ca to commit 62defc2, passes since its hold integrates with gear (commit eeef103).
 
 ### Crossing corners
 
