@@ -328,6 +328,8 @@ The sizing for the hand-over step (commit e4d76ca) moved the figures of commit c
 
 One stretch row is missed. At half the supply open_loop_gain is 75.2 dB at ff_hot and 93.3 dB or more elsewhere. Away from half the supply the gain at 10 Hz is lower, and it misses 90 dB at ss_hot as well: 85.7 dB at 0.2 V in the loopgain bench's log, which prints the gain at every common mode. The least of each sweep is 68.3 dB at ff_hot and 96.3 dB or more at the four other corners, each at 0.2 V (`signoff run signoff/opamp.toml` on commit 62defc2). At ff_hot half the supply lies where the PMOS pair works alone, and there the summing branches' right-hand cascodes run below their saturation voltage (0.11 V to 0.16 V against 0.25 V to 0.30 V in scratch operating points at 0.5 V, 1.8 V and 2.5 V on commit c665298's netlist). psrr meets 70 dB at every corner, with the least margin on the positive supply at ss_hot (70.02 dB). Before commit 62defc2 half the supply lay in the hand-over at 3.6 V, where the negative supply's rejection follows the common-mode rejection, and psrr read 53.7 dB at ff_hot on commit e4d76ca. Two further sizings were tried on scratch netlists of commit c665298's sizing and not kept: cascode bias diodes at gm/ID 4.5 and 3.6 read 45.1 dB of psrr and -68.2 dBc of hd3 at ff_hot, and wider cascodes on top of that read 54.6 dB and -77.4 dBc but cost 3.3 deg of margin at ff_cold (57.2 deg).
 
+The iq row reads the buffer at half the supply, where the PMOS pair works alone at tt and at ff_hot. Where the NMOS pair works the supply current is 45 % to 51 % higher: at ff_hot it is 324.7 uA at 1.8 V and 472.1 uA at 3.0 V, above the row's 400 uA, and at tt 224.7 uA at 1.8 V and 339.5 uA at 3.0 V (DC sweeps of the buffer on the schematic of commit 62defc2, scratch runs). The cause was not traced; the spec's row does not reach those common modes, and no row of the project's own does either.
+
 handover_step_sigma reads 0.593 mV against its 0.8 mV (`signoff run signoff/opamp.toml` on commit 62defc2), and Pelgrom's expectation of it is 0.588 mV (`make sizing` on the same commit), under the 0.635 mV that a 30-sample row needs (see Sizing for the hand-over step). Before that sizing, the summing mirror at L = 8 um read 0.593 mV (a sign-off run on that scratch sizing, nulling resistors then at three times (1 + CL/Cc)/gm2) but cost 11 deg of margin at ff_cold (45.7 deg against 57.1 deg with the mirror at L = 4 um and the same resistors), the pole of its gate line coming near the crossover, and L = 6 um cost 5.6 deg (loopgain bench at ff_cold and ff_hot on scratch netlists of commit 2991c4f's sizing), so the mirror stays at L = 4 um. The planned supply current at tt is 239.5 uA (`make sizing` on commit 62defc2), against 223.9 uA simulated (iq at tt in `signoff run signoff/opamp.toml` on the same commit).
 
 `make compare` holds iq at tt within 15% of the plan in the sizing file (drape.sizing.check), and tests/test_opamp.py holds the output 200 us after the 1 ms ramp within 1 mV of the buffer's operating point at tt. tests/test_gm_cm.py holds the bench's gm within 15% of the input devices' gm from operating points at three common modes, tests/test_loopgain.py holds ugbw within 25% of gm1/(2 pi Cc) at tt (10.65 MHz against 9.69 MHz on commit e4d76ca); its comparison of pm with a two-stage estimate within 10 deg is a listed miss since commit c665298 (84.7 deg against 97.2 deg then, the nulling zero giving 29 deg of the estimate, and 84.4 deg against 98.9 deg on commit e4d76ca), and tests/test_offset.py holds the offset sigma within 30% of Pelgrom's law for the pairs and the summing mirror referred to the input. tests/test_hd3.py holds drape.bench.hd3 within 1 dB of ngspice's fourier on the same run at tt and ff_hot (they agree to 0.01 dB). tests/test_slew.py holds the slew rates within 25% of the tail current over both Miller capacitors, which the class-AB control charges together (6.49 V/us against 5.31 V/us at tt on commit e4d76ca; the folding source gives 5.53 V/us). tests/test_swing.py holds the swing within 5% of copies of the output devices at the bench's gate voltages and load currents. tests/test_steps.py holds the load step between 0.4 and 1.0 of 100 uA times the peak closed-loop output impedance from an AC run (0.825 at tt on commit e4d76ca), and the sign of each edge. tests/test_psrr.py and tests/test_cmrr.py hold both rejections within 0.5 dB of open-loop gains divided with the loop broken by 1 GH and 1 F. tests/test_noise.py holds the density within a factor of 1.5 of 16kT/(3 gm) for the input pair, the folding sources and the summing mirror from the operating point; flicker noise is 96 % of the noise power at 1 kHz, so that comparison is made at 1 MHz, where the density has flattened (16.1 nV/rtHz simulated against 13.9 nV/rtHz at tt on commit e4d76ca).
