@@ -149,21 +149,27 @@ def device_sum(side):
     return " + ".join(names)
 
 
-def test_bench_against_operating_points(tmp_path):
-    text = BENCH.read_text()
-    lines = text.splitlines()
+TT_HEADER = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+             f".include {ROOT / 'cells' / 'opamp_r2r.spice'}", ".temp 27", ".param vdd=3.3"]
+
+
+def deck_parts(text):
+    """The bench's title line, its circuit and its per-point body (from the common mode's alter to its echo)."""
+    title = text.splitlines()[0]
     circuit = text.split("\n.control", 1)[0].split("\n", 1)[1]
     body = re.search(r"^( *alter Vcm dc = \$cm\n.*?^ *echo \"gm_cm_point [^\n]*\n)", text, re.M | re.S)
-    assert lines[0].startswith("*") and body, "the bench lacks its title or its per-point measurement"
+    assert title.startswith("*") and body, "the bench lacks its title or its per-point measurement"
+    return title, circuit, body[1].rstrip("\n")
 
-    header = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-              f".include {ROOT / 'cells' / 'opamp_r2r.spice'}", ".temp 27", ".param vdd=3.3"]
-    control = [".control", "set num_threads=1", "foreach cm 0.5 1.65 2.8", body[1].rstrip("\n"),
+
+def test_bench_against_operating_points(tmp_path):
+    title, circuit, body = deck_parts(BENCH.read_text())
+    control = [".control", "set num_threads=1", "foreach cm 0.5 1.65 2.8", body,
                f"  let gm_inp = {device_sum('a')}", f"  let gm_inn = {device_sum('b')}",
                '  echo "gm_devices cm $cm inp $&gm_inp inn $&gm_inn"', "end",
                "alter Vcm dc = 1.65", "ac oct 1 5k 320k", "let product = mag(v(out)) * real(frequency)",
                "print product", ".endc", ".end"]
-    log = run_deck(tmp_path / "gm", "\n".join([lines[0], *header, circuit, *control]) + "\n")
+    log = run_deck(tmp_path / "gm", "\n".join([title, *TT_HEADER, circuit, *control]) + "\n")
     state.confirm(log, 3)
 
     # each bench gm against the sum of the devices' gm on the non-inverting side
@@ -196,14 +202,18 @@ def one_point(folder, condition):
     """The bench's per-point body at tt and 1.65 V, its hold condition replaced; the log."""
     text = BENCH.read_text()
     assert text.count(HELD) == 1, "the bench lacks its hold condition"
-    text = text.replace(HELD, condition)
-    circuit = text.split("\n.control", 1)[0].split("\n", 1)[1]
-    body = re.search(r"^( *alter Vcm dc = \$cm\n.*?^ *echo \"gm_cm_point [^\n]*\n)", text, re.M | re.S)
-    header = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-              f".include {ROOT / 'cells' / 'opamp_r2r.spice'}", ".temp 27", ".param vdd=3.3"]
-    control = [".control", "set num_threads=1", "option noinit", "set cm = 1.65", body[1].rstrip("\n"),
-               ".endc", ".end"]
-    return run_deck(folder, "\n".join([text.splitlines()[0], *header, circuit, *control]) + "\n")
+    title, circuit, body = deck_parts(text.replace(HELD, condition))
+    control = [".control", "set num_threads=1", "option noinit", "set cm = 1.65", body, ".endc", ".end"]
+    return run_deck(folder, "\n".join([title, *TT_HEADER, circuit, *control]) + "\n")
+
+
+def test_hold_condition_is_the_posts():
+    # the deck retries by the same three limits by which drape.bench.state and drape.bench.gm_cm refuse a point
+    line = next(line for line in BENCH.read_text().splitlines() if HELD in line)
+    found = re.fullmatch(r"\s*if supply_move <= (\S+) and output_move <= (\S+) and abs\(out_error\) <= (\S+)", line)
+    assert found, line
+    assert [float(value) for value in found.groups()] == [state.SUPPLY_MOVE_MAX, state.OUTPUT_MOVE_MAX_V,
+                                                          gm_cm.HOLD_MAX]
 
 
 @pytest.fixture(scope="module")
