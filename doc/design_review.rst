@@ -574,7 +574,8 @@ that holds it, and the row stays open until that key leaves the pending list.
      - The switch took the tail's headroom: gm_variation 22.5 %.
      - high
      - SW sits one PMOS source-gate voltage below the supply.
-     - gm_cm at ss_cold_low_passives.
+     - ``signoff sim`` gm_cm there, commit eeef103; extracted:
+       ``release2:crossings:opamp``.
    * - R2.1 Start-up never tested slow and cold at low supply (second review, case 1)
      - No sign-off corner is slow and cold at 3.0 V, and the crossing run
        uses only iq, an operating point, so a start-up that fails there (or a

@@ -287,7 +287,7 @@ signoff/opamp_crossings.toml adds the crossing corners of signoff/crossings.corn
 | phase_margin (least of the sweep) | at least 55 deg | 77.4 deg | 75.6 deg | 71.2 deg | 83.2 deg | 70.9 deg |
 | open_loop_gain (stretch), at half the supply | at least 90 dB | 106.0 dB | 78.1 dB, missed | 103.6 dB | 100.3 dB | 106.4 dB |
 
-These figures come from `signoff sim signoff/opamp_crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_low_passives,ff_high_passives,ss_cold_low_passives` on the op-amp of commit 62defc2, for iq and powerup on that commit and for gm_cm and loopgain with the decks of commit eeef103. At ss_cold_low_passives the hand-over reference of commit 18c2c3f, two NMOS gate-source voltages above ground, let the switch take the PMOS tail source's headroom, and gm_variation read 22.48 % there (design review, P17).
+These figures come from `signoff sim signoff/opamp_crossings.toml BENCH --corner ss_cold,ff_hot_low_supply,ss_low_passives,ff_high_passives,ss_cold_low_passives` on the op-amp of commit 62defc2, for iq and powerup on that commit and for gm_cm and loopgain with the decks of commit eeef103. At ss_cold_low_passives the hand-over reference of commit 18c2c3f, two NMOS gate-source voltages above ground, let the switch take the PMOS tail source's headroom, and gm_variation read 22.48 % there (`signoff sim signoff/opamp_crossings.toml gm_cm --corner ss_cold_low_passives` on the tree of commit 18c2c3f; design review, P17).
 
 On the sizing before commit e4d76ca (commits f199867 and f421115) the same rows held as well, with a least margin of 62.5 deg at ss_low_passives and open_loop_gain at 77.4 dB at ff_hot_low_supply. On f421115, gm_cm at ss_cold gave no figure: at 1.5 V every stepping method failed, ngspice's transient fallback left the output on the rail with the servo's trim unbalanced, and the hold refused the state (63.7 uA moving to 118.5 uA). Commit c6352e5 gives gm_cm a 1 Tohm shunt from every node to ground (`option rshunt=1e12`), with which Newton converges at every common mode there; at tt it moves gm_max_s and gm_min_s by less than 0.01 % (scratch runs of the bench at tt with and without the shunt). The stretch row open_loop_gain misses at ff_hot_low_supply as it does at ff_hot (see below); the cause at ff_hot_low_supply was not looked into. These runs are on the schematic; the crossing run on the extracted netlist is still open (`release2:crossings:opamp`).
 
